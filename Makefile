@@ -1,0 +1,45 @@
+# coqpip build and verification targets
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+SCHEMATICS := $(CELLS:%=cells/%.sch)
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIG := signoff/coqpip.toml
+
+.PHONY: all schematics netlists check test signoff typ corners mc pex model testmode datasheet clean
+
+all: netlists
+
+schematics: $(SCHEMATICS)
+
+cells/%.sch: cells/%.cir scripts/draw_schematic.py
+	$(PYTHON) scripts/draw_schematic.py $<
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, and parallel runs keep their undo in memory.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd build/cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -n -s -q -x -o $(CURDIR)/build/cells $(CURDIR)/$< >$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
+	@! grep -E '^\S+ .*\bnet[0-9]+\b' $@ || { echo "$*: unconnected pin in the schematic"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tests/cases/prbs7_8g.inc: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py --output $@
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+check: netlists test signoff
+
+# Front-end benches; each stays a failing target until its blocks and bench exist.
+typ corners mc pex model testmode datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build
