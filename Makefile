@@ -2,19 +2,13 @@
 
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
-SCHEMATICS := $(CELLS:%=cells/%.sch)
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 
-.PHONY: all schematics netlists check test signoff typ corners mc pex model testmode datasheet clean
+.PHONY: all netlists check test signoff typ corners mc pex model testmode datasheet clean
 
 all: netlists
-
-schematics: $(SCHEMATICS)
-
-cells/%.sch: cells/%.cir scripts/draw_schematic.py
-	$(PYTHON) scripts/draw_schematic.py $<
 
 netlists: $(NETLISTS)
 
