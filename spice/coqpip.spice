@@ -1,9 +1,9 @@
-* coqpip front end: chain, bias, servo, test DAC and comparator
+* coqpip front end: bias, signal path and offset servo
+.include chain.spice
 
-.subckt coqpip pd out vdd vss iref_test dac_en hold code3 code2 code1 code0 clk sel vth_a vth_b q
-xbias vdd vss nbias pbias bias
-xchain pd out vdd vss chain
-xservo out pd hold vdd vss nbias pbias servo
-xdac pd iref_test dac_en code3 code2 code1 code0 vdd vss test_dac
-xcomp out vth_a vth_b sel clk dac_en q vdd vss comparator
+.subckt coqpip pd out vdd vss
+xbias vdd vss vsink vstar iservo bias
+xchain pd out vdd vss vsink chain
+* hold stays low until the test sequencer drives it
+xservo vdd vss out pd vss iservo servo
 .ends

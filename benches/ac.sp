@@ -1,0 +1,66 @@
+coqpip ac: transimpedance, bandwidth, input match and output level
+.include $ROOT/spice/coqpip.spice
+
+vsup vdd 0 {vdd}
+xfe pd out vdd 0 coqpip
+
+* photodiode model and test current
+cpd pd 0 300f
+iin 0 pd dc 0 ac 1
+
+* receiver: 50 ohm to its own supply, pad
+rload out term 50
+vterm term 0 {vdd}
+cout out 0 30f
+
+.options method=gear
+.control
+set num_threads=1
+op
+let target = 0.65 * v(vdd) / 1.2
+let dc_error_mv = 1000 * abs(v(out) - target)
+let vstar_v = v(xfe.vstar)
+let pd_v = v(pd)
+let out_v = v(out)
+let vsink_v = v(xfe.vsink)
+print dc_error_mv out_v pd_v vstar_v vsink_v
+
+* overdrive of each gain device
+let ov1 = @n.xfe.xchain.x1.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x1.xm1.nsg13_lv_nmos[vth]
+let ov2 = @n.xfe.xchain.x2a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x2a.xm1.nsg13_lv_nmos[vth]
+let ov3 = @n.xfe.xchain.x3a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x3a.xm1.nsg13_lv_nmos[vth]
+let ov4 = @n.xfe.xchain.x4a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x4a.xm1.nsg13_lv_nmos[vth]
+let ov_drv = @n.xfe.xchain.xdrv.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.xdrv.xm1.nsg13_lv_nmos[vth]
+print ov1 ov2 ov3 ov4 ov_drv
+
+ac dec 50 10e6 40e9
+let zt = db(v(out))
+meas ac zt_db find zt at=100e6
+let edge = zt_db - 3
+meas ac bw_hz when zt=edge fall=1
+let bw_ghz = bw_hz / 1e9
+meas ac peak_db max zt from=100e6 to=40e9
+let peaking_db = peak_db - zt_db
+print zt_db bw_ghz peaking_db
+
+* stage gains at 100 MHz
+let stage_in = db(v(xfe.xchain.g1))
+let stage1 = db(v(xfe.xchain.g2) / v(xfe.xchain.g1))
+let stage2 = db(v(xfe.xchain.g3) / v(xfe.xchain.g2))
+let stage3 = db(v(xfe.xchain.g4) / v(xfe.xchain.g3))
+let stage4 = db(v(xfe.xchain.g5) / v(xfe.xchain.g4))
+let stage_drv = db(v(out) / v(xfe.xchain.g5))
+meas ac gain_in_db find stage_in at=100e6
+meas ac gain1_db find stage1 at=100e6
+meas ac gain2_db find stage2 at=100e6
+meas ac gain3_db find stage3 at=100e6
+meas ac gain4_db find stage4 at=100e6
+meas ac gain_drv_db find stage_drv at=100e6
+
+* input match with the photodiode removed
+alter cpd capacitance = 1e-18
+ac dec 50 100e6 5e9
+let s11 = db((v(pd) - 50) / (v(pd) + 50))
+meas ac s11_db max s11
+.endc
+.end

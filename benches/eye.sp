@@ -1,0 +1,29 @@
+coqpip eye: PRBS7 at 8 Gb/s, 200 uApp through 300 fF
+.include $ROOT/spice/coqpip.spice
+.include $ROOT/tests/cases/prbs7_8g.inc
+
+vsup vdd 0 {vdd}
+xfe pd out vdd 0 coqpip
+
+* photodiode: 300 fF and the PRBS7 current, which starts at its mean of 100 uA
+cpd pd 0 300f
+xlight pd prbs7_photocurrent
+
+rload out term 50
+vterm term 0 {vdd}
+cout out 0 30f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(vdd) i(vsup)
+tran 2p 48.3n
+meas tran isup avg i(vsup) from=16.075n to=47.825n
+let power_mw = -1000 * isup * mean(v(vdd))
+print power_mw
+linearize v(out)
+set wr_vecnames
+set wr_singlescale
+wrdata eye.txt v(out)
+.endc
+.end

@@ -1,0 +1,34 @@
+coqpip noise: input-referred noise current to 7.5 GHz
+.include $ROOT/spice/coqpip.spice
+
+vsup vdd 0 {vdd}
+xfe pd out vdd 0 coqpip
+
+cpd pd 0 300f
+iin 0 pd dc 0 ac 1
+
+rload out term 50
+vterm term 0 {vdd}
+cout out 0 30f
+
+.control
+set num_threads=1
+op
+
+ac lin 1 100e6 100e6
+let zt_ohm = abs(v(out))
+print zt_ohm
+set zt_value = "$&zt_ohm"
+
+* output noise from 1 MHz, below which the servo holds the output
+noise v(out) iin dec 50 1e6 7.5e9 1
+setplot noise2
+let irn_ua = 1e6 * onoise_total / $zt_value
+print irn_ua
+
+* contributions, ranked by scripts/noise_contributions.py
+let zt_ref = $zt_value
+set filetype=ascii
+write noise.raw
+.endc
+.end

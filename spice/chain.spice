@@ -1,0 +1,58 @@
+* coqpip signal path: input pi, four PIP stages, driver
+*
+* Inductors start from the Jin and Hsu values (the 75-dB.ohm 10-Gb/s TIA paper, Section II),
+* L1 = 0.8 R^2 C1, L2 = 1.5 R^2 C1, L3 = 0.86 R^2 C1, with R = R1 = R2 and C1 the drain node.
+* Stages 1 and 2 drive a next gate smaller than their own drain (C2/C1 near 0.5 where the
+* formulas assume about 3), and peaked 4 to 5 dB near 10 GHz at full value, so their three
+* coils are taken down to 0.6 of it and stage 3's to 0.7. Stage 4 drives the driver's gate
+* (C2/C1 near 3) and keeps the formula values.
+.include inductor.spice
+
+.subckt chain pd out vdd vss vsink
+
+* termination and input pi
+xterm pd vdd vss input_term
+xlm pd g1 inductor l=0.8n
+
+* stage 1: 100 um, R = 136 ohm, C1 = 138 fF
+x1 g1 d1 g2 l1s1 l2s1 vss vsink first_stage
+xl1s1 l1s1 vdd inductor l=1.23n
+xl3s1 d1 g2 inductor l=1.32n
+xl2s1 l2s1 vdd inductor l=2.30n
+
+* stage 2: 5 slices, 50 um, R = 272 ohm, C1 = 74 fF
+x2a g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
+x2b g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
+x2c g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
+x2d g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
+x2e g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
+xl1s2 l1s2 vdd inductor l=2.63n
+xl3s2 d2 g3 inductor l=2.83n
+xl2s2 l2s2 vdd inductor l=4.94n
+
+* stage 3: 4 slices, 40 um, R = 340 ohm, C1 = 61 fF
+x3a g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+x3b g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+x3c g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+x3d g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+xl1s3 l1s3 vdd inductor l=3.98n
+xl3s3 d3 g4 inductor l=4.27n
+xl2s3 l2s3 vdd inductor l=7.46n
+
+* stage 4: 8 slices, 80 um, R = 170 ohm, C1 = 113 fF
+x4a g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4b g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4c g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4d g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4e g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4f g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4g g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4h g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+xl1s4 l1s4 vdd inductor l=2.61n
+xl3s4 d4 g5 inductor l=2.80n
+xl2s4 l2s4 vdd inductor l=4.89n
+
+* output
+xdrv g5 out vdd vss driver
+
+.ends
