@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 
-.PHONY: all netlists check test signoff typ corners mc pex model testmode datasheet clean
+.PHONY: all netlists check test logic signoff typ corners mc pex model testmode datasheet clean
 
 all: netlists
 
@@ -26,13 +26,22 @@ test:
 tests/cases/prbs7_8g.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --output $@
 
+logic:
+	bash tb/run_logic.sh
+
 signoff: netlists
 	signoff run $(CONFIG)
 
-check: netlists test signoff
+check: netlists test logic signoff
+
+# whole front end at typical on the schematic
+typ: netlists
+	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) eye --corner tt
 
 # Front-end benches; each stays a failing target until its blocks and bench exist.
-typ corners mc pex model testmode datasheet:
+corners mc pex model testmode datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan of the front end was read three times by reviewers who had not worked on it, with only
+the specification and the plan in hand. Each finding below is a failing case that they worked by
+hand from the plan's own numbers; R14 and R22 came from one-stage and bias runs instead. The
+fixes are in the plan, and the last column names the bench row or run that now covers each case.
+"Not covered yet" marks a case whose part is not built; each such part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The untrimmed pd level came from a supply divider (0.59 V/V) while the chain level moves
+       about 0.35 V/V. At 1.08 V with slow MOS and fast rppd at 0 C the one-sided trim ran out,
+       g1 sat 15 to 35 mV under the chain level and out went to a rail.
+     - serious
+     - The termination's lower leg ends in a diode-connected NMOS matched to the gain devices, so
+       pd follows V_GS. The trim is two-sided and centred at zero.
+     - zt and eye rows at every corner; mc_dc row. The trim-range sweep over the crossings is not
+       covered yet.
+   * - R2
+     - With gate and drain at 0.65 V and a gain near 2, every gain device ran in weak inversion,
+       needed hundreds of um and put the input pole near 2.5 GHz.
+     - serious
+     - The chain runs at its own level V*_ref, set by the bias; only out is held at
+       0.65 V x vdd / 1.2 V.
+     - bw row at every corner; the ac bench prints V_GS - V_th of each gain device.
+   * - R3
+     - rsil degeneration and an rsil termination moved Zt by 5 to 15 dB across the corners.
+     - serious
+     - Every resistor that sets gain or termination is rppd. Degeneration was later withdrawn
+       (R14).
+     - zt row at every corner. The testmode row is not covered yet.
+   * - R4
+     - A 15 mS first stage with degeneration referred three times the termination's noise to its
+       gate, 4.0 to 5.7 uA in all.
+     - serious
+     - The first stage is a cell of its own with g_m of 30 mS or more at ss_hot.
+     - noise row at ss_hot; the noise bench prints the largest contributions.
+   * - R5
+     - The 1.5 dB limit is -15.9% on the low side. Eight codes between thresholds leave almost no
+       budget, and a 25 mV output offset pushed a crossing past code 15.
+     - serious
+     - Ten codes or more at the highest-gain corner, thresholds centred on out, comparator
+       offset and hold injection budgeted.
+     - Not covered yet (testmode row, 40-sample testmode run).
+   * - R6
+     - hold was released only at the end of a normal sequence. With test_en falling mid-sweep and
+       the clock stopped, the servo stayed frozen and out sat about 200 mV off.
+     - serious
+     - hold is gated by test_en and cleared asynchronously by rst_n. Every exit releases hold and
+       turns the DAC off.
+     - Icarus cases for test_en falling mid-sweep with the clock stopped and for power-up
+       without reset; the reset test.
+   * - R7
+     - A zero code difference returned 4095 ohm with fail low, and an overflow wrapped to a small
+       value.
+     - serious
+     - fail is set and zt_ohm saturates on a trip at the first code, on no flip, on a zero code
+       difference and on overflow (the threshold of 8 codes moved to the tester, R16).
+     - Icarus cases for each fail cause.
+   * - R8
+     - At ss_cold and 1.08 V a PMOS-input comparator and servo amplifier had too little V_SG at
+       thresholds near 0.7 V.
+     - serious
+     - Both input pairs see their inputs through matched level shifts.
+     - servo_amp_pm at ss_cold. The comparator sweep and the testmode row are not covered yet.
+   * - R9
+     - Servo settling inside the testmode transient cost hours per corner, and an eye run started
+       without the mean photocurrent let the servo drift the baseline.
+     - serious
+     - testmode starts from the operating point at code 8, and eye from the mean photocurrent.
+     - eye row (the PRBS source starts at its mean); CI time printed by .ci/run. testmode not
+       covered yet.
+   * - R10
+     - Five 15 GHz stages behind an 8.8 GHz input pi gave 5.2 GHz at ss_hot after extraction.
+     - minor
+     - Bandwidth budgeted as one cascade at ss_hot extracted, stages at 25 GHz or peaked to make
+       up the input pole.
+     - bw row at every corner on the schematic. Extraction not covered yet.
+   * - R11
+     - The error figures had only a maximum, so a large error of the other sign passed.
+     - serious
+     - Every error figure is a magnitude, taken per run or sample before the worst is picked.
+     - ac.dc_error_mv is printed as a magnitude. The testmode and model measurements are not
+       covered yet.
+   * - R12
+     - The tester was to set its thresholds after hold, but the search starts as soon as hold is
+       asserted.
+     - serious
+     - The tester reads out during the settle count at code 8, before hold.
+     - Icarus case for the settle count. testmode row not covered yet.
+   * - R13
+     - out rises with DAC code, while the estimate and the first-code fail assumed it falls, so
+       every good part failed.
+     - serious
+     - Zt_est = dv_mv / (16 uA x (code_a - code_b)), fail when the comparator already reads above
+       at code 0, and the Icarus model of out rises with code.
+     - Icarus polarity cases. testmode row not covered yet.
+   * - R14
+     - Degenerated stages need about 1.4 V, and a self-biased resistor-loaded stage follows the
+       supply by 2.7 dB a stage.
+     - serious
+     - Every gain device runs at one current density J from the beta multiplier, with a
+       long-channel sink at each drain whose gate line is held by a replica loop.
+     - ac bench prints each stage's gain at every corner; zt row; replica_pm row; startup bench
+       with vsink from either rail.
+   * - R15
+     - With its gate at V*_ref and a plain 50 ohm back-termination the driver's gain was 4.5 and
+       its width 490 um.
+     - serious
+     - The back-termination is split 100 ohm to vdd and 100 ohm to vss, so the driver carries
+       about 10 mA for a gain of about 2.
+     - ac bench's driver gain; zt, bw and power rows.
+   * - R16
+     - Centred thresholds leave 8 codes below mid-scale and 7 above, and a first pass outside the
+       window ended with fail and no estimate.
+     - serious
+     - Thresholds at 7/15 and 8/15 of dv_mv about out, two passes, fail only on a zero code
+       difference.
+     - Icarus cases. testmode row not covered yet.
+   * - R17
+     - At code 8 the DAC sank 128 uA that the servo had to source on top of its trim, railing the
+       integrator at ss_hot.
+     - serious
+     - A matched 8-LSB source from iref_test cancels mid-scale.
+     - Not covered yet (test DAC).
+   * - R18
+     - Stage 2 at 7.3 mS added as much noise at g1 as the first stage.
+     - serious
+     - Stage 2 is sized for noise too (50 um, about 15 mS).
+     - noise row at ss_hot and its contributions.
+   * - R19
+     - A 6 mA termination at V*_ref can't be built: its lower leg would drop more than the
+       diode's overdrive.
+     - minor
+     - The termination carries 2 to 3 mA; its supply slope is carried into the trim range.
+     - pd's untrimmed level recorded at the four corners; mc_dc row.
+   * - R20
+     - Four decisions tell 16 outcomes apart, but there are 17, so a flip below code 1 was
+       reported as code 1.
+     - minor
+     - Codes 0 and 15 are tested before each binary search.
+     - Icarus cases for a flip below code 1 and none by code 15.
+   * - R21
+     - A saturated zt_ohm of 4095 can land within 1.5 dB of a high Zt by chance.
+     - minor
+     - The testmode measurement fails whenever fail is high or done is low.
+     - Not covered yet (testmode measurement).
+   * - R22
+     - A plain beta multiplier of 0.13 um devices moved g_m R_B by 26% over the corners, 17% of it
+       with the supply.
+     - serious
+     - An amplifier holds the multiplier's two drains at the same voltage.
+     - bias_pm row; replica bench prints g_m R_B at every corner; zt row.
+
+Cases from the second review of the plan
+-----------------------------------------
+
+Three cases were filed against the plan after the second review. They are the same faults as R11,
+R12 and R13 above and are covered there: error figures taken as magnitudes (R11), the tester's
+thresholds set during the settle count before hold (R12), and out rising with DAC code (R13).
