@@ -1,0 +1,101 @@
+* replica: loop gains of the bias cell's replica and beta-multiplier loops, and g_m R_B
+
+vsup vdd 0 {vdd}
+.include $ROOT/spice/coqpip.spice
+xfe pd out vdd 0 coqpip
+cpd pd 0 300f
+rload out term 50
+vterm term 0 {vdd}
+cout out 0 30f
+
+* copy of the reference device, gate and drain at vstar, for g_m
+egate gatecopy 0 vol='v(xfe.vstar)'
+vgate gatecopy gateac dc 0 ac 0
+edrain draincopy 0 vol='v(xfe.vstar)'
+vdrain draincopy drainac 0
+xcopy drainac gateac 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+
+* copy of R_B, set to its voltage after the first operating point
+vrb rbcopy 0 0
+xrb1 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
+xrb2 rbmid 0 0 rppd w=1u l=5u m=1 b=0
+xrb3 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
+xrb4 rbmid 0 0 rppd w=1u l=5u m=1 b=0
+
+.control
+set num_threads=1
+* operating point
+op
+let vsource2 = v(xfe.xbias.source2)
+alter vrb dc = $&vsource2
+op
+let rb = v(xfe.xbias.source2) / -i(vrb)
+let iref_ua = 1e6 * v(xfe.xbias.source2) / rb
+let j_ua_um = 2 * iref_ua / 5
+let vstar_v = v(xfe.vstar)
+let vsink_v = v(xfe.vsink)
+let repdrain_mv = 1e3 * (v(xfe.xbias.repdrain) - v(xfe.vstar))
+let bias_offset_mv = 1e3 * (v(xfe.xbias.drain2) - v(xfe.vstar))
+let idd_ma = -1e3 * i(vsup)
+let rb_ohm = rb
+set rb_value = $&rb
+let out_v = v(out)
+let pd_v = v(pd)
+print out_v pd_v
+print iref_ua j_ua_um vstar_v vsink_v repdrain_mv bias_offset_mv idd_ma rb_ohm
+
+* replica loop, broken at the amplifier's input gate
+alter @v.xfe.xbias.vprobe_rep[acmag] = 1
+alter @v.xfe.xbias.vprobe_bias[acmag] = 0
+ac dec 40 1 10g
+let loop = -v(xfe.xbias.repdrain) / v(xfe.xbias.repsense)
+let loopdb = db(loop)
+let loopdeg = 180 / pi * cph(loop)
+let rep_dc_db = loopdb[0]
+let rep_fc = -1
+meas ac rep_fc when loopdb=0 fall=1
+if rep_dc_db > 0
+  if rep_fc > 0
+    meas ac rep_phase find loopdeg at=rep_fc
+    let pm_deg = 180 + rep_phase
+    let rep_fc_mhz = rep_fc / 1e6
+    print rep_dc_db rep_fc_mhz pm_deg
+  else
+    echo replica loop: no unity crossing
+  end
+else
+  echo replica loop: gain below unity at 1 Hz
+end
+
+* beta-multiplier loop, broken at the PMOS gates
+alter @v.xfe.xbias.vprobe_rep[acmag] = 0
+alter @v.xfe.xbias.vprobe_bias[acmag] = 1
+ac dec 40 1 10g
+let loop = -v(xfe.xbias.bout) / v(xfe.xbias.pgate)
+let loopdb = db(loop)
+let loopdeg = 180 / pi * cph(loop)
+let bias_dc_db = loopdb[0]
+let bias_fc = -1
+meas ac bias_fc when loopdb=0 fall=1
+if bias_dc_db > 0
+  if bias_fc > 0
+    meas ac bias_phase find loopdeg at=bias_fc
+    let bias_pm_deg = 180 + bias_phase
+    let bias_fc_mhz = bias_fc / 1e6
+    print bias_dc_db bias_fc_mhz bias_pm_deg
+  else
+    echo beta loop: no unity crossing
+  end
+else
+  echo beta loop: gain below unity at 1 Hz
+end
+
+* g_m of the copy at 1 kHz
+alter @v.xfe.xbias.vprobe_bias[acmag] = 0
+alter @vgate[acmag] = 1
+ac lin 1 1k 1k
+let gmrb = mag(i(vdrain)) * $rb_value
+print gmrb
+.endc
+
+.end

@@ -1,0 +1,311 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: beta multiplier at density J, V*_ref, and the replica loop that drives vsink} -1500 -620 0 0 0.4 0.4 {}
+T {M1 is the reference device and its diode gives V*_ref. The amplifier BAMP holds M2's drain at vstar,
+so g_m R_B of M1 does not follow the supply. The amplifier RAMP holds the replica's drain at vstar
+by driving the sinks' gate line vsink, and every stage of the chain is a scaled copy of the replica.} -1500 -570 0 0 0.25 0.25 {}
+T {Loop probes (0 V): inject with acmag = 1. vprobe_bias breaks the beta loop at the PMOS gates,
+T = -v(bout) / v(pgate). vprobe_rep breaks the replica loop at RAMP's input gate,
+T = -v(repdrain) / v(repsense).} 1000 -620 0 0 0.25 0.25 {}
+C {iopin.sym} -1460 -440 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1460 -410 0 0 {name=p2 lab=vss}
+C {opin.sym} -1440 -380 0 0 {name=p3 lab=vsink}
+C {opin.sym} -1440 -350 0 0 {name=p4 lab=vstar}
+C {opin.sym} -1440 -320 0 0 {name=p5 lab=iservo}
+
+T {start-up} -1360 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -200 0 0 {name=MU1 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1280 -230 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -1320 -200 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -1280 -170 0 1 {name=l3 lab=kick}
+C {lab_pin.sym} -1280 -200 0 1 {name=l4 lab=vdd}
+T {weak pull-up, a few uA} -1420 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 100 0 0 {name=MU2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1280 70 0 1 {name=l5 lab=kick}
+C {lab_pin.sym} -1320 100 0 0 {name=l6 lab=vstar}
+C {lab_pin.sym} -1280 130 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} -1280 100 0 1 {name=l8 lab=vss}
+T {releases kick once vstar is up} -1420 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 100 0 0 {name=MU3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 70 0 1 {name=l9 lab=pgate}
+C {lab_pin.sym} -1070 100 0 0 {name=l10 lab=kick}
+C {lab_pin.sym} -1030 130 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -1030 100 0 1 {name=l12 lab=vss}
+T {pulls the PMOS gates down
+from the zero-current state} -1120 150 0 0 0.2 0.2 {}
+
+T {beta multiplier} -860 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=P1 l=0.3u w=55u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -780 -230 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} -820 -200 0 0 {name=l14 lab=pgate}
+C {lab_pin.sym} -780 -170 0 1 {name=l15 lab=vstar}
+C {lab_pin.sym} -780 -200 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -550 -200 0 0 {name=P2 l=0.3u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -530 -230 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} -570 -200 0 0 {name=l18 lab=pgate}
+C {lab_pin.sym} -530 -170 0 1 {name=l19 lab=drain2}
+C {lab_pin.sym} -530 -200 0 1 {name=l20 lab=vdd}
+T {fingers of about 10 uA, P1 twice P2;
+drains held equal, so no cascode} -700 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 100 0 0 {name=M1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 70 0 1 {name=l21 lab=vstar}
+C {lab_pin.sym} -820 100 0 0 {name=l22 lab=vstar}
+C {lab_pin.sym} -780 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} -780 100 0 1 {name=l24 lab=vss}
+T {reference: two 2.5 um fingers of the gain
+device at J; one finger left V*_ref with
+16 mV of mismatch at ss_hot, two leave 11 mV} -900 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 100 0 0 {name=M2 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 70 0 1 {name=l25 lab=drain2}
+C {lab_pin.sym} -570 100 0 0 {name=l26 lab=vstar}
+C {lab_pin.sym} -530 130 0 1 {name=l27 lab=source2}
+C {lab_pin.sym} -530 100 0 1 {name=l28 lab=vss}
+T {half of M1's current at a sixth of its density
+puts J at 43 uA/um (tt) with R_B equal to
+one load unit of the chain} -660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -560 260 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 230 0 1 {name=l29 lab=source2}
+C {lab_pin.sym} -560 290 0 1 {name=l30 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -560 380 0 0 {name=RB2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 350 0 1 {name=l31 lab=rbmid}
+C {lab_pin.sym} -560 410 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/rppd.sym} -440 260 0 0 {name=RB3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 230 0 1 {name=l33 lab=source2}
+C {lab_pin.sym} -440 290 0 1 {name=l34 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -440 380 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 350 0 1 {name=l35 lab=rbmid}
+C {lab_pin.sym} -440 410 0 1 {name=l36 lab=vss}
+T {R_B: the chain's 1 x 5 um rppd unit, two in series
+twice in parallel for matching, about 1.35 kohm} -700 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=P3 l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} -320 -200 0 0 {name=l38 lab=pgate}
+C {lab_pin.sym} -280 -170 0 1 {name=l39 lab=iservo}
+C {lab_pin.sym} -280 -200 0 1 {name=l40 lab=vdd}
+T {servo: 2 fingers, 20 uA} -340 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -200 0 0 {name=P4 l=0.3u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} -120 -200 0 0 {name=l42 lab=pgate}
+C {lab_pin.sym} -80 -170 0 1 {name=l43 lab=nbias}
+C {lab_pin.sym} -80 -200 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 0 {name=MB l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 70 0 1 {name=l45 lab=nbias}
+C {lab_pin.sym} -120 100 0 0 {name=l46 lab=nbias}
+C {lab_pin.sym} -80 130 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l48 lab=vss}
+T {tail bias, 10 uA; wide and long,
+so the tails need little V_DS} -160 150 0 0 0.2 0.2 {}
+
+T {BAMP: symmetrical OTA, NMOS pair with a low tail (inputs at 0.64 to 0.73 V)} 120 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=BP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -230 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 130 -200 0 0 {name=l50 lab=bminus}
+C {lab_pin.sym} 170 -170 0 1 {name=l51 lab=bminus}
+C {lab_pin.sym} 170 -200 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=BP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 380 -200 0 0 {name=l54 lab=bplus}
+C {lab_pin.sym} 420 -170 0 1 {name=l55 lab=bplus}
+C {lab_pin.sym} 420 -200 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 -200 0 0 {name=BP3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 670 -230 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 630 -200 0 0 {name=l58 lab=bminus}
+C {lab_pin.sym} 670 -170 0 1 {name=l59 lab=bmirror}
+C {lab_pin.sym} 670 -200 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=BP4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 880 -200 0 0 {name=l62 lab=bplus}
+C {lab_pin.sym} 920 -170 0 1 {name=l63 lab=bout}
+C {lab_pin.sym} 920 -200 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 100 0 0 {name=BN1 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 70 0 1 {name=l65 lab=bminus}
+C {lab_pin.sym} 130 100 0 0 {name=l66 lab=vstar}
+C {lab_pin.sym} 170 130 0 1 {name=l67 lab=btail}
+C {lab_pin.sym} 170 100 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=BN2 l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l69 lab=bplus}
+C {lab_pin.sym} 380 100 0 0 {name=l70 lab=drain2}
+C {lab_pin.sym} 420 130 0 1 {name=l71 lab=btail}
+C {lab_pin.sym} 420 100 0 1 {name=l72 lab=vss}
+T {pair in weak inversion, 2.5 uA a side;
+V_GS of 0.28 to 0.38 V leaves the tail 0.3 V} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 260 0 0 {name=BN5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 230 0 1 {name=l73 lab=btail}
+C {lab_pin.sym} 260 260 0 0 {name=l74 lab=nbias}
+C {lab_pin.sym} 300 290 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 300 260 0 1 {name=l76 lab=vss}
+T {tail 5 uA} 320 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 100 0 0 {name=BN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 70 0 1 {name=l77 lab=bmirror}
+C {lab_pin.sym} 630 100 0 0 {name=l78 lab=bmirror}
+C {lab_pin.sym} 670 130 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 670 100 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=BN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 70 0 1 {name=l81 lab=bout}
+C {lab_pin.sym} 880 100 0 0 {name=l82 lab=bmirror}
+C {lab_pin.sym} 920 130 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 920 100 0 1 {name=l84 lab=vss}
+T {short loads: 1 um and 2 um ones cost
+16 degrees of the beta loop at ff_cold} 620 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 -200 0 0 {name=CC model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -230 0 1 {name=l85 lab=bout}
+C {lab_pin.sym} 1080 -170 0 1 {name=l86 lab=vdd}
+T {4 pF, the beta loop's dominant pole;
+on the amplifier's side of the probe,
+so the probe sees the gates alone} 1100 -280 0 0 0.2 0.2 {}
+C {vsource.sym} 1080 40 0 0 {name=vprobe_bias value=0}
+C {lab_pin.sym} 1080 10 0 1 {name=l87 lab=bout}
+C {lab_pin.sym} 1080 70 0 1 {name=l88 lab=pgate}
+T {beta loop probe} 1100 90 0 0 0.2 0.2 {}
+
+T {replica stage: half of a 10 um chain slice} 1360 -470 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RR1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -410 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1400 -350 0 1 {name=l90 lab=rload1}
+C {sg13g2_pr/rppd.sym} 1400 -260 0 0 {name=RR2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -290 0 1 {name=l91 lab=rload1}
+C {lab_pin.sym} 1400 -230 0 1 {name=l92 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1520 -380 0 0 {name=RR3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 -410 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1520 -350 0 1 {name=l94 lab=rload2}
+C {sg13g2_pr/rppd.sym} 1520 -260 0 0 {name=RR4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1520 -290 0 1 {name=l95 lab=rload2}
+C {lab_pin.sym} 1520 -230 0 1 {name=l96 lab=repdrain}
+T {R1 = R2 = 2720 ohm, each two of
+the chain's 1 x 5 um units in series} 1580 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MR l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 1 {name=l97 lab=repdrain}
+C {lab_pin.sym} 1380 100 0 0 {name=l98 lab=vstar}
+C {lab_pin.sym} 1420 130 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1420 100 0 1 {name=l100 lab=vss}
+T {gain device, 2 fingers} 1340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MS l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1670 70 0 1 {name=l101 lab=repdrain}
+C {lab_pin.sym} 1630 100 0 0 {name=l102 lab=vsink}
+C {lab_pin.sym} 1670 130 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1670 100 0 1 {name=l104 lab=vss}
+T {sink, the chain's sink scaled} 1590 150 0 0 0.2 0.2 {}
+C {vsource.sym} 1800 40 0 0 {name=vprobe_rep value=0}
+C {lab_pin.sym} 1800 10 0 1 {name=l105 lab=repdrain}
+C {lab_pin.sym} 1800 70 0 1 {name=l106 lab=repsense}
+T {replica loop probe} 1820 90 0 0 0.2 0.2 {}
+
+T {RAMP: symmetrical OTA, drives vsink from 0.4 to 0.7 V} 1920 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -200 0 0 {name=RP1 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1970 -230 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 1930 -200 0 0 {name=l108 lab=rminus}
+C {lab_pin.sym} 1970 -170 0 1 {name=l109 lab=rminus}
+C {lab_pin.sym} 1970 -200 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=RP2 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 2180 -200 0 0 {name=l112 lab=rplus}
+C {lab_pin.sym} 2220 -170 0 1 {name=l113 lab=rplus}
+C {lab_pin.sym} 2220 -200 0 1 {name=l114 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -200 0 0 {name=RP3 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 -230 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 2430 -200 0 0 {name=l116 lab=rminus}
+C {lab_pin.sym} 2470 -170 0 1 {name=l117 lab=rmirror}
+C {lab_pin.sym} 2470 -200 0 1 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=RP4 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -230 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 2680 -200 0 0 {name=l120 lab=rplus}
+C {lab_pin.sym} 2720 -170 0 1 {name=l121 lab=vsink}
+C {lab_pin.sym} 2720 -200 0 1 {name=l122 lab=vdd}
+T {long loads: the output sits 0.3 V away
+from the diodes, and shorter loads
+left up to 8 mV at the replica drain} 2380 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=RN1 l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1970 70 0 1 {name=l123 lab=rminus}
+C {lab_pin.sym} 1930 100 0 0 {name=l124 lab=vstar}
+C {lab_pin.sym} 1970 130 0 1 {name=l125 lab=rtail}
+C {lab_pin.sym} 1970 100 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 100 0 0 {name=RN2 l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 1 {name=l127 lab=rplus}
+C {lab_pin.sym} 2180 100 0 0 {name=l128 lab=repsense}
+C {lab_pin.sym} 2220 130 0 1 {name=l129 lab=rtail}
+C {lab_pin.sym} 2220 100 0 1 {name=l130 lab=vss}
+T {pair, 10 uA a side} 1880 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 260 0 0 {name=RN5 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 230 0 1 {name=l131 lab=rtail}
+C {lab_pin.sym} 2060 260 0 0 {name=l132 lab=nbias}
+C {lab_pin.sym} 2100 290 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 2100 260 0 1 {name=l134 lab=vss}
+T {tail 20 uA} 2120 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 100 0 0 {name=RN3 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2470 70 0 1 {name=l135 lab=rmirror}
+C {lab_pin.sym} 2430 100 0 0 {name=l136 lab=rmirror}
+C {lab_pin.sym} 2470 130 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 2470 100 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=RN4 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 70 0 1 {name=l139 lab=vsink}
+C {lab_pin.sym} 2680 100 0 0 {name=l140 lab=rmirror}
+C {lab_pin.sym} 2720 130 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 2720 100 0 1 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2900 100 0 0 {name=CS model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 70 0 1 {name=l143 lab=vsink}
+C {lab_pin.sym} 2900 130 0 1 {name=l144 lab=vss}
+T {4 pF, the replica loop's dominant
+pole with about 1.1 pF of sink gates} 2920 150 0 0 0.2 0.2 {}
+
+T {wire estimates} -1360 460 0 0 0.3 0.3 {}
+C {capa.sym} -1300 560 0 0 {name=Cw1 value=2f m=1}
+C {lab_pin.sym} -1300 530 0 1 {name=l145 lab=kick}
+C {lab_pin.sym} -1300 590 0 1 {name=l146 lab=vss}
+C {capa.sym} -1180 560 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} -1180 530 0 1 {name=l147 lab=pgate}
+C {lab_pin.sym} -1180 590 0 1 {name=l148 lab=vss}
+C {capa.sym} -1060 560 0 0 {name=Cw3 value=3f m=1}
+C {lab_pin.sym} -1060 530 0 1 {name=l149 lab=drain2}
+C {lab_pin.sym} -1060 590 0 1 {name=l150 lab=vss}
+C {capa.sym} -940 560 0 0 {name=Cw4 value=2f m=1}
+C {lab_pin.sym} -940 530 0 1 {name=l151 lab=source2}
+C {lab_pin.sym} -940 590 0 1 {name=l152 lab=vss}
+C {capa.sym} -820 560 0 0 {name=Cw5 value=1f m=1}
+C {lab_pin.sym} -820 530 0 1 {name=l153 lab=rbmid}
+C {lab_pin.sym} -820 590 0 1 {name=l154 lab=vss}
+C {capa.sym} -700 560 0 0 {name=Cw6 value=3f m=1}
+C {lab_pin.sym} -700 530 0 1 {name=l155 lab=nbias}
+C {lab_pin.sym} -700 590 0 1 {name=l156 lab=vss}
+C {capa.sym} -580 560 0 0 {name=Cw7 value=2f m=1}
+C {lab_pin.sym} -580 530 0 1 {name=l157 lab=btail}
+C {lab_pin.sym} -580 590 0 1 {name=l158 lab=vss}
+C {capa.sym} -460 560 0 0 {name=Cw8 value=2f m=1}
+C {lab_pin.sym} -460 530 0 1 {name=l159 lab=bminus}
+C {lab_pin.sym} -460 590 0 1 {name=l160 lab=vss}
+C {capa.sym} -340 560 0 0 {name=Cw9 value=2f m=1}
+C {lab_pin.sym} -340 530 0 1 {name=l161 lab=bplus}
+C {lab_pin.sym} -340 590 0 1 {name=l162 lab=vss}
+C {capa.sym} -220 560 0 0 {name=Cw10 value=2f m=1}
+C {lab_pin.sym} -220 530 0 1 {name=l163 lab=bmirror}
+C {lab_pin.sym} -220 590 0 1 {name=l164 lab=vss}
+C {capa.sym} -100 560 0 0 {name=Cw11 value=3f m=1}
+C {lab_pin.sym} -100 530 0 1 {name=l165 lab=bout}
+C {lab_pin.sym} -100 590 0 1 {name=l166 lab=vss}
+C {capa.sym} 20 560 0 0 {name=Cw12 value=3f m=1}
+C {lab_pin.sym} 20 530 0 1 {name=l167 lab=repdrain}
+C {lab_pin.sym} 20 590 0 1 {name=l168 lab=vss}
+C {capa.sym} 140 560 0 0 {name=Cw13 value=2f m=1}
+C {lab_pin.sym} 140 530 0 1 {name=l169 lab=repsense}
+C {lab_pin.sym} 140 590 0 1 {name=l170 lab=vss}
+C {capa.sym} 260 560 0 0 {name=Cw14 value=1f m=1}
+C {lab_pin.sym} 260 530 0 1 {name=l171 lab=rload1}
+C {lab_pin.sym} 260 590 0 1 {name=l172 lab=vss}
+C {capa.sym} 380 560 0 0 {name=Cw15 value=1f m=1}
+C {lab_pin.sym} 380 530 0 1 {name=l173 lab=rload2}
+C {lab_pin.sym} 380 590 0 1 {name=l174 lab=vss}
+C {capa.sym} 500 560 0 0 {name=Cw16 value=2f m=1}
+C {lab_pin.sym} 500 530 0 1 {name=l175 lab=rtail}
+C {lab_pin.sym} 500 590 0 1 {name=l176 lab=vss}
+C {capa.sym} 620 560 0 0 {name=Cw17 value=2f m=1}
+C {lab_pin.sym} 620 530 0 1 {name=l177 lab=rminus}
+C {lab_pin.sym} 620 590 0 1 {name=l178 lab=vss}
+C {capa.sym} 740 560 0 0 {name=Cw18 value=2f m=1}
+C {lab_pin.sym} 740 530 0 1 {name=l179 lab=rplus}
+C {lab_pin.sym} 740 590 0 1 {name=l180 lab=vss}
+C {capa.sym} 860 560 0 0 {name=Cw19 value=2f m=1}
+C {lab_pin.sym} 860 530 0 1 {name=l181 lab=rmirror}
+C {lab_pin.sym} 860 590 0 1 {name=l182 lab=vss}
