@@ -30,16 +30,18 @@ xl1s2 l1s2 vdd inductor l=2.63n
 xl3s2 d2 g3 inductor l=2.83n
 xl2s2 l2s2 vdd inductor l=4.94n
 
-* stage 3: 4 slices, 40 um, R = 340 ohm, C1 = 61 fF
+* stage 3: 6 slices, 60 um, R = 227 ohm, C1 = 88 fF
 x3a g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3b g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3c g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3d g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-xl1s3 l1s3 vdd inductor l=3.98n
-xl3s3 d3 g4 inductor l=4.27n
-xl2s3 l2s3 vdd inductor l=7.46n
+x3e g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+x3f g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
+xl1s3 l1s3 vdd inductor l=2.54n
+xl3s3 d3 g4 inductor l=2.73n
+xl2s3 l2s3 vdd inductor l=4.76n
 
-* stage 4: 8 slices, 80 um, R = 170 ohm, C1 = 113 fF
+* stage 4: 12 slices, 120 um, R = 113 ohm, C1 = 175 fF
 x4a g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4b g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4c g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
@@ -48,9 +50,13 @@ x4e g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4f g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4g g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4h g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-xl1s4 l1s4 vdd inductor l=2.61n
-xl3s4 d4 g5 inductor l=2.80n
-xl2s4 l2s4 vdd inductor l=4.89n
+x4i g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4j g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4k g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+x4l g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
+xl1s4 l1s4 vdd inductor l=1.79n
+xl3s4 d4 g5 inductor l=1.92n
+xl2s4 l2s4 vdd inductor l=3.35n
 
 * output
 xdrv g5 out vdd vss driver

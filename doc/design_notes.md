@@ -20,3 +20,11 @@ bandwidth on vsink, the replica's devices added 7.5 uA of input-referred noise a
 uA for the chain itself. vsink drives every sink gate in phase, so its noise enters each stage
 drain. The bias cell gives vsink a cap_cmim as the replica loop's dominant pole, so the line is
 quiet above the loop's corner, and the noise bench ranks the bias devices with the rest.
+
+**Stage 4 limited the bandwidth to 4.7 GHz at ss_cold.** With stages 3 and 4 at 40 and 80 um,
+the first `signoff sim` of the ac bench with the bias and servo cells gave 8.6 GHz at tt but 4.7
+GHz at ss_cold, where stage 4 alone was down 2.7 dB at 6 GHz. Stage 4's load (85 ohm) sees its
+own 113 fF of drain and the driver's 290 fF of gate, and at ss_cold R_L rises with rppd while g_m
+at J falls. Stages 3 and 4 were widened to 60 and 120 um (6 and 12 slices), which halves stage 4's
+load resistance for a 30% larger node. The ac bench then gave 9.8 GHz at ss_cold, 10.4 GHz at tt
+and 10.0 GHz at ss_hot, for 4.6 mA more supply current.
