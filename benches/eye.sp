@@ -9,6 +9,7 @@ xfe pd out vdd 0 coqpip
 cpd pd 0 300f
 xlight pd prbs7_photocurrent
 
+* receiver: 50 ohm to its own supply, whose power is printed apart as load_mw
 rload out term 50
 vterm term 0 {vdd}
 cout out 0 30f
@@ -16,11 +17,13 @@ cout out 0 30f
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(vdd) i(vsup)
+save v(out) v(vdd) i(vsup) i(vterm)
 tran 2p 48.3n
 meas tran isup avg i(vsup) from=16.075n to=47.825n
+meas tran iterm avg i(vterm) from=16.075n to=47.825n
 let power_mw = -1000 * isup * mean(v(vdd))
-print power_mw
+let load_mw = -1000 * iterm * mean(v(vdd))
+print power_mw load_mw
 linearize v(out)
 set wr_vecnames
 set wr_singlescale
