@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 
-.PHONY: all netlists check test logic signoff typ corners mc pex model testmode datasheet clean
+.PHONY: all netlists check test logic signoff results typ corners mc pex model testmode datasheet clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 check: netlists test logic signoff
+
+# README's results table, from the last whole sign-off run
+results:
+	$(PYTHON) scripts/results_table.py
 
 # whole front end at typical on the schematic
 typ: netlists

@@ -28,3 +28,68 @@ own 113 fF of drain and the driver's 290 fF of gate, and at ss_cold R_L rises wi
 at J falls. Stages 3 and 4 were widened to 60 and 120 um (6 and 12 slices), which halves stage 4's
 load resistance for a 30% larger node. The ac bench then gave 9.8 GHz at ss_cold, 10.4 GHz at tt
 and 10.0 GHz at ss_hot, for 4.6 mA more supply current.
+
+## Bias
+
+**The replica amplifier ran out of output range at ss_hot.** As a five-transistor OTA it left its
+pair about 0.1 V of V_DS with vsink near 0.4 V, and the replica drain sat 10 mV low. A symmetrical
+OTA, whose output reaches about 0.15 V, fixed it.
+
+**Replica offset from short loads.** With 0.5 and 1 um load devices the amplifier's output sat
+0.3 V from its diode nodes and left up to 8 mV at the replica drain. Loads of 2 um (PMOS) and 4 um
+(NMOS) bring it to 4.5 mV or less.
+
+**The beta loop lost margin at ff_cold.** Long loads in the drain-equalizing amplifier (1 and 2
+um) pulled its inner poles down to 58 degrees. Loads of 0.5 and 1 um with the 4 pF dominant
+capacitor give 70 degrees or more.
+
+**K = 8 left no sink current at ss_hot.** J came to 51 uA/um at tt, and at ss_hot and 1.08 V the
+replica device alone took more than the load current, so vsink fell to 0.17 V. K = 6 gives 43
+uA/um at tt.
+
+**The beta-loop probe reads high.** A single voltage injection at the PMOS gates reads the phase
+margin about 4 degrees high, because the amplifier side carries the 4 pF against the gates'
+capacitance. A hand run with both injections gave 70 to 83 degrees over the corners against the
+bench's 74 to 87. P1 and P2 stay at 0.3 um, since 1 um devices doubled the error.
+
+**A single-finger reference device spread V*_ref by 15.6 mV (sigma) at ss_hot**, and 4 of 40
+samples there lost the replica loop. Two fingers give 11.1 mV. Two of 40 samples at ss_hot still
+lose lock (listed in signoff/pending), and none at ss_cold, where the mismatch rows run.
+
+## Servo
+
+**A fixed sink under a variable source was noisy.** At +0.5 mA of trim the PMOS source carried 1
+mA in triode at 1.08 V, for 1.0 to 1.1 uA of noise and 0.65 mA standing. The sink now follows a
+replica of the source (I_0 - 2 I_P), so only one device conducts heavily at either end.
+
+**The sink range was too small.** With I_0 = 0.6 mA the servo railed at ff_cold, where the front
+end needs 1.04 mA of sinking trim, and the loop bench found no crossing. I_0 = 1.2 mA with a 16 um
+sink and 250 ohm on the sink side gives 1.11 mA.
+
+**The replica diode left no headroom**, so sourcing stalled at 0.68 mA at ss_hot. The replica is
+now 1/10 of the source, with its diode at 2u/0.5u.
+
+**Noise below 100 MHz.** The kT/C of a 0.34 pF trim gate and the amplifier's noise up to 45 MHz
+added about 0.5 uA. The trim gate now has 4 pF behind 15 kohm, the input pair is 8u/2u against
+flicker noise, and R_I was doubled.
+
+**The sink-gate filter cost phase near crossover** (57 degrees at tt and ff_cold). A 32 kohm zero
+resistor in series with C_I and the filter at 0.37 MHz restore 76 degrees or more.
+
+**Systematic offset of 9 mV at out** from a 1 um device against a 2 um mirror. Matching the
+length and current density removed it.
+
+**Wide single fingers of sg13_lv_pmos carry far less than their width says.** A 40 um PMOS in one
+finger carried 50 uA where four fingers of 10 um carried 177 uA, and 16 to 24 um single fingers
+were 10 to 30% low. Every finger is kept at 5 um or less.
+
+**The trim range is larger than planned.** The untrimmed pd level needs -1.04 mA at ff_cold and
++0.71 mA at ss_hot against the planned 0.6 mA each way, since pd follows the supply at 0.24 V/V and
+rppd's corner moves the termination current by 10%. The trim devices were sized for it, at 25 to
+29 fF on pd against the 20 fF aim.
+
+## Sequencer
+
+**Dropping the zero-difference check is invisible.** Of the mutants tried on the logic bench, only
+this one survived: with a zero divisor the divider saturates and reports fail with 4095 anyway, so
+the outputs are the same.
