@@ -2,7 +2,8 @@ coqpip ac: transimpedance, bandwidth, input match and output level
 .include $ROOT/spice/coqpip.spice
 
 vsup vdd 0 {vdd}
-xfe pd out vdd 0 coqpip
+* test mode off: sequencer outputs low, no tester on its pins
+xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
 * photodiode model and test current
 cpd pd 0 300f

@@ -3,7 +3,8 @@ coqpip eye: PRBS7 at 8 Gb/s, 200 uApp through 300 fF
 .include $ROOT/tests/cases/prbs7_8g.inc
 
 vsup vdd 0 {vdd}
-xfe pd out vdd 0 coqpip
+* test mode off: sequencer outputs low, no tester on its pins
+xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
 * photodiode: 300 fF and the PRBS7 current, which starts at its mean of 100 uA
 cpd pd 0 300f

@@ -2,7 +2,8 @@ coqpip noise: input-referred noise current to 7.5 GHz
 .include $ROOT/spice/coqpip.spice
 
 vsup vdd 0 {vdd}
-xfe pd out vdd 0 coqpip
+* test mode off: sequencer outputs low, no tester on its pins
+xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
 cpd pd 0 300f
 iin 0 pd dc 0 ac 1

@@ -2,7 +2,8 @@
 
 vsup vdd 0 {vdd}
 .include $ROOT/spice/coqpip.spice
-xfe pd out vdd 0 coqpip
+* test mode off: sequencer outputs low, no tester on its pins
+xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 cpd pd 0 300f
 rload out term 50
 vterm term 0 {vdd}

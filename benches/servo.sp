@@ -2,7 +2,8 @@
 .include $ROOT/spice/coqpip.spice
 
 vsupply vdd 0 {vdd}
-xfront pd out vdd 0 coqpip
+* test mode off: sequencer outputs low, no tester on its pins
+xfront pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
 * photodiode and output load
 cpd pd 0 300f
