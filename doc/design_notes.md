@@ -93,3 +93,41 @@ rppd's corner moves the termination current by 10%. The trim devices were sized 
 **Dropping the zero-difference check is invisible.** Of the mutants tried on the logic bench, only
 this one survived: with a zero divisor the divider saturates and reports fail with 4095 anyway, so
 the outputs are the same.
+
+**pd's untrimmed level sits up to 43 mV from V*_ref.** With the servo's trim removed (hand runs of
+the ac deck of each corner with the servo cell stubbed to its bias diode), pd minus V*_ref came to
++5.3 mV at tt, -42.3 mV at ss_hot, +43.2 mV at ff_cold and -23.7 mV at ss_cold. The supply moves pd
+by 0.24 V/V (the lower leg's 66 ohm against R_MT's 208 ohm), about 29 mV at either end, and
+rppd's corner moves the termination current by 10%, another 12 mV at ss_hot and ff_cold. The
+process term is small, since the diode tracks the gain devices. The plan expected about 30 mV and
+0.6 mA of trim each way, while the servo needs up to 1.04 mA, so its trim devices were sized for
+that range. A supply-independent upper leg would remove the largest term, but it changes the
+termination and needs a review of its own first.
+
+## Test DAC
+
+**The LSB came out 5% low at ss_cold.** A plain diode reference sat at 0.54 V while the unit
+drains sit at 0.28 V, under the sink switch's V_GS. A copy of the sink switch in the reference leg
+puts the reference drain where the units' drains are, and the LSB error is +0.2 to +1.5% over the
+four corners.
+
+**The reference switch's mismatch dominates at ss_cold.** Its minimum-size switch has about 15
+mV of threshold spread, which acts through the units' output conductance near the knee: the LSB
+spread is 0.64% (sigma, 30 hand-run samples) at ss_cold against 0.19% with that switch's mismatch
+turned off. Larger units hardly helped, a larger switch copy moved the LSB 5% at ss_hot, and a
+self-cascoded unit ran out of headroom. Not fixed yet, and listed in signoff/pending.
+
+**The mid-scale source was 7.7 uA short at ss_hot**, with only 0.2 V across its 8/1 um PMOS
+units. Units of 16/1 um bring the residue to 3.6 uA or less.
+
+## Comparator
+
+**Half of the decisions were wrong at tt.** With the StrongARM fed straight from 100 kohm
+dividers, the tail's edge kicked the taps by about 230 mV and left a few mV of differential
+residue at the next decision. A resistor-loaded NMOS preamplifier in front of the latch and
+dividers of half the resistance fixed it. The common-mode sweep of R8 (out and threshold together
+from 0.55 to 0.80 V, 3 mV either way, both thresholds) is the comparator bench's cm_errors, and
+it makes no wrong decision at any corner, ss_cold and 1.08 V included.
+
+**The comparator bench took 179 s** with a 5 ps step. A 0.1 ns step and a seven-step bisection in
+short runs bring it to 12 to 15 s.
