@@ -21,6 +21,13 @@ STAGES = [
     ("bw_ghz", "bw_ghz"),
 ]
 
+BIAS = [
+    ("gmrb", "g_m R_B of the reference device"),
+    ("j_ua_um", "J (uA/um)"),
+    ("vstar_v", "V*_ref (V)"),
+    ("vsink_v", "vsink (V)"),
+]
+
 
 class ResultsError(Exception):
     pass
@@ -46,13 +53,13 @@ def read_figures(log, names):
     return figures
 
 
-def stage_table(spec_dir):
-    names = [name for name, _ in STAGES]
-    columns = {corner: read_figures(spec_dir / "ac" / corner / "run.log", names) for corner in CORNERS}
-    lines = ["| Gain at 100 MHz (dB) | " + " | ".join(CORNERS) + " |",
+def corner_table(spec_dir, bench, rows, heading, digits):
+    names = [name for name, _ in rows]
+    columns = {corner: read_figures(spec_dir / bench / corner / "run.log", names) for corner in CORNERS}
+    lines = [f"| {heading} | " + " | ".join(CORNERS) + " |",
              "|---|" + "---|" * len(CORNERS)]
-    for name, label in STAGES:
-        lines.append(f"| {label} | " + " | ".join(f"{columns[c][name]:.2f}" for c in CORNERS) + " |")
+    for name, label in rows:
+        lines.append(f"| {label} | " + " | ".join(f"{columns[c][name]:.{digits}f}" for c in CORNERS) + " |")
     return lines
 
 
@@ -78,7 +85,9 @@ def block(build):
              ""]
     lines += table
     lines += ["", f"Each stage's gain from the ac bench of run {ident}:", ""]
-    lines += stage_table(build / "spec")
+    lines += corner_table(build / "spec", "ac", STAGES, "Gain at 100 MHz (dB)", 2)
+    lines += ["", f"The bias from the replica bench of run {ident}:", ""]
+    lines += corner_table(build / "spec", "replica", BIAS, "Bias", 3)
     lines.append(END)
     return "\n".join(lines)
 

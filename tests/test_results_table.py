@@ -17,11 +17,12 @@ def make_build(tmp_path, corners=results_table.CORNERS):
     (build / "spec").mkdir(parents=True)
     (build / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {"a.sp": "01", "b.sp": "02"}}))
     (build / "spec" / "table.md").write_text(TABLE)
-    for number, corner in enumerate(corners):
-        folder = build / "spec" / "ac" / corner
-        folder.mkdir(parents=True)
-        lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(results_table.STAGES)]
-        folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
+    for bench, rows in (("ac", results_table.STAGES), ("replica", results_table.BIAS)):
+        for number, corner in enumerate(corners):
+            folder = build / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(rows)]
+            folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
     return build
 
 
@@ -40,6 +41,7 @@ def test_block_replaced(tmp_path):
     assert "| transimpedance | at least 60 | 61.5 |" in text
     # stage 1 is the second figure: tt 0.25, ss_hot 1.25, ff_cold 2.25, ss_cold 3.25
     assert "| stage 1 | 0.25 | 1.25 | 2.25 | 3.25 |" in text
+    assert "| J (uA/um) | 0.250 | 1.250 | 2.250 | 3.250 |" in text
     assert "verdict OPEN" in text
 
 
