@@ -44,8 +44,12 @@ typ: netlists
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 
+# transistors and logic together at typical
+testmode: netlists logic
+	signoff sim $(CONFIG) testmode --corner tt
+
 # Front-end benches; each stays a failing target until its blocks and bench exist.
-corners mc pex model testmode datasheet:
+corners mc pex model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

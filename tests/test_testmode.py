@@ -1,0 +1,178 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import testmode  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "testmode.py"
+
+
+def passes(zt1=1500, zt2=1600, zt_ac=1600, **changes):
+    """A good pair of passes, the second one's dv_mv following from the first estimate."""
+    values = {"out0_v": 0.65, "zt_ac_ohm": zt_ac,
+              "dv1_mv": 154, "zt1_ohm": zt1, "done1": 1, "fail1": 0,
+              "dv2_mv": testmode.second_dv_mv(zt1), "zt2_ohm": zt2, "done2": 1, "fail2": 0}
+    values.update(changes)
+    return values
+
+
+def text(values):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def run(tmp_path, content):
+    path = tmp_path / "testmode.txt"
+    path.write_text(content)
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+
+
+def figure(output, name):
+    lines = [line for line in output.splitlines() if line.startswith(f"{name} = ")]
+    assert len(lines) == 1, output
+    return float(lines[0].split("=")[1])
+
+
+# known answers
+
+def test_equal_estimate_gives_zero():
+    assert testmode.error_db(1600, 1600) == 0
+
+
+def test_known_ratio():
+    assert testmode.error_db(1000, 1500) == pytest.approx(3.5218, abs=1e-4)
+
+
+def test_factor_of_two_is_six_db():
+    assert testmode.error_db(3200, 1600) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_low_estimate_is_a_positive_magnitude():
+    assert testmode.error_db(1000, 1500) == pytest.approx(testmode.error_db(1500, 1000))
+    assert testmode.error_db(1000, 1500) > 1.5
+
+
+def test_second_pass_dv():
+    # 12 codes of 16 uA at 1200 ohm is 230.4 mV
+    assert testmode.second_dv_mv(1200) == 230
+    assert testmode.code_difference(230, 1200) == pytest.approx(11.979, abs=1e-3)
+
+
+def test_thresholds_straddle_out():
+    vth_a, vth_b = testmode.thresholds(0.65, 150)
+    assert vth_a == pytest.approx(0.72)
+    assert vth_b == pytest.approx(0.57)
+
+
+# whole measurement on a results file
+
+def test_good_passes(tmp_path):
+    done = run(tmp_path, text(passes(zt2=1550, zt_ac=1600)))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1600 / 1550), abs=1e-4)
+
+
+def test_swapped_ratio_gives_the_same_magnitude(tmp_path):
+    high = run(tmp_path, text(passes(zt2=1900, zt_ac=1600)))
+    low = run(tmp_path, text(passes(zt2=1600, zt_ac=1900)))
+    assert figure(high.stdout, "error_db") == pytest.approx(figure(low.stdout, "error_db"), abs=1e-4)
+
+
+def test_low_estimate_beyond_limit_prints_positive(tmp_path):
+    done = run(tmp_path, text(passes(zt1=1000, zt2=1000, zt_ac=1500)))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "error_db") == pytest.approx(3.5218, abs=1e-4)
+
+
+def test_case_file(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "testmode_good.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1480 / 1382.7), abs=1e-4)
+    assert figure(done.stdout, "code_a2") == 14
+
+
+# rejected passes
+
+@pytest.mark.parametrize("changes", [
+    {"fail1": 1}, {"fail2": 1}, {"done1": 0}, {"done2": 0},
+    {"fail2": 1, "zt2_ohm": 4095, "zt_ac_ohm": 4000},
+])
+def test_fail_or_done_low_gives_no_figure(tmp_path, changes):
+    done = run(tmp_path, text(passes(**changes)))
+    assert done.returncode != 0
+    assert "error_db" not in done.stdout
+
+
+def test_code_difference_under_eight_fails(tmp_path):
+    # zt1 600 ohm sets dv2 = 115 mV, which spans 7.2 codes at 1600 ohm
+    done = run(tmp_path, text(passes(zt1=600, zt2=1600, zt_ac=1600)))
+    assert done.returncode != 0
+    assert "under 8" in done.stderr
+
+
+def test_code_difference_of_exactly_eight_passes():
+    # zt1 833 ohm sets dv2 = 160 mV, exactly 8 codes at 1250 ohm
+    values = passes(zt1=833, zt2=1250, zt_ac=1250)
+    assert values["dv2_mv"] == 160
+    codes, error = testmode.judge(values)
+    assert codes == pytest.approx(8.0)
+    assert error == 0
+
+
+def test_second_dv_that_does_not_follow_fails():
+    with pytest.raises(testmode.Invalid):
+        testmode.judge(passes(dv2_mv=300))
+
+
+# missing or garbled input
+
+@pytest.mark.parametrize("name", testmode.REQUIRED)
+def test_each_missing_input_fails(tmp_path, name):
+    values = passes()
+    del values[name]
+    done = run(tmp_path, text(values))
+    assert done.returncode != 0
+    assert "error_db" not in done.stdout
+
+
+@pytest.mark.parametrize("content", [
+    "zt_ac_ohm = 1600\nzt2_ohm = 16OO\n",
+    "zt_ac_ohm 1600\n",
+    "zt_ac_ohm = nan\n",
+    "zt_ac_ohm = 1600\nzt_ac_ohm = 1500\n",
+    "",
+])
+def test_garbled_file_fails(tmp_path, content):
+    done = run(tmp_path, content)
+    assert done.returncode != 0
+    assert "error_db" not in done.stdout
+
+
+@pytest.mark.parametrize("changes", [
+    {"zt2_ohm": 1600.5}, {"zt2_ohm": 5000}, {"zt2_ohm": -3}, {"done2": 0.5},
+    {"zt_ac_ohm": 0}, {"zt_ac_ohm": -1600}, {"out0_v": 0}, {"zt2_ohm": 0},
+])
+def test_out_of_range_values_fail(changes):
+    with pytest.raises(testmode.Invalid):
+        testmode.judge(passes(**changes))
+
+
+def test_missing_file_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+def test_failed_first_pass_is_named_when_the_second_never_ran(tmp_path):
+    values = passes(fail1=1, zt1_ohm=4095)
+    for name in ("dv2_mv", "zt2_ohm", "done2", "fail2"):
+        del values[name]
+    done = run(tmp_path, text(values))
+    assert done.returncode != 0
+    assert "pass 1 ended with fail high" in done.stderr
