@@ -44,9 +44,9 @@ typ: netlists
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 
-# transistors and logic together at typical
-testmode: netlists logic
-	signoff sim $(CONFIG) testmode --corner tt
+# the sequencer on Icarus, then its stock flow
+testmode: logic
+	@echo "make testmode: the stock OpenROAD flow of the sequencer is not built yet, see signoff/pending"; exit 1
 
 # Front-end benches; each stays a failing target until its blocks and bench exist.
 corners mc pex model datasheet:
