@@ -131,3 +131,32 @@ it makes no wrong decision at any corner, ss_cold and 1.08 V included.
 
 **The comparator bench took 179 s** with a 5 ps step. A 0.1 ns step and a seven-step bisection in
 short runs bring it to 12 to 15 s.
+
+## Test mode
+
+**Every estimate reads low.** The DC transimpedance over codes 0 to 15 came to 0.47 to 0.75 dB
+under the AC figure at the four corners (testmode bench, zt_dc). At tt out moves 22.3 mV a code
+below code 8 and 19.3 mV above, about 7% of curvature across the window against the 2 to 3% that
+the error budget gives the driver. The top of the window is where the driver runs out of current:
+its open-circuit level is 0.75 vdd and out sits at 0.5417 vdd, so at 1.08 V only 225 mV separate
+them, and seven codes above mid-scale at 1680 ohm ask for 188 mV of that. The driver's current
+falls from about 9 mA to under 2 mA there.
+
+**The second pass fails at ss_cold.** The first pass spans only 5.7 codes at ss_cold, and code 5
+read below vth_b while it sat 0.77 mV above it, within the comparator's accuracy. zt1 came to 1925
+ohm, 15% high, so dv2 = 370 mV put vth_a 173 mV above out, where code 15 reaches only 156 mV
+because of the compression above. The sequencer sets fail and the bench prints no figure. The
+other corners pass with 0.26 to 0.75 dB. The row stays in signoff/pending. The ways out are a
+flatter Zt over the corners (ss_cold is the highest at 64.5 dBohm), more driver headroom at 1.08
+V, thresholds placed for the uneven swing, or the planned third pass; each needs a look at the
+plan first.
+
+**The test DAC turns on slowly.** Its gate line is parked at vss while the DAC is off, so the
+forced 16 uA first charges every unit's gate and then settles with a tail of 0.3 to 0.45 us. With
+a settle count of 200 clocks the line still drifted 3.2 mV during the search at ss_hot, enough to
+move a code, so the testmode bench uses 250 clocks (1.3 mV at ss_hot). Keeping the reference
+diode-connected in test mode, so that only the switches move, would shorten it.
+
+**out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
+fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
+servo that is still integrating. The cause is not traced yet.
