@@ -51,7 +51,8 @@ fixes are in the plan, and the last column names the bench row or run that now c
      - serious
      - Ten codes or more at the highest-gain corner, thresholds centred on out, comparator
        offset and hold injection budgeted.
-     - Not covered yet (testmode row, 40-sample testmode run).
+     - testmode row at every corner, unmet at ss_cold and listed in signoff/pending. The
+       40-sample testmode run is not covered yet.
    * - R6
      - hold was released only at the end of a normal sequence. With test_en falling mid-sweep and
        the clock stopped, the servo stayed frozen and out sat about 200 mV off.
@@ -72,14 +73,15 @@ fixes are in the plan, and the last column names the bench row or run that now c
        thresholds near 0.7 V.
      - serious
      - Both input pairs see their inputs through matched level shifts.
-     - servo_amp_pm at ss_cold. The comparator sweep and the testmode row are not covered yet.
+     - servo_amp_pm at ss_cold; the comparator bench's common-mode sweep (cm_errors) at every
+       corner, ss_cold included.
    * - R9
      - Servo settling inside the testmode transient cost hours per corner, and an eye run started
        without the mean photocurrent let the servo drift the baseline.
      - serious
      - testmode starts from the operating point at code 8, and eye from the mean photocurrent.
-     - eye row (the PRBS source starts at its mean); CI time printed by .ci/run. testmode not
-       covered yet.
+     - eye row (the PRBS source starts at its mean); the testmode bench starts from the
+       operating point; CI time printed by .ci/run.
    * - R10
      - Five 15 GHz stages behind an 8.8 GHz input pi gave 5.2 GHz at ss_hot after extraction.
      - minor
@@ -90,21 +92,22 @@ fixes are in the plan, and the last column names the bench row or run that now c
      - The error figures had only a maximum, so a large error of the other sign passed.
      - serious
      - Every error figure is a magnitude, taken per run or sample before the worst is picked.
-     - ac.dc_error_mv is printed as a magnitude. The testmode and model measurements are not
-       covered yet.
+     - ac.dc_error_mv and testmode.error_db are magnitudes, and the testmode measurement's tests
+       include an estimate far below the AC figure. The model is not covered yet.
    * - R12
      - The tester was to set its thresholds after hold, but the search starts as soon as hold is
        asserted.
      - serious
      - The tester reads out during the settle count at code 8, before hold.
-     - Icarus case for the settle count. testmode row not covered yet.
+     - Icarus case for the settle count; the testmode bench takes its thresholds from the
+       operating point before hold.
    * - R13
      - out rises with DAC code, while the estimate and the first-code fail assumed it falls, so
        every good part failed.
      - serious
      - Zt_est = dv_mv / (16 uA x (code_a - code_b)), fail when the comparator already reads above
        at code 0, and the Icarus model of out rises with code.
-     - Icarus polarity cases. testmode row not covered yet.
+     - Icarus polarity cases; testmode bench on transistors and logic.
    * - R14
      - Degenerated stages need about 1.4 V, and a self-biased resistor-loaded stage follows the
        supply by 2.7 dB a stage.
@@ -126,13 +129,13 @@ fixes are in the plan, and the last column names the bench row or run that now c
      - serious
      - Thresholds at 7/15 and 8/15 of dv_mv about out, two passes, fail only on a zero code
        difference.
-     - Icarus cases. testmode row not covered yet.
+     - Icarus cases; the testmode bench runs both passes at every corner.
    * - R17
      - At code 8 the DAC sank 128 uA that the servo had to source on top of its trim, railing the
        integrator at ss_hot.
      - serious
      - A matched 8-LSB source from iref_test cancels mid-scale.
-     - Not covered yet (test DAC).
+     - dac bench (midscale_ua within 3.6 uA at every corner); testmode row.
    * - R18
      - Stage 2 at 7.3 mS added as much noise at g1 as the first stage.
      - serious
@@ -154,7 +157,7 @@ fixes are in the plan, and the last column names the bench row or run that now c
      - A saturated zt_ohm of 4095 can land within 1.5 dB of a high Zt by chance.
      - minor
      - The testmode measurement fails whenever fail is high or done is low.
-     - Not covered yet (testmode measurement).
+     - the testmode measurement's tests of fail high and done low.
    * - R22
      - A plain beta multiplier of 0.13 um devices moved g_m R_B by 26% over the corners, 17% of it
        with the supply.
