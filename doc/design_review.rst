@@ -38,7 +38,7 @@ fixes are in the plan, and the last column names the bench row or run that now c
      - serious
      - Every resistor that sets gain or termination is rppd. Degeneration was later withdrawn
        (R14).
-     - zt row at every corner. The testmode row is not covered yet.
+     - zt row at every corner; testmode row.
    * - R4
      - A 15 mS first stage with degeneration referred three times the termination's noise to its
        gate, 4.0 to 5.7 uA in all.
