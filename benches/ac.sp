@@ -5,6 +5,9 @@ vsup vdd 0 {vdd}
 * test mode off: sequencer outputs low, no tester on its pins
 xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
+* starting guesses for the operating point, which can otherwise fall back to a transient one
+.nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62
+
 * photodiode model and test current
 cpd pd 0 300f
 iin 0 pd dc 0 ac 1

@@ -5,6 +5,9 @@ vsupply vdd 0 {vdd}
 * test mode off: sequencer outputs low, no tester on its pins
 xfront pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
+* starting guesses for the operating point, which can otherwise fall back to a transient one
+.nodeset v(xfront.vstar)=0.68 v(xfront.vsink)=0.55 v(pd)=0.68 v(out)=0.62
+
 * photodiode and output load
 cpd pd 0 300f
 rload out vdd 50

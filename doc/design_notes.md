@@ -160,3 +160,15 @@ diode-connected in test mode, so that only the switches move, would shorten it.
 **out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
 fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
 servo that is still integrating. The cause is not traced yet.
+
+## Whole front end
+
+**The test blocks took ss_cold from 8.4 to 6.9 GHz.** The DAC's 10 fF at pd and the comparator's
+dividers at out cost little at tt (9.91 to 9.89 GHz), but ss_cold's response lies close to -3 dB
+over several GHz, so its crossing moved from 8.4 to 6.9 GHz. The bw row still holds, and the 7 GHz
+stretch row is missed at ss_cold only.
+
+**One mismatch sample's operating point fell back to a transient one.** In the first CI run, ss_cold
+sample 28 of the ac bench found its operating point only through ngspice's transient fallback,
+although its figures were sane. Starting guesses (.nodeset) on vstar, vsink, pd and out in the
+front-end benches let every run converge directly; the figures of that sample moved by 0.03 mV.
