@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import noise_contributions as noise  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "noise_small.raw"
+CASE = ROOT / "tests" / "cases" / "noise_small.txt"
 
 
 def test_known_contributions_in_ua():
