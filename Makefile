@@ -1,12 +1,13 @@
 # coqpip build and verification targets
 
 PYTHON ?= python3
+JOBS ?= 8
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 
-.PHONY: all netlists check test logic signoff results typ corners mc pex model testmode datasheet clean
+.PHONY: all netlists check test logic signoff typ corners crossings mc pex model testmode datasheet clean
 
 all: netlists
 
@@ -34,9 +35,17 @@ signoff: netlists
 
 check: netlists test logic signoff
 
-# README's results table, from the last whole sign-off run
-results:
-	$(PYTHON) scripts/results_table.py
+# Figures at the four corners and under mismatch, each written to doc/ and README's table even
+# when a row is missed; the target then fails with the simulator's status.
+corners: netlists
+	rm -rf build/corners
+	signoff sim $(CONFIG) ac noise eye servo replica startup testmode --samples 0 -j $(JOBS) --out build/corners; \
+	status=$$?; $(PYTHON) scripts/results_table.py corners --sim build/corners --output doc/corners.md && exit $$status
+
+mc: netlists
+	rm -rf build/mc
+	signoff sim $(CONFIG) ac testmode --corner ss_cold --samples 40 -j $(JOBS) --out build/mc; \
+	status=$$?; $(PYTHON) scripts/results_table.py mc --sim build/mc --output doc/mismatch.md && exit $$status
 
 # whole front end at typical on the schematic
 typ: netlists
@@ -44,12 +53,16 @@ typ: netlists
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 
+# each block's shortest bench at the crossings of the corners, outside CI
+crossings: netlists
+	$(PYTHON) scripts/crossings.py
+
 # the sequencer on Icarus, then its stock flow
 testmode: logic
 	@echo "make testmode: the stock OpenROAD flow of the sequencer is not built yet, see signoff/pending"; exit 1
 
 # Front-end benches; each stays a failing target until its blocks and bench exist.
-corners mc pex model datasheet:
+pex model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -261,7 +261,7 @@ def lowest_above(found, sel):
 
 
 def one_pass(settings, image, number, out0, dv_mv):
-    vth_a, vth_b = measure.thresholds(out0, dv_mv)
+    vth_a, vth_b = measure.thresholds(out0, dv_mv, number)
     saved = " ".join([f"v({name}_drive)" for name in DRIVEN] + [f"v({name}_level)" for name in READOUT])
     end = FIRST_EDGE + (DONE_EDGE + SETTLE + 2) * PERIOD
     name = f"pass{number}"

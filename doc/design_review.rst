@@ -171,3 +171,51 @@ Cases from the second review of the plan
 Three cases were filed against the plan after the second review. They are the same faults as R11,
 R12 and R13 above and are covered there: error figures taken as magnitudes (R11), the tester's
 thresholds set during the settle count before hold (R12), and out rising with DAC code (R13).
+
+Review of the driver split and the tester's thresholds
+------------------------------------------------------
+
+After the first whole-front-end runs, Zt sat under its 62 dBohm target at ss_hot and ff_cold, and
+the second test pass failed at ss_cold because code 15 no longer reached vth_a. Two changes were
+proposed. The back-termination became unequal (91 ohm to vdd and 111 ohm to vss, still 50 ohm),
+which raises out's open-circuit level from 0.75 to 0.775 vdd, the driver's headroom by 12% and Zt
+by about 1 dB, with the driver widened from 220 to 245 um to stay at density J. The tester's
+first pass was widened, and its second pass moved down to 2/5 of dv_mv above out and 3/5 below.
+One reviewer new to the plan read the specification and the changed plan, worked the cases below
+by hand and simulated nothing. The unequal split, the driver's density, power (+0.65 mW), the
+servo's crossover (1.12 MHz) and the register widths held in its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A first pass of 242 mV at 2/5 and 3/5 puts vth_b 145 mV under out, below what code 0
+       reaches for any Zt under 61.1 dBohm. A part between 60 and 61 dBohm meets the zt row but
+       ends its first pass with fail set, so it gets no estimate.
+     - serious
+     - The first pass keeps the 7/15 and 8/15 split and uses 200 mV. A model of the measured
+       compression (7 codes above code 8 reach 5.8 small-signal codes at ss_cold), with the
+       comparator 1 or 2 mV off either way, gave two valid passes from 60 to 66.5 dBohm.
+     - testmode row at every corner; the 40-sample testmode run of ``make mc``.
+   * - R24
+     - The change allowed a second pass of 13.6 codes, 8.2 codes under code 8, but code 0 lies
+       only 8.07 small-signal codes under it.
+     - minor
+     - With the compression the first estimate reads low rather than high, so the second pass
+       spans at most about 12.7 codes. The testmode bench prints both passes' codes, so the
+       margin to codes 0 and 15 can be read at each corner.
+     - testmode row at every corner.
+   * - R25
+     - The window's curvature biases the second pass by about -5.5% at ss_cold, not 2 to 3%. With
+       out 60 mV high in a mismatch sample, the sum of the terms reaches -15.5 to -18.1% against
+       the -15.9% of 1.5 dB.
+     - minor
+     - Curvature is budgeted at 5.5%. The testmode run over 40 mismatch samples records the worst
+       error and its sample; a miss there is listed.
+     - the 40-sample testmode run of ``make mc``.

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Write the results of the last whole sign-off run into README.md."""
+"""Results tables from `make corners` and `make mc`, and README's block made from them."""
 import argparse
+import csv
 import hashlib
-import json
+import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
+INPUTS = ["cells", "spice", "benches", "rtl", "tb", "scripts", "signoff", "layout", "Makefile"]
 STAGES = [
     ("gain_in_db", "input (pd to g1, dBohm)"),
     ("gain1_db", "stage 1"),
@@ -20,7 +23,6 @@ STAGES = [
     ("zt_db", "zt_db"),
     ("bw_ghz", "bw_ghz"),
 ]
-
 BIAS = [
     ("gmrb", "g_m R_B of the reference device"),
     ("j_ua_um", "J (uA/um)"),
@@ -33,81 +35,244 @@ class ResultsError(Exception):
     pass
 
 
-def run_id(report):
-    # the run is named by what went into it: every input file's hash
-    inputs = report.get("inputs")
-    if not inputs:
-        raise ResultsError("the report lists no inputs")
-    text = "\n".join(f"{path} {digest}" for path, digest in sorted(inputs.items()))
-    return hashlib.sha256(text.encode()).hexdigest()[:12]
+def run_id(root):
+    # a run is named by the design and benches that went into it
+    digest = hashlib.sha256()
+    files = []
+    for name in INPUTS:
+        path = Path(root) / name
+        files += [path] if path.is_file() else sorted(p for p in path.rglob("*") if p.is_file())
+    if not files:
+        raise ResultsError(f"{root}: no design files to name the run by")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:12]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: missing")
+    with path.open(newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise ResultsError(f"{path}: not a sign-off values table")
+    for row in rows:
+        try:
+            row["value"] = float(row["value"])
+        except ValueError:
+            raise ResultsError(f"{path}: {row['row']} at {row['where']} has no number") from None
+        if not math.isfinite(row["value"]):
+            raise ResultsError(f"{path}: {row['row']} at {row['where']} is not finite")
+    return rows
+
+
+def read_limits(path):
+    spec = tomllib.loads(Path(path).read_text())
+    return {row["name"]: row for row in spec.get("spec", [])}
+
+
+def worse(row, a, b):
+    # the worse of two figures against the row's bar
+    return min(a, b) if "min" in row else max(a, b)
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def corners_table(values, limits):
+    figures = {}
+    netlists = {}
+    for entry in values:
+        corner = entry["where"].split()[0]
+        if corner not in CORNERS or "sample" in entry["where"]:
+            continue
+        row = limits.get(entry["row"])
+        if row is None or "samples" in row:
+            continue
+        key = (entry["row"], corner)
+        figures[key] = entry["value"] if key not in figures else worse(row, figures[key], entry["value"])
+        netlists.setdefault(entry["row"], set()).add(entry["netlist"])
+
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, row in limits.items():
+        if "samples" in row or name not in netlists:
+            continue
+        cells = []
+        missed = []
+        for corner in CORNERS:
+            if corner not in row.get("corners", CORNERS):
+                cells.append("-")
+            elif (name, corner) not in figures:
+                cells.append("no figure")
+                missed.append(corner)
+            else:
+                value = figures[(name, corner)]
+                cells.append(f"{value:.4g}")
+                if not meets(row, value):
+                    missed.append(corner)
+        if row.get("stretch"):
+            status = "stretch, missed at " + ", ".join(missed) if missed else "stretch, met"
+        else:
+            status = "missed at " + ", ".join(missed) if missed else "met"
+        lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {', '.join(sorted(netlists[name]))} | {status} |")
+    return lines
 
 
 def read_figures(log, names):
-    text = Path(log).read_text()
+    text = Path(log).read_text() if Path(log).is_file() else ""
     figures = {}
     for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if not match:
             raise ResultsError(f"{log}: no {name}")
-        figures[name] = float(match.group(1))
+        try:
+            figures[name] = float(match.group(1))
+        except ValueError:
+            raise ResultsError(f"{log}: {name} is no number") from None
     return figures
 
 
-def corner_table(spec_dir, bench, rows, heading, digits):
+def bench_table(spec, bench, rows, heading, digits):
     names = [name for name, _ in rows]
-    columns = {corner: read_figures(spec_dir / bench / corner / "run.log", names) for corner in CORNERS}
-    lines = [f"| {heading} | " + " | ".join(CORNERS) + " |",
-             "|---|" + "---|" * len(CORNERS)]
+    columns = {corner: read_figures(spec / bench / corner / "run.log", names) for corner in CORNERS}
+    lines = [f"| {heading} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name, label in rows:
         lines.append(f"| {label} | " + " | ".join(f"{columns[c][name]:.{digits}f}" for c in CORNERS) + " |")
     return lines
 
 
-def block(build):
-    build = Path(build)
-    report_path = build / "report.json"
-    table_path = build / "spec" / "table.md"
-    for path in (report_path, table_path):
-        if not path.is_file():
-            raise ResultsError(f"{path}: missing; run `signoff run signoff/coqpip.toml` first")
-    report = json.loads(report_path.read_text())
-    if not report.get("verdict"):
-        raise ResultsError(f"{report_path}: no verdict")
-    table = table_path.read_text().strip().splitlines()
-    if len(table) < 3 or not table[0].startswith("| Row |"):
-        raise ResultsError(f"{table_path}: not a sign-off table")
+def sample_number(where):
+    match = re.search(r"sample (\d+)", where)
+    return int(match.group(1)) if match else None
 
-    ident = run_id(report)
-    lines = [BEGIN,
-             f"Generated by scripts/results_table.py from the whole run `signoff run signoff/coqpip.toml`, "
-             f"run {ident} (a hash of the inputs listed in its report.json), verdict {report['verdict']}. "
-             "Every figure comes from the schematic with estimated wire loads; no layout is extracted yet.",
-             ""]
-    lines += table
+
+def mismatch_table(values, limits, spec, samples):
+    lines = ["| Row | Limit | Worst | Sample | Samples with a figure | Status |", "|---|---|---|---|---|---|"]
+    for name in ("mc_zt", "mc_dc"):
+        row = limits[name]
+        entries = [e for e in values if e["row"] == name and sample_number(e["where"])]
+        if not entries:
+            raise ResultsError(f"no samples of {name}")
+        worst = entries[0]
+        for entry in entries[1:]:
+            if worse(row, entry["value"], worst["value"]) != worst["value"]:
+                worst = entry
+        status = "met" if all(meets(row, e["value"]) for e in entries) and len(entries) == samples else "missed"
+        lines.append(f"| {name} | {limit_text(row)} | {worst['value']:.4g} | {sample_number(worst['where'])} "
+                     f"| {len(entries)} of {samples} | {status} |")
+
+    # the test mode is not a locked row under mismatch: its record is read from each sample's log
+    row = limits["testmode"]
+    errors = {}
+    misses = {}
+    for number in range(1, samples + 1):
+        folder = spec / "testmode" / f"ss_cold_sample_{number}"
+        log = folder / "command.log"
+        if not log.is_file():
+            raise ResultsError(f"{log}: missing")
+        text = log.read_text()
+        match = re.search(r"^error_db\s*=\s*(\S+)", text, re.M)
+        if match:
+            errors[number] = float(match.group(1))
+        else:
+            reason = re.search(r"^testmode: no figure, (.*)$", text, re.M)
+            misses[number] = reason.group(1) if reason else "no figure and no reason in the log"
+    if errors:
+        worst = max(errors, key=errors.get)
+        worst_text = f"{errors[worst]:.3g} | {worst}"
+    else:
+        worst_text = "no figure | -"
+    over = [n for n, e in errors.items() if not meets(row, e)]
+    status = "met" if not over and not misses else f"missed in {len(over) + len(misses)} samples"
+    lines.append(f"| testmode (record) | {limit_text(row)} | {worst_text} | {len(errors)} of {samples} | {status} |")
+    for number, reason in sorted(misses.items()):
+        lines.append(f"| | | no figure | {number} | | {reason} |")
+    return lines
+
+
+def corners_doc(sim, limits, root):
+    spec = Path(sim) / "spec"
+    values = read_values(spec / "values.csv")
+    ident = run_id(root)
+    lines = ["# Figures at the four corners", "",
+             f"Generated by scripts/results_table.py from `make corners`, run {ident} (a hash of the design "
+             "and bench files that went into it). Each figure is the worst at its corner, supply points "
+             "included, with no mismatch. The Netlist column says whether the figure comes from the "
+             "schematic or the extracted layout.", ""]
+    lines += corners_table(values, limits)
     lines += ["", f"Each stage's gain from the ac bench of run {ident}:", ""]
-    lines += corner_table(build / "spec", "ac", STAGES, "Gain at 100 MHz (dB)", 2)
+    lines += bench_table(spec, "ac", STAGES, "Gain at 100 MHz (dB)", 2)
     lines += ["", f"The bias from the replica bench of run {ident}:", ""]
-    lines += corner_table(build / "spec", "replica", BIAS, "Bias", 3)
+    lines += bench_table(spec, "replica", BIAS, "Bias", 3)
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_doc(sim, limits, root, samples):
+    spec = Path(sim) / "spec"
+    values = read_values(spec / "values.csv")
+    ident = run_id(root)
+    lines = ["# Mismatch at ss_cold", "",
+             f"Generated by scripts/results_table.py from `make mc`, run {ident} (a hash of the design and "
+             f"bench files that went into it): the ac and testmode benches over {samples} fixed-seed "
+             "mismatch samples at ss_cold (slow, 1.08 V, 0 C), with the servo closed and no trim.", ""]
+    lines += mismatch_table(values, limits, spec, samples)
+    return "\n".join(lines) + "\n"
+
+
+def readme_block(docs):
+    lines = [BEGIN]
+    for doc in docs:
+        text = Path(doc).read_text() if Path(doc).is_file() else ""
+        body = text.split("\n", 2)[2] if text.startswith("# ") else ""
+        if "run " not in body:
+            raise ResultsError(f"{doc}: missing or not generated; run make corners and make mc")
+        lines += [f"From {doc}:", "", body.strip(), ""]
     lines.append(END)
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--build", default="build/signoff/coqpip")
+    parser.add_argument("what", choices=["corners", "mc"])
+    parser.add_argument("--sim", required=True, help="the folder that signoff sim wrote")
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--limits", default="signoff/coqpip.limits.toml")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--docs", nargs="+", default=["doc/corners.md", "doc/mismatch.md"])
     args = parser.parse_args(argv)
     try:
-        text = Path(args.readme).read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1:
+        limits = read_limits(args.limits)
+        if args.what == "corners":
+            text = corners_doc(args.sim, limits, args.root)
+        else:
+            text = mismatch_doc(args.sim, limits, args.root, args.samples)
+        Path(args.output).write_text(text)
+
+        readme = Path(args.readme).read_text()
+        if readme.count(BEGIN) != 1 or readme.count(END) != 1:
             raise ResultsError(f"{args.readme}: needs exactly one results block")
-        new = block(args.build)
-    except (ResultsError, OSError, ValueError) as error:
+        block = readme_block(args.docs)
+    except (ResultsError, OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN)
+    head, rest = readme.split(BEGIN)
     _, tail = rest.split(END)
-    Path(args.readme).write_text(head + new + tail)
+    Path(args.readme).write_text(head + block + tail)
     return 0
 
 

@@ -6,7 +6,7 @@ import math
 import sys
 
 LSB_UA = 16
-FIRST_DV_MV = 154
+FIRST_DV_MV = 200
 SECOND_CODES = 12
 LEAST_CODES = 8
 FULL_SCALE_OHM = 4095
@@ -25,10 +25,18 @@ def second_dv_mv(zt1_ohm):
     return round(SECOND_CODES * LSB_UA * zt1_ohm / 1e3)
 
 
-def thresholds(out0_v, dv_mv):
-    """vth_a and vth_b about out at code 8, which leaves 7 codes above and 8 below."""
+# share of dv_mv above and below out at code 8, by pass
+SPLIT = {1: (7 / 15, 8 / 15), 2: (2 / 5, 3 / 5)}
+
+
+def thresholds(out0_v, dv_mv, number):
+    """vth_a and vth_b about out at code 8, for pass 1 or 2.
+
+    Code 8 leaves 7 codes above and 8 below. The second pass sits lower than that, because
+    the driver's current falls above code 8 and compresses the top of the window."""
+    above, below = SPLIT[number]
     dv = dv_mv * 1e-3
-    return out0_v + 7 / 15 * dv, out0_v - 8 / 15 * dv
+    return out0_v + above * dv, out0_v - below * dv
 
 
 def code_difference(dv_mv, zt_ohm):

@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -6,71 +5,191 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import results_table  # noqa: E402
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| transimpedance | at least 60 | 61.5 | dBohm | ff_cold | 61.5 | 64.5 | met on the schematic |
+LIMITS = """
+[[spec]]
+name = "zt"
+figure = "ac.zt_db"
+min = 60
+unit = "dBohm"
+
+[[spec]]
+name = "noise"
+figure = "noise.irn_ua"
+max = 5
+corners = ["ss_hot"]
+
+[[spec]]
+name = "startup"
+figure = "startup.bias_ua"
+min = 10
+
+[[spec]]
+name = "bw_stretch"
+figure = "ac.bw_ghz"
+min = 7
+stretch = true
+
+[[spec]]
+name = "mc_zt"
+figure = "ac.zt_db"
+min = 58
+samples = 3
+corners = ["ss_cold"]
+
+[[spec]]
+name = "mc_dc"
+figure = "ac.dc_error_mv"
+max = 60
+samples = 3
+corners = ["ss_cold"]
+
+[[spec]]
+name = "testmode"
+figure = "testmode.error_db"
+max = 1.5
+"""
+
+CORNER_VALUES = """row,where,value,unit,netlist
+zt,tt,63.0,dBohm,schematic
+zt,ss_hot,59.5,dBohm,schematic
+zt,ff_cold,62.0,dBohm,schematic
+zt,ss_cold,65.0,dBohm,schematic
+noise,ss_hot,2.8,uA,schematic
+startup,tt vdd=1.08,30,uA,schematic
+startup,tt vdd=1.32,20,uA,schematic
+startup,ss_hot vdd=1.08,15,uA,schematic
+startup,ss_hot vdd=1.32,25,uA,schematic
+startup,ff_cold vdd=1.08,40,uA,schematic
+startup,ff_cold vdd=1.32,41,uA,schematic
+bw_stretch,tt,9.5,GHz,schematic
+bw_stretch,ss_hot,6.5,GHz,schematic
+bw_stretch,ff_cold,10,GHz,schematic
+bw_stretch,ss_cold,8,GHz,schematic
+"""
+
+MC_VALUES = """row,where,value,unit,netlist
+mc_zt,ss_cold sample 1,63.0,dBohm,schematic
+mc_zt,ss_cold sample 2,59.0,dBohm,schematic
+mc_zt,ss_cold sample 3,61.0,dBohm,schematic
+mc_dc,ss_cold sample 1,5,mV,schematic
+mc_dc,ss_cold sample 2,25,mV,schematic
+mc_dc,ss_cold sample 3,12,mV,schematic
 """
 
 
-def make_build(tmp_path, corners=results_table.CORNERS):
-    build = tmp_path / "build"
-    (build / "spec").mkdir(parents=True)
-    (build / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {"a.sp": "01", "b.sp": "02"}}))
-    (build / "spec" / "table.md").write_text(TABLE)
+def make_project(tmp_path, values=CORNER_VALUES):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "a.sch").write_text("v {}\n")
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    spec = tmp_path / "sim" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(values)
     for bench, rows in (("ac", results_table.STAGES), ("replica", results_table.BIAS)):
-        for number, corner in enumerate(corners):
-            folder = build / "spec" / bench / corner
+        for number, corner in enumerate(results_table.CORNERS):
+            folder = spec / bench / corner
             folder.mkdir(parents=True)
             lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(rows)]
             folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
-    return build
+    (tmp_path / "README.md").write_text("intro\n<!-- results: begin -->\nstale\n<!-- results: end -->\ntail\n")
+    return tmp_path
 
 
-def make_readme(tmp_path, text="intro\n<!-- results: begin -->\nstale text\n<!-- results: end -->\ntail\n"):
-    readme = tmp_path / "README.md"
-    readme.write_text(text)
-    return readme
+def make_mc(tmp_path, errors=("0.4", "1.2", None)):
+    spec = tmp_path / "mc" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(MC_VALUES)
+    for number, error in enumerate(errors, 1):
+        folder = spec / "testmode" / f"ss_cold_sample_{number}"
+        folder.mkdir(parents=True)
+        text = f"error_db = {error}\n" if error else "testmode: no figure, pass 2 ended with fail high\n"
+        (folder / "command.log").write_text(text)
 
 
-def test_block_replaced(tmp_path):
-    build, readme = make_build(tmp_path), make_readme(tmp_path)
-    assert results_table.main(["--build", str(build), "--readme", str(readme)]) == 0
-    text = readme.read_text()
-    assert text.startswith("intro\n") and text.endswith("tail\n")
-    assert "stale text" not in text
-    assert "| transimpedance | at least 60 | 61.5 |" in text
+def arguments(project, what, sim, output):
+    return [what, "--sim", str(project / sim), "--output", str(project / output),
+            "--limits", str(project / "limits.toml"), "--root", str(project), "--samples", "3",
+            "--readme", str(project / "README.md"),
+            "--docs", str(project / "corners.md"), str(project / "mismatch.md")]
+
+
+def both(project):
+    make_mc(project)
+    first = results_table.main(arguments(project, "corners", "sim", "corners.md"))
+    second = results_table.main(arguments(project, "mc", "mc", "mismatch.md"))
+    return first, second
+
+
+def row_of(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"| {name} |")]
+    assert len(lines) == 1, text
+    return lines[0]
+
+
+def test_corner_rows(tmp_path):
+    project = make_project(tmp_path)
+    assert both(project)[1] == 0
+    text = (project / "corners.md").read_text()
+    assert row_of(text, "zt") == "| zt | >= 60 dBohm | 63 | 59.5 | 62 | 65 | schematic | missed at ss_hot |"
+    assert row_of(text, "noise") == "| noise | <= 5 | - | 2.8 | - | - | schematic | met |"
+    assert "stretch, missed at ss_hot" in row_of(text, "bw_stretch")
     # stage 1 is the second figure: tt 0.25, ss_hot 1.25, ff_cold 2.25, ss_cold 3.25
     assert "| stage 1 | 0.25 | 1.25 | 2.25 | 3.25 |" in text
-    assert "| J (uA/um) | 0.250 | 1.250 | 2.250 | 3.250 |" in text
-    assert "verdict OPEN" in text
+
+
+def test_worst_supply_point_either_order(tmp_path):
+    project = make_project(tmp_path)
+    both(project)
+    # tt's lower figure comes second, ss_hot's first
+    row = row_of((project / "corners.md").read_text(), "startup")
+    assert row.startswith("| startup | >= 10 | 20 | 15 | 40 | no figure |")
+    assert row.endswith("missed at ss_cold |")
+
+
+def test_mismatch_worst_sample(tmp_path):
+    project = make_project(tmp_path)
+    both(project)
+    text = (project / "mismatch.md").read_text()
+    assert row_of(text, "mc_zt") == "| mc_zt | >= 58 | 59 | 2 | 3 of 3 | met |"
+    assert row_of(text, "mc_dc") == "| mc_dc | <= 60 | 25 | 2 | 3 of 3 | met |"
+    assert "| testmode (record) | <= 1.5 | 1.2 | 2 | 2 of 3 | missed in 1 samples |" in text
+    assert "| | | no figure | 3 | | pass 2 ended with fail high |" in text
+
+
+def test_readme_block(tmp_path):
+    project = make_project(tmp_path)
+    assert both(project) == (1, 0)  # the first README update lacks mismatch.md
+    text = (project / "README.md").read_text()
+    assert text.startswith("intro\n") and text.endswith("tail\n") and "stale" not in text
+    assert "| mc_zt |" in text and "| zt |" in text
 
 
 def test_run_named_by_its_inputs(tmp_path):
-    first = results_table.run_id({"inputs": {"a.sp": "01", "b.sp": "02"}})
-    reordered = results_table.run_id({"inputs": {"b.sp": "02", "a.sp": "01"}})
-    changed = results_table.run_id({"inputs": {"a.sp": "01", "b.sp": "03"}})
-    assert first == reordered and first != changed
+    project = make_project(tmp_path)
+    first = results_table.run_id(project)
+    (project / "cells" / "a.sch").write_text("v {changed}\n")
+    assert results_table.run_id(project) != first
 
 
-def test_missing_corner_fails(tmp_path):
-    build, readme = make_build(tmp_path, corners=["tt", "ss_hot", "ff_cold"]), make_readme(tmp_path)
-    assert results_table.main(["--build", str(build), "--readme", str(readme)]) == 1
-    assert "stale text" in readme.read_text()
+def test_garbled_value_fails(tmp_path):
+    project = make_project(tmp_path, CORNER_VALUES.replace("63.0", "x"))
+    assert both(project)[0] == 1
+    assert not (project / "corners.md").exists()
 
 
-def test_missing_report_fails(tmp_path):
-    build, readme = make_build(tmp_path), make_readme(tmp_path)
-    (build / "report.json").unlink()
-    assert results_table.main(["--build", str(build), "--readme", str(readme)]) == 1
+def test_missing_values_fail(tmp_path):
+    project = make_project(tmp_path)
+    (project / "sim" / "spec" / "values.csv").unlink()
+    assert both(project)[0] == 1
 
 
-def test_garbled_figure_fails(tmp_path):
-    build, readme = make_build(tmp_path), make_readme(tmp_path)
-    log = build / "spec" / "ac" / "tt" / "run.log"
-    log.write_text(log.read_text().replace("gain2_db = ", "gain2_db = x"))
-    assert results_table.main(["--build", str(build), "--readme", str(readme)]) == 1
+def test_missing_stage_figure_fails(tmp_path):
+    project = make_project(tmp_path)
+    log = project / "sim" / "spec" / "ac" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("gain2_db = ", "gain2 = "))
+    assert both(project)[0] == 1
 
 
-def test_readme_without_block_fails(tmp_path):
-    build, readme = make_build(tmp_path), make_readme(tmp_path, "no block here\n")
-    assert results_table.main(["--build", str(build), "--readme", str(readme)]) == 1
+def test_missing_testmode_log_fails(tmp_path):
+    project = make_project(tmp_path)
+    make_mc(project, errors=("0.4", "1.2"))
+    assert results_table.main(arguments(project, "mc", "mc", "mismatch.md")) == 1

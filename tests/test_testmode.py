@@ -16,7 +16,7 @@ SCRIPT = ROOT / "scripts" / "testmode.py"
 def passes(zt1=1500, zt2=1600, zt_ac=1600, **changes):
     """A good pair of passes, the second one's dv_mv following from the first estimate."""
     values = {"out0_v": 0.65, "zt_ac_ohm": zt_ac,
-              "dv1_mv": 154, "zt1_ohm": zt1, "done1": 1, "fail1": 0,
+              "dv1_mv": testmode.FIRST_DV_MV, "zt1_ohm": zt1, "done1": 1, "fail1": 0,
               "dv2_mv": testmode.second_dv_mv(zt1), "zt2_ohm": zt2, "done2": 1, "fail2": 0}
     values.update(changes)
     return values
@@ -64,9 +64,20 @@ def test_second_pass_dv():
 
 
 def test_thresholds_straddle_out():
-    vth_a, vth_b = testmode.thresholds(0.65, 150)
+    vth_a, vth_b = testmode.thresholds(0.65, 150, 1)
     assert vth_a == pytest.approx(0.72)
     assert vth_b == pytest.approx(0.57)
+
+
+def test_second_pass_sits_lower():
+    vth_a, vth_b = testmode.thresholds(0.65, 250, 2)
+    assert vth_a == pytest.approx(0.75)
+    assert vth_b == pytest.approx(0.50)
+
+
+def test_no_third_pass():
+    with pytest.raises(KeyError):
+        testmode.thresholds(0.65, 150, 3)
 
 
 # whole measurement on a results file
@@ -93,8 +104,8 @@ def test_case_file(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "testmode_good.txt")],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1480 / 1382.7), abs=1e-4)
-    assert figure(done.stdout, "code_a2") == 14
+    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1385 / 1300), abs=1e-4)
+    assert figure(done.stdout, "code_a2") == 13
 
 
 # rejected passes

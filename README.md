@@ -14,11 +14,11 @@ on the output, so a tester can estimate the transimpedance without light.
 ```
             vdd        vdd  vdd                      vdd   vdd (receiver)
              |          |    |                        |     |
-           R_MT      R1+L1  R2+L2       ...        100 ohm 50 ohm
+           R_MT      R1+L1  R2+L2       ...         91 ohm 50 ohm
              |          |    |                        |     |
  pd o--+-----+--L_M-- g1-[S1]-d1-L3-g2-[S2]-[S3]-[S4]-g5-[driver]-+-- out
  300fF |     |          |                             |
- (bench)   R_MB       sink (gate vsink)            100 ohm
+ (bench)   R_MB       sink (gate vsink)            111 ohm
        |     |                                        |
       gnd  diode    trim <--- servo integrator <--- out, vref = 0.5417 vdd
             vss     test DAC (test mode)             comparator (test mode)
@@ -32,7 +32,7 @@ on the output, so a tester can estimate the transimpedance without light.
 | input_term | 50 ohm termination whose low side is a diode matched to the gain devices, so pd sits near V*_ref |
 | first_stage | 100 um PIP stage sized for noise |
 | gain_stage | 10 um slice of a PIP stage; stages 2, 3 and 4 are 5, 6 and 12 slices |
-| driver | 220 um output stage, back-termination split 100 ohm to vdd and 100 ohm to vss |
+| driver | 245 um output stage, back-termination split 91 ohm to vdd and 111 ohm to vss |
 | servo | two-stage Miller integrator with hold, divided sense, two-sided trim into pd |
 | sequencer (rtl/) | test sequence and transimpedance estimate |
 
@@ -105,7 +105,9 @@ The bias from the replica bench of run 214308e6cdf5:
 |---|---|
 | `make typ` | the whole front end at typical on the schematic: ac, noise and the PRBS7 eye |
 | `make check` | netlists every cell from its schematic, runs pytest and the Icarus benches of the sequencer, then `signoff run signoff/coqpip.toml` whole |
-| `make results` | writes the table above from the last whole sign-off run |
+| `make corners` | the ac, noise, eye, servo, replica, startup and testmode benches at the four corners, written to doc/corners.md and the table above |
+| `make mc` | the ac and testmode benches over 40 fixed-seed mismatch samples at ss_cold, written to doc/mismatch.md and the table above |
+| `make crossings` | each block's shortest bench at the crossings of the corners, written to doc/crossings.md (outside CI) |
 
 `make check` is the test command, and CI runs it through `.ci/run`.
 

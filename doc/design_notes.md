@@ -168,6 +168,22 @@ dividers at out cost little at tt (9.91 to 9.89 GHz), but ss_cold's response lie
 over several GHz, so its crossing moved from 8.4 to 6.9 GHz. The bw row still holds, and the 7 GHz
 stretch row is missed at ss_cold only.
 
+**Zt sat under its 62 dBohm target at ss_hot and ff_cold** (61.90 and 61.59 dBohm, with 2.92 dB
+of spread). The driver is the one element whose gain follows the supply, because its gate sits at
+V*_ref and its gain is (g_m/I) times the headroom above out. The back-termination was made
+unequal, 91 ohm to vdd and 111 ohm to vss, which keeps 50 ohm and raises the headroom by 12%, and
+the driver was widened from 220 to 245 um to stay at density J. The ac bench (signoff sim, four
+corners, no mismatch) then gave 63.65, 62.71, 62.46 and 65.32 dBohm at tt, ss_hot, ff_cold and
+ss_cold.
+
+**The wider driver cut ss_cold's bandwidth to 4.7 GHz.** Its gate and Miller capacitance slowed
+stage 4, and ss_cold's response already hovered near -3 dB from 4 to 8 GHz, because rppd's wcs
+corner raises R^2 C1 by about 20% against the fixed coils. A 13th and a 14th slice in stage 4 gave
+4.6 to 6.1 GHz depending on the coils, so we kept 12 slices and searched the coils over the four
+corners, allowing ff_cold to peak by up to 2.5 dB. Raising L_M and the L2 coils by about 10% and
+stage 3's L3 by 10% gave 8.5 GHz at ss_cold with 2.4 dB of peaking at ff_cold, whose eye then
+opened to 237 mV (eye bench at ff_cold).
+
 **One mismatch sample's operating point fell back to a transient one.** In the first CI run, ss_cold
 sample 28 of the ac bench found its operating point only through ngspice's transient fallback,
 although its figures were sane. Starting guesses (.nodeset) on vstar, vsink, pd and out in the
