@@ -151,6 +151,16 @@ flatter Zt over the corners (ss_cold is the highest at 64.5 dBohm), more driver 
 V, thresholds placed for the uneven swing, or the planned third pass; each needs a look at the
 plan first.
 
+The plan was changed and reviewed (doc/design_review.rst, R23 to R25). The driver's headroom grew
+by 12% with the unequal back-termination, which leaves the compression in codes as it was, and the
+tester's settings changed: the first pass uses 200 mV (9 codes at 62 dBohm, 6.3 at 66 dBohm) with
+the 7/15 and 8/15 split, and the second pass places vth_a 2/5 of dv_mv above out and vth_b 3/5
+below, so its window sits lower where the codes are stretched. The reviewer showed that a 242 mV
+first pass at 2/5 and 3/5 would have failed every part under 61.1 dBohm. With the change, the
+testmode bench at ss_cold (signoff sim, no mismatch) gave zt1 = zt2 = 1786 ohm against 1852.6 ohm
+at 100 MHz, 12 codes in the second pass (codes 2 to 14) and an error of 0.32 dB, where it had
+failed before. This was the first attempt on the circuit and the tester's settings.
+
 **The test DAC turns on slowly.** Its gate line is parked at vss while the DAC is off, so the
 forced 16 uA first charges every unit's gate and then settles with a tail of 0.3 to 0.45 us. With
 a settle count of 200 clocks the line still drifted 3.2 mV during the search at ss_hot, enough to
@@ -160,6 +170,32 @@ diode-connected in test mode, so that only the switches move, would shorten it.
 **out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
 fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
 servo that is still integrating. The cause is not traced yet.
+
+## Crossings
+
+The crossings of the corners (doc/crossings.md, run 82e0c97556ec of `make crossings`, made before
+the driver change above) found three faults that the four corners hide.
+
+**The replica loop loses lock at ss_hot_bcs** (slow, 1.08 V, 100 C, rppd bcs). The reference
+device's current goes as g_m^2/k' with g_m set by 1/R_B, so a low R_B raises the gain devices'
+current by about 23% while the loads' current rises only with 1/R_L and falls with the higher
+V*_ref. In hand runs with 0 V sources in the replica, the replica sink carried 43.5 uA (20.5% of
+the device) at ss_hot but 1.5 uA (0.5%) at ss_hot_bcs, vsink sat at 0.22 V, the replica drain 14
+mV low, Zt fell to 52.5 dBohm and the servo railed sourcing. Not mended yet. A gain stage's gain is
+(g_m/I)(1 - s)(vdd - V*) for a sink share s, so at a fixed density the share can only grow at the
+cost of gain. A lower density with wider devices costs bandwidth, and a small PMOS bleed source at
+each drain, mirrored from the beta multiplier's current, would let the sink keep a share that
+tracks the device. Either changes the plan and needs its review first.
+
+**The servo runs out of sinking range at ff_cold_wcs** (fast, 1.32 V, 0 C, rppd wcs). pd's
+untrimmed level sits 57 mV above V*_ref there, which needs -1.10 mA of trim, while the sink rails
+at -0.93 mA with its 250 ohm degeneration at wcs. out then sat 219 mV low and the servo loop had
+no crossing. The crossings also ask +0.56 mA at ff_hot_lv and -0.61 mA at ss_cold_hv.
+
+**Zt fell to 59.4 dBohm at ff_hot_lv** (fast, 1.08 V, 100 C, rppd bcs), because the driver's gain
+falls with the supply and the temperature (3.0 dB against 4.9 dB at tt) and the input gives 0.75
+dB less with rppd at bcs. The driver change above adds about 1 dB at every corner; the crossing is
+run again on the final design.
 
 ## Whole front end
 
