@@ -219,3 +219,58 @@ servo's crossover (1.12 MHz) and the register widths held in its cases.
      - Curvature is budgeted at 5.5%. The testmode run over 40 mismatch samples records the worst
        error and its sample; a miss there is listed.
      - the 40-sample testmode run of ``make mc``.
+
+Review of a bleed source at each stage drain
+--------------------------------------------
+
+The crossings of the corners showed that the replica loop loses lock at ss_hot_bcs (slow, 1.08 V,
+100 C, rppd bcs), because the gain devices' current follows 1/R_B^2 while the loads' follows
+1/R_L, so the sinks run out of current. The proposed fix gives each stage drain (and the
+replica's) a long-channel PMOS source carrying a fixed share of the device current, its gate line
+vbleed taken from a copy of the beta multiplier's current, so that the sink's share tracks the
+device. One reviewer new to the plan read the specification and the changed plan, worked the cases
+below by hand and simulated nothing. The bleed's tracking over R_B's corner, the sink's share at
+every corner and crossing (25.5% at ss_hot_bcs, 175% at ff_cold), the headroom at ss_cold, the
+power (about +4.3 mW), the replica loop's start-up and the trim held in its cases. The change is
+not built yet, so none of these cases is covered yet; the crossing stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A bleed share of 25% at an overdrive of 0.25 V set at tt grows to 0.29 to 0.32 V at
+       ss_hot_bcs, where its drain at V*_ref leaves V_SD = 0.345 V, so 30 to 53 mV of margin,
+       and each 0.1 of g_ds/g_m of the bleed costs about 5.5% of a stage's gain.
+     - serious
+     - A share of 20% (the sink keeps 20.5% at ss_hot_bcs), an overdrive of 0.22 V or less at
+       ss_hot_bcs and 1.08 V; the replica bench prints the bleed's saturation margin.
+     - Not covered yet.
+   * - R27
+     - An unfiltered vbleed line copies its diode's noise into every drain: with a 0.1 mA diode
+       the input-referred noise at ss_hot comes to 3.7 to 3.9 uA, and with 50 uA to 4.4 to 4.7
+       uA, against 5 uA.
+     - serious
+     - About 5 pF of cap_cmim from vbleed to vdd (to vdd, so supply ripple does not reach the
+       drains through it), and the diode's current stated in the plan.
+     - Not covered yet.
+   * - R28
+     - The bleed adds 1.45 to 2.2 times the first sink's width of drain capacitance, and the
+       sink grows 17% for its larger share at ff_cold, but C1 and the coils are left as they
+       are.
+     - minor
+     - C1 recounted for every stage and the replica, the coils set again, bandwidth run at
+       ss_hot and ss_cold.
+     - Not covered yet.
+   * - R29
+     - The change wrote a stage's gain as (g_m/I)(1 - s)(vdd - V*_ref). At ff_cold (s = 1.5) it
+       gives -0.5.
+     - minor
+     - The gain is (g_m/I)(vdd - V*_ref)/(1 + s - b). The bleed does not change the resistor's
+       current, so it costs no gain.
+     - Not covered yet.
