@@ -182,7 +182,7 @@ current by about 23% while the loads' current rises only with 1/R_L and falls wi
 V*_ref. In hand runs with 0 V sources in the replica, the replica sink carried 43.5 uA (20.5% of
 the device) at ss_hot but 1.5 uA (0.5%) at ss_hot_bcs, vsink sat at 0.22 V, the replica drain 14
 mV low, Zt fell to 52.5 dBohm and the servo railed sourcing. Not mended yet. A gain stage's gain is
-(g_m/I)(1 - s)(vdd - V*) for a sink share s, so at a fixed density the share can only grow at the
+(g_m/I)(1 - s)(vdd - V*) when the sink carries a share s of the load current, so at a fixed density the share can only grow at the
 cost of gain. A lower density with wider devices costs bandwidth, and a small PMOS bleed source at
 each drain, mirrored from the beta multiplier's current, would let the sink keep a share that
 tracks the device. Either changes the plan and needs its review first.
