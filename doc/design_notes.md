@@ -159,7 +159,9 @@ below, so its window sits lower where the codes are stretched. The reviewer show
 first pass at 2/5 and 3/5 would have failed every part under 61.1 dBohm. With the change, the
 testmode bench at ss_cold (signoff sim, no mismatch) gave zt1 = zt2 = 1786 ohm against 1852.6 ohm
 at 100 MHz, 12 codes in the second pass (codes 2 to 14) and an error of 0.32 dB, where it had
-failed before. This was the first attempt on the circuit and the tester's settings.
+failed before. This was the first attempt on the circuit and the tester's settings. The other corners gave 0.79 dB
+at tt, 0.58 dB at ss_hot and 0.55 dB at ff_cold (testmode bench, signoff sim, no mismatch), every
+estimate still under the AC figure, as the DC transimpedance is (zt_dc 1436 against 1523 ohm at tt).
 
 **The test DAC turns on slowly.** Its gate line is parked at vss while the DAC is off, so the
 forced 16 uA first charges every unit's gate and then settles with a tail of 0.3 to 0.45 us. With
