@@ -163,13 +163,13 @@ C {lab_pin.sym} 1420 180 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -100 2 0 {name=l70 sig_type=std_logic lab=integ}
 
 T {trim} 1580 -460 0 0 0.3 0.3 {}
-T {The sink takes I_0 - 2 I_P, with I_0 = 1.2 mA from MPQ and I_P the source's current as MPR copies it.
+T {The sink takes I_0 - 2 I_P, with I_0 = 110 times MP0's reference (1.9 mA at tt) and I_P the source's current as MPR copies it.
 The trim is 3 I_P - I_0 until I_P = I_0 / 2, where the sink turns off, and both devices stand at I_0 / 3 when it is zero.
 vtrim is 0 V and gives the testbench the trim current.} 1580 460 0 0 0.2 0.2 {}
 C {vsource.sym} 1750 50 0 0 {name=vtrim value=0 savecurrent=false}
 C {lab_pin.sym} 1750 20 0 0 {name=l90 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 1750 80 0 0 {name=l91 sig_type=std_logic lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MPR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MPR l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPT at 1/10, and MNB = 2x MNA} 2190 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2130 -200 0 0 {name=l92 sig_type=std_logic lab=trimg}
 C {lab_pin.sym} 2170 -230 0 0 {name=l93 sig_type=std_logic lab=vdd}
@@ -184,22 +184,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2350 0 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=s
 C {lab_pin.sym} 2330 0 0 0 {name=l99 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 2370 0 2 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2370 30 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -200 0 0 {name=MPQ l=1u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I_0 / 10 = 120 uA, 6x MP0} 2390 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -200 0 0 {name=MPQ l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I_0 / 10, 11x MP0} 2390 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2330 -200 0 0 {name=l143 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2370 -230 0 0 {name=l144 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2370 -200 2 0 {name=l145 sig_type=std_logic lab=vdd}
 N 2370 -170 2370 -30 {lab=dnode}
 C {lab_pin.sym} 2370 -100 2 0 {name=l146 sig_type=std_logic lab=dnode}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 0 0 0 {name=MND l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 0 0 0 {name=MND l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one tenth of MNS} 2590 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2570 -30 0 0 {name=l147 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 2530 0 0 0 {name=l148 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 2570 0 2 0 {name=l149 sig_type=std_logic lab=vss}
 N 2570 30 2570 70 {lab=sd}
 C {lab_pin.sym} 2570 50 2 0 {name=l150 sig_type=std_logic lab=sd}
-C {sg13g2_pr/rppd.sym} 2570 100 0 0 {name=RD2 w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {760 ohm, 10x RSN} 2590 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2570 100 0 0 {name=RD2 w=0.6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {500 ohm, 10x RSN} 2590 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2570 130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {vsource.sym} 1600 -100 0 0 {name=vprobe_loop value=0 savecurrent=false}
 C {lab_pin.sym} 1600 -130 0 0 {name=l71 sig_type=std_logic lab=integ}
@@ -213,29 +213,29 @@ T {4 pF, since its kT/C times the trim's g_m
 lands on pd, as does the amplifier's noise above 2.6 MHz} 1620 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 -330 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 -270 0 0 {name=l76 sig_type=std_logic lab=trimg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPT l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.94 mA at ss_hot with pd at 0.74 V;
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPT l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.3 mA at ss_hot_bcs with pd at 0.74 V;
 short, since it runs near triode there anyway} 1960 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1880 -200 0 0 {name=l77 sig_type=std_logic lab=trimg}
 C {lab_pin.sym} 1920 -230 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 -200 2 0 {name=l79 sig_type=std_logic lab=vdd}
 N 1920 -170 1920 -90 {lab=trimp}
-C {sg13g2_pr/rppd.sym} 1920 -60 0 0 {name=RIP w=2u l=0.96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {150 ohm} 1940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 -60 0 0 {name=RIP w=6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {50 ohm, for headroom} 1940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 -130 2 0 {name=l80 sig_type=std_logic lab=trimp}
 C {lab_pin.sym} 1920 -30 0 0 {name=l81 sig_type=std_logic lab=trim}
-C {sg13g2_pr/rppd.sym} 1920 130 0 0 {name=RIN w=1u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {250 ohm, all that 1.1 mA leaves room for at pd = 0.63 V} 1940 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 130 0 0 {name=RIN w=3u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {100 ohm, so 1.7 mA still fits at pd = 0.61 V} 1940 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 100 0 0 {name=l82 sig_type=std_logic lab=trim}
 N 1920 160 1920 220 {lab=sinkd}
 C {lab_pin.sym} 1920 190 2 0 {name=l83 sig_type=std_logic lab=sinkd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MNS l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10x MND, up to 1.1 mA} 1960 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MNS l=0.3u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10x MND, 1.5 to 2.3 mA over the corners} 1960 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1880 250 0 0 {name=l84 sig_type=std_logic lab=sinkg}
 C {lab_pin.sym} 1920 250 2 0 {name=l85 sig_type=std_logic lab=vss}
 N 1920 280 1920 330 {lab=sinks}
-C {sg13g2_pr/rppd.sym} 1920 360 0 0 {name=RSN w=4u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {75 ohm} 1940 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 360 0 0 {name=RSN w=6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {50 ohm} 1940 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 390 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 305 2 0 {name=l87 sig_type=std_logic lab=sinks}
 

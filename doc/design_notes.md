@@ -86,7 +86,20 @@ were 10 to 30% low. Every finger is kept at 5 um or less.
 **The trim range is larger than planned.** The untrimmed pd level needs -1.04 mA at ff_cold and
 +0.71 mA at ss_hot against the planned 0.6 mA each way, since pd follows the supply at 0.24 V/V and
 rppd's corner moves the termination current by 10%. The trim devices were sized for it, at 25 to
-29 fF on pd against the 20 fF aim.
+29 fF on pd against the 20 fF aim (36 fF after the resize below).
+
+**The trim ran out at the crossings.** At ff_cold_wcs the sink stopped at -0.93 mA of the -1.10 mA
+that pd needs there, out sat 235 mV low and the servo loop had no crossing. The sink had the
+headroom, but I_0 was too small: MP0's reference is 14 to 21 uA over the corners rather than 20 uA,
+so I_0 at 60 times the reference was 0.81 mA at ss_cold and 0.97 mA at ff_cold_wcs. The source
+stopped near 0.92 mA at ss_hot_bcs, because 150 ohm in its drain left MPT 0.21 V. I_0 is now 110
+times the reference (1.9 mA at tt), the sink is 24 um with 100 ohm above it and 50 ohm below, and
+the source 24 um with 50 ohm. In hand runs with pd held at V*_ref and the trim gate forced to
+either end, the trim sinks 1.44 to 2.13 mA and sources 1.33 to 4.78 mA over the corners and the
+crossings. The servo bench then settled at ff_cold_wcs (79.7 degrees, 0.37 MHz) and the ac bench
+gave 0.8 mV of error at out there. The cost is 9 fF on pd, 0.5 mW at tt and 0.04 uA of input noise
+at ss_hot (2.84 to 2.89 uA, noise bench). servo_amp_pm fell by 4 to 7 degrees to 64.4 at
+ff_hot_lv, because the trim's g_m is higher.
 
 ## Sequencer
 
