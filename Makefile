@@ -6,8 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := first_stage gain_stage driver input_term
+GDS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists check test logic signoff typ corners crossings mc pex model testmode datasheet clean
+.PHONY: all netlists layout check test logic signoff typ corners crossings mc pex model testmode datasheet clean
 
 all: netlists
 
@@ -21,6 +24,15 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
 	@! grep -E '^\S+ .*\bnet[0-9]+\b' $@ || { echo "$*: unconnected pin in the schematic"; exit 1; }
 
+# One Magic run draws every cell of the core. Magic writes rppd without EXTBlock, which the
+# kit's LVS deck needs to see the resistor, so it is added to the GDS afterwards.
+layout: $(GDS)
+
+$(GDS) &: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl >build/layout/magic.log 2>&1
+	klayout -b -r layout/extblock.py -rd files="$(GDS)"
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -30,19 +42,28 @@ tests/cases/prbs7_8g.inc: scripts/prbs.py
 logic:
 	bash tb/run_logic.sh
 
-signoff: netlists
+# every configuration in signoff/, each run whole
+signoff: netlists layout
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
-check: netlists test logic signoff
+check: netlists layout test logic signoff
+
+# drawn core: DRC, LVS, extraction and its own rows, then the front end on the extracted cells
+pex: netlists layout
+	signoff extract signoff/core.toml $(DRAWN)
+	signoff run signoff/core.toml -j 2
+	signoff sim $(CONFIG) ac --corner ss_hot --samples 0; ac=$$?; \
+	signoff sim $(CONFIG) noise --corner ss_hot --samples 0 && exit $$ac
 
 # Figures at the four corners and under mismatch, each written to doc/ and README's table even
 # when a row is missed; the target then fails with the simulator's status.
-corners: netlists
+corners: netlists layout
 	rm -rf build/corners
 	signoff sim $(CONFIG) ac noise eye servo replica startup testmode --samples 0 -j $(JOBS) --out build/corners; \
 	status=$$?; $(PYTHON) scripts/results_table.py corners --sim build/corners --output doc/corners.md && exit $$status
 
-mc: netlists
+mc: netlists layout
 	rm -rf build/mc
 	signoff sim $(CONFIG) ac testmode --corner ss_cold --samples 40 -j $(JOBS) --out build/mc; \
 	status=$$?; $(PYTHON) scripts/results_table.py mc --sim build/mc --output doc/mismatch.md && exit $$status
@@ -54,7 +75,7 @@ typ: netlists
 	signoff sim $(CONFIG) eye --corner tt
 
 # each block's shortest bench at the crossings of the corners, outside CI
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/crossings.py
 
 # the sequencer on Icarus, then its stock flow
@@ -62,7 +83,7 @@ testmode: logic
 	@echo "make testmode: the stock OpenROAD flow of the sequencer is not built yet, see signoff/pending"; exit 1
 
 # Front-end benches; each stays a failing target until its blocks and bench exist.
-pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -17,6 +17,24 @@ rload out term 50
 vterm term 0 {vdd}
 cout out 0 30f
 
+* one finger of each gain device, copied at its gate and drain voltages, for V_GS - Vth;
+* the extracted cells renumber their devices, so theirs can't be probed by name
+eg1 cg1 0 vol='v(xfe.xchain.g1)'
+ed1 cd1 0 vol='v(xfe.xchain.d1)'
+xc1 cd1 cg1 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+eg2 cg2 0 vol='v(xfe.xchain.g2)'
+ed2 cd2 0 vol='v(xfe.xchain.d2)'
+xc2 cd2 cg2 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+eg3 cg3 0 vol='v(xfe.xchain.g3)'
+ed3 cd3 0 vol='v(xfe.xchain.d3)'
+xc3 cd3 cg3 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+eg4 cg4 0 vol='v(xfe.xchain.g4)'
+ed4 cd4 0 vol='v(xfe.xchain.d4)'
+xc4 cd4 cg4 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+egdrv cgdrv 0 vol='v(xfe.xchain.g5)'
+eddrv cddrv 0 vol='v(out)'
+xcdrv cddrv cgdrv 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+
 .options method=gear
 .control
 set num_threads=1
@@ -30,15 +48,17 @@ let vsink_v = v(xfe.vsink)
 print dc_error_mv out_v pd_v vstar_v vsink_v
 
 * overdrive of each gain device
-let ov1 = @n.xfe.xchain.x1.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x1.xm1.nsg13_lv_nmos[vth]
-let ov2 = @n.xfe.xchain.x2a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x2a.xm1.nsg13_lv_nmos[vth]
-let ov3 = @n.xfe.xchain.x3a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x3a.xm1.nsg13_lv_nmos[vth]
-let ov4 = @n.xfe.xchain.x4a.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.x4a.xm1.nsg13_lv_nmos[vth]
-let ov_drv = @n.xfe.xchain.xdrv.xm1.nsg13_lv_nmos[vgs] - @n.xfe.xchain.xdrv.xm1.nsg13_lv_nmos[vth]
+let ov1 = @n.xc1.nsg13_lv_nmos[vgs] - @n.xc1.nsg13_lv_nmos[vth]
+let ov2 = @n.xc2.nsg13_lv_nmos[vgs] - @n.xc2.nsg13_lv_nmos[vth]
+let ov3 = @n.xc3.nsg13_lv_nmos[vgs] - @n.xc3.nsg13_lv_nmos[vth]
+let ov4 = @n.xc4.nsg13_lv_nmos[vgs] - @n.xc4.nsg13_lv_nmos[vth]
+let ov_drv = @n.xcdrv.nsg13_lv_nmos[vgs] - @n.xcdrv.nsg13_lv_nmos[vth]
 print ov1 ov2 ov3 ov4 ov_drv
 
 ac dec 50 10e6 40e9
 let zt = db(v(out))
+* the curve for the datasheet's plot, in the run's own folder
+wrdata zt_curve.txt zt
 meas ac zt_db find zt at=100e6
 let edge = zt_db - 3
 meas ac bw_hz when zt=edge fall=1

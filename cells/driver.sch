@@ -32,7 +32,3 @@ T {91 ohm to vdd, 10 um wide for 6 mA} 230 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 30 0 0 {name=RDN w=10u l=4.0u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {111 ohm to vss, 10 um wide for 6 mA} 450 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 100 0 0 {name=l3 lab=vss}
-C {capa.sym} 560 30 0 0 {name=Cw1 value=10f m=1}
-T {wire estimate} 580 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 0 0 1 {name=l4 lab=out}
-C {lab_pin.sym} 560 60 0 0 {name=l5 lab=vss}

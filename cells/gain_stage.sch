@@ -43,11 +43,3 @@ C {lab_pin.sym} 260 160 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 300 100 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 480 -90 0 0 {name=R2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R2 = R1, at the next gate; DC load R_L = R1 || R2} 510 -140 0 0 0.2 0.2 {}
-C {capa.sym} 140 40 0 0 {name=Cw1 value=2f m=1}
-T {wire estimate} 160 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 140 10 0 1 {name=l5 lab=d}
-C {lab_pin.sym} 140 70 0 0 {name=l6 lab=vss}
-C {capa.sym} 560 40 0 0 {name=Cw2 value=2f m=1}
-T {wire estimate} 580 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 10 0 1 {name=l7 lab=gn}
-C {lab_pin.sym} 560 70 0 0 {name=l8 lab=vss}

@@ -32,12 +32,4 @@ T {diode at about half of J, so V_GS plus the drop
 in R_MB lands on V*_ref} 130 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 260 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 140 200 0 1 {name=l2 lab=vss}
-C {capa.sym} 320 40 0 0 {name=Cw1 value=30f m=1}
-T {pad and wire estimate} 340 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 10 0 1 {name=l3 lab=pd}
-C {lab_pin.sym} 320 70 0 0 {name=l4 lab=vss}
-C {capa.sym} 440 170 0 0 {name=Cw2 value=3f m=1}
-T {wire estimate} 460 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 140 0 1 {name=l5 lab=nrep}
-C {lab_pin.sym} 440 200 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 40 140 0 0 {name=l7 lab=nrep}

@@ -78,8 +78,6 @@ mc_dc,ss_cold sample 3,12,mV,schematic
 
 
 def make_project(tmp_path, values=CORNER_VALUES):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "a.sch").write_text("v {}\n")
     (tmp_path / "limits.toml").write_text(LIMITS)
     spec = tmp_path / "sim" / "spec"
     spec.mkdir(parents=True)
@@ -90,6 +88,7 @@ def make_project(tmp_path, values=CORNER_VALUES):
             folder.mkdir(parents=True)
             lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(rows)]
             folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
+            folder.joinpath("run.sp").write_text(f"* {bench} at {corner}\n")
     (tmp_path / "README.md").write_text("intro\n<!-- results: begin -->\nstale\n<!-- results: end -->\ntail\n")
     return tmp_path
 
@@ -103,11 +102,12 @@ def make_mc(tmp_path, errors=("0.4", "1.2", None)):
         folder.mkdir(parents=True)
         text = f"error_db = {error}\n" if error else "testmode: no figure, pass 2 ended with fail high\n"
         (folder / "command.log").write_text(text)
+        (folder / "pass1.sp").write_text(f"* sample {number}\n")
 
 
 def arguments(project, what, sim, output):
     return [what, "--sim", str(project / sim), "--output", str(project / output),
-            "--limits", str(project / "limits.toml"), "--root", str(project), "--samples", "3",
+            "--limits", str(project / "limits.toml"), "--samples", "3",
             "--readme", str(project / "README.md"),
             "--docs", str(project / "corners.md"), str(project / "mismatch.md")]
 
@@ -153,6 +153,7 @@ def test_mismatch_worst_sample(tmp_path):
     assert row_of(text, "mc_dc") == "| mc_dc | <= 60 | 25 | 2 | 3 of 3 | met |"
     assert "| testmode (record) | <= 1.5 | 1.2 | 2 | 2 of 3 | missed in 1 samples |" in text
     assert "| | | no figure | 3 | | pass 2 ended with fail high |" in text
+    assert "come from the schematic netlists" in text
 
 
 def test_readme_block(tmp_path):
@@ -163,11 +164,22 @@ def test_readme_block(tmp_path):
     assert "| mc_zt |" in text and "| zt |" in text
 
 
-def test_run_named_by_its_inputs(tmp_path):
+def test_run_named_by_its_decks(tmp_path):
     project = make_project(tmp_path)
-    first = results_table.run_id(project)
-    (project / "cells" / "a.sch").write_text("v {changed}\n")
-    assert results_table.run_id(project) != first
+    first = results_table.run_id(project / "sim")
+    (project / "sim" / "spec" / "ac" / "tt" / "run.log").write_text("zt_db = 1\n")
+    assert results_table.run_id(project / "sim") == first
+    (project / "sim" / "spec" / "ac" / "tt" / "run.sp").write_text("* changed\n")
+    assert results_table.run_id(project / "sim") != first
+
+
+def test_reason_of_a_failed_run(tmp_path):
+    project = make_project(tmp_path)
+    make_mc(project)
+    log = project / "mc" / "spec" / "testmode" / "ss_cold_sample_3" / "command.log"
+    log.write_text("testmode: operating: ngspice reported 'source stepping failed'\n")
+    assert results_table.main(arguments(project, "mc", "mc", "mismatch.md")) == 1  # no corners.md yet
+    assert "| 3 | | operating: ngspice reported 'source stepping failed' |" in (project / "mismatch.md").read_text()
 
 
 def test_garbled_value_fails(tmp_path):

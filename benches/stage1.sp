@@ -1,0 +1,60 @@
+coqpip stage1: first stage alone, gain from g1 to g2 and its bandwidth, stage 2 as its load
+.include $ROOT/spice/inductor.spice
+
+vsup vdd 0 {vdd}
+* bias as the bias cell sets it: V*_ref is a corner parameter taken from a schematic run of
+* the bias, and an ideal loop drives vsink so that a replica slice's drain sits at V*_ref
+vref vstar 0 {vstar}
+xrep vstar drep drep vdd vdd 0 vsink gain_stage
+gloop 0 vsink drep vstar 1
+rloop vsink 0 1e6
+cloop vsink 0 1
+.nodeset v(vsink)=0.55
+
+* drive at V*_ref through the input pi: photodiode side, then L_M
+egate drive 0 vstar 0 1
+vin drive src dc 0 ac 1
+rsrc src pd 50
+cpd pd 0 300f
+xlm pd g1 inductor l=0.61n
+
+* stage 1 with its coils, as in the chain
+x1 g1 d1 g2 l1s1 l2s1 0 vsink first_stage
+xl1s1 l1s1 vdd inductor l=1.10n
+xl3s1 d1 g2 inductor l=1.15n
+xl2s1 l2s1 vdd inductor l=2.06n
+
+* load: stage 2 (5 slices and its coils), its output on the gates of stage 3
+x2a g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
+x2b g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
+x2c g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
+x2d g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
+x2e g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
+xl1s2 l1s2 vdd inductor l=2.63n
+xl3s2 d2 g3 inductor l=3.13n
+xl2s2 l2s2 vdd inductor l=4.94n
+x3a g3 d3 g4 vdd vdd 0 vsink gain_stage
+x3b g3 d3 g4 vdd vdd 0 vsink gain_stage
+x3c g3 d3 g4 vdd vdd 0 vsink gain_stage
+x3d g3 d3 g4 vdd vdd 0 vsink gain_stage
+x3e g3 d3 g4 vdd vdd 0 vsink gain_stage
+x3f g3 d3 g4 vdd vdd 0 vsink gain_stage
+
+.control
+set num_threads=1
+op
+let g1_v = v(g1)
+let g2_v = v(g2)
+print g1_v g2_v
+
+ac dec 50 10e6 100e9
+let gain = db(v(g2) / v(g1))
+meas ac gain_db find gain at=100e6
+let edge = gain_db - 3
+meas ac bw_hz when gain=edge fall=1
+let bw_ghz = bw_hz / 1e9
+meas ac peak_db max gain from=100e6 to=100e9
+let peaking_db = peak_db - gain_db
+print gain_db bw_ghz peaking_db
+.endc
+.end

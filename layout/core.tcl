@@ -1,0 +1,216 @@
+# Drawn core of coqpip: first_stage, gain_stage, driver and input_term, one GDS each.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# Sizes
+set finger 2.5       ;# finger width of every gain, sink and replica device, as in the schematics
+set lgain 0.13       ;# gain, driver and replica length
+set lsink 0.5        ;# sink length, for output resistance
+set cover 50         ;# diffusion contact cover in percent; shorter strips couple less to the drains
+set gap 0.8          ;# clearance between devices, resistors and the ring
+set ring 0.6         ;# substrate ring width
+set bus 0.6          ;# drain bus width on Metal1
+set driver_bus 1.5   ;# the driver's drain bus, for its 10 mA
+set out_dir build/layout
+
+drc off
+units microns
+snap internal
+file mkdir $out_dir
+
+# Coordinates are rounded to the 5 nm grid.
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Kit device from Magic's generator, its origin put at x y; returns its bounding box.
+proc device {type name x y params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$params
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $name
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# Multi-finger NMOS. Even diffusion columns are sources, with Via1 to a Metal2 bus; odd columns
+# are drains, carried up on Metal1 to a drain bus. Gates are contacted at the bottom and tied by
+# a Metal1 strap. Returns the device's left and right edges, the bus levels and the strap level.
+proc mos {name nf l x y {drainbus 0.6}} {
+    global finger cover
+    lassign [device sg13_lv_nmos $name $x $y [list w $finger l $l nf $nf m 1 guard 0 diffcov $cover \
+        topc 0 botc 1 viasrc 0 viadrn 100 viagate 0 conn_gates 0]] left bottom right top
+    set pitch [expr {$l + 0.38}]
+    set dtop [expr {$top - 0.18}]
+    set dbot [expr {$dtop - $finger}]
+    set x0 [expr {$x - $nf / 2.0 * $pitch}]
+    set xn [expr {$x + $nf / 2.0 * $pitch}]
+    set mid [expr {$dtop - $finger / 2.0}]
+    set strip [expr {$finger * $cover / 200.0 - 0.25}]
+    set bus_lo [expr {$top + 0.3}]
+    set bus_hi [expr {$bus_lo + $drainbus}]
+
+    rect metal1 [expr {$x0 - 0.2}] [expr {$bottom - 0.15}] [expr {$xn + 0.2}] [expr {$bottom + 0.23}]
+    for {set i 1} {$i < $nf} {incr i 2} {
+        set xd [expr {$x0 + $i * $pitch}]
+        rect metal1 [expr {$xd - 0.13}] $mid [expr {$xd + 0.13}] $bus_hi
+    }
+    rect metal1 [expr {$x0 + $pitch - 0.13}] $bus_lo [expr {$xn - $pitch + 0.13}] $bus_hi
+    rect metal2 [expr {$x0 - 0.1}] [expr {$mid - $strip}] [expr {$xn + 0.1}] [expr {$mid + $strip}]
+    return [list [expr {$x0 - 0.2}] [expr {$xn + 0.2}] $bus_lo $bus_hi \
+        [expr {$bottom - 0.15}] [expr {$bottom + 0.23}] [expr {$mid - $strip}] [expr {$mid + $strip}]]
+}
+
+# rppd standing upright with its centre at x y. Returns the rows that cover its bottom and top
+# Metal1 pads whole, since a wire that stops inside a pad leaves a notch.
+proc resistor {name w l x y} {
+    device rppd $name $x $y [list w $w l $l m 1 guard 0 bar 0]
+    set near [expr {$l / 2.0 + 0.03}]
+    set far [expr {$l / 2.0 + 0.53}]
+    return [list [expr {$y - $far}] [expr {$y - $near}] [expr {$y + $near}] [expr {$y + $far}]]
+}
+
+# Source bus of a device to a Metal1 strap that runs down into the ring
+proc vss_strap {x1 x2 source_lo source_hi floor} {
+    rect metal2 [expr {$x1 - 0.5}] $source_lo $x2 $source_hi
+    rect metal1 $x1 $floor $x2 $source_hi
+    rect via1 [expr {$x1 + 0.05}] [expr {$source_lo + 0.05}] [expr {$x2 - 0.05}] [expr {$source_hi - 0.05}]
+}
+
+# p+ substrate ring with contacts, labelled vss
+proc guard_ring {x1 y1 x2 y2} {
+    global ring
+    set r $ring
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $r}] $x1 [expr {$y2 - $r}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $r}] $y2 [expr {$x2 - $r}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect psc [expr {$a + 0.15}] [expr {$b + 0.15}] [expr {$c - 0.15}] [expr {$d - 0.15}]
+    }
+    pin vss metal1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x1 + 3}] [expr {$y1 + $r - 0.15}]
+}
+
+proc finish {cell} {
+    global out_dir
+    select top cell
+    gds write $out_dir/$cell.gds
+}
+
+# One PIP stage: gain device, sink beside it, R1 above the drain, R2 on its own at the right.
+proc stage {cell nf rw rl} {
+    global lgain lsink gap ring bus
+    load $cell -silent
+    set floor [expr {$ring + $gap}]
+    set pitch_gain [expr {$lgain + 0.38}]
+    set pitch_sink [expr {$lsink + 0.38}]
+    set half_gain [expr {$nf / 2.0 * $pitch_gain + 0.2}]
+    set half_sink [expr {$nf / 2.0 * $pitch_sink + 0.2}]
+    set y [expr {$floor + 2.2}]
+
+    set xg [expr {$ring + 2.0 + $half_gain}]
+    lassign [mos M1 $nf $lgain $xg $y $bus] gl gr bus_lo bus_hi gate_lo gate_hi src_lo src_hi
+    set strap [expr {$gr + 0.3}]
+    set xs [expr {$strap + 0.8 + 0.3 + $half_sink}]
+    lassign [mos MX $nf $lsink $xs $y $bus] sl sr
+    vss_strap $strap [expr {$strap + 0.8}] $src_lo $src_hi [expr {$ring / 2.0}]
+    rect metal2 [expr {$strap + 0.8}] $src_lo [expr {$sl + 0.1}] $src_hi
+    rect metal1 $gl $bus_lo $sr $bus_hi
+
+    set ry [expr {$bus_hi + $gap + $rl / 2.0 + 0.53}]
+    lassign [resistor R1 $rw $rl $xg $ry] b1 b2 t1 t2
+    rect metal1 [expr {$xg - 1}] $bus_lo [expr {$xg + 1}] $b2
+    set xr2 [expr {$sr + $gap + 0.5 + $rw / 2.0}]
+    lassign [resistor R2 $rw $rl $xr2 $ry] c1 c2 d1 d2
+
+    set xmax [expr {$xr2 + $rw / 2.0 + $gap}]
+    set ymax [expr {$t2 + $gap}]
+    pin g metal1 [expr {$ring + 0.4}] $gate_lo [expr {$gl + 0.1}] $gate_hi
+    pin vsink metal1 [expr {$sr - 0.1}] $gate_lo [expr {$xmax - 0.4}] $gate_hi
+    pin d metal1 [expr {$sr - 0.1}] $bus_lo [expr {$sr + 0.5}] $bus_hi
+    pin l1 metal1 [expr {$xg - $rw / 2.0}] $t1 [expr {$xg + $rw / 2.0}] $t2
+    pin gn metal1 [expr {$xr2 - $rw / 2.0}] $c1 [expr {$xr2 + $rw / 2.0}] $c2
+    pin l2 metal1 [expr {$xr2 - $rw / 2.0}] $d1 [expr {$xr2 + $rw / 2.0}] $d2
+    guard_ring 0 0 [expr {$xmax + $ring}] [expr {$ymax + $ring}]
+    finish $cell
+}
+
+# Driver: one wide device, RUP above its drain to vdd, RDN at the right from out to the ring.
+proc driver {cell nf upw upl dnw dnl} {
+    global lgain gap ring driver_bus
+    load $cell -silent
+    set floor [expr {$ring + $gap}]
+    set half [expr {$nf / 2.0 * ($lgain + 0.38) + 0.2}]
+    set y [expr {$floor + 2.2}]
+    set x [expr {$ring + 2.0 + $half}]
+    lassign [mos M1 $nf $lgain $x $y $driver_bus] gl gr bus_lo bus_hi gate_lo gate_hi src_lo src_hi
+    set strap [expr {$gr + 0.3}]
+    vss_strap $strap [expr {$strap + 2}] $src_lo $src_hi [expr {$ring / 2.0}]
+
+    set xdn [expr {$strap + 2 + $gap + $dnw / 2.0}]
+    set ydn [expr {($bus_lo + $bus_hi) / 2.0 - $dnl / 2.0 - 0.28}]
+    lassign [resistor RDN $dnw $dnl $xdn $ydn] b1 b2 t1 t2
+    rect metal1 $gl $bus_lo [expr {$xdn + $dnw / 2.0}] $bus_hi
+    rect metal1 [expr {$xdn - 2}] [expr {$ring / 2.0}] [expr {$xdn + 2}] $b2
+
+    set yup [expr {$bus_hi + $gap + $upl / 2.0 + 0.53}]
+    lassign [resistor RUP $upw $upl $x $yup] u1 u2 v1 v2
+    rect metal1 [expr {$x - 2}] $bus_lo [expr {$x + 2}] $u2
+
+    set xmax [expr {$xdn + $dnw / 2.0 + $gap}]
+    set ymax [expr {$v2 + $gap}]
+    pin g metal1 [expr {$ring + 0.4}] $gate_lo [expr {$gl + 0.1}] $gate_hi
+    pin out metal1 [expr {$xdn - $dnw / 2.0}] $t1 [expr {$xdn + $dnw / 2.0}] $t2
+    pin vdd metal1 [expr {$x - $upw / 2.0}] $v1 [expr {$x + $upw / 2.0}] $v2
+    guard_ring 0 0 [expr {$xmax + $ring}] [expr {$ymax + $ring}]
+    finish $cell
+}
+
+# Termination: diode MREP at the bottom, RMB on its drain, RMT above to vdd, pd between them.
+proc input_term {cell nf mtw mtl mbw mbl} {
+    global lgain gap ring bus
+    load $cell -silent
+    set floor [expr {$ring + $gap}]
+    set half [expr {$nf / 2.0 * ($lgain + 0.38) + 0.2}]
+    set y [expr {$floor + 2.2}]
+    set x [expr {$ring + 3.0 + $half}]
+    lassign [mos MREP $nf $lgain $x $y $bus] gl gr bus_lo bus_hi gate_lo gate_hi src_lo src_hi
+    rect metal1 [expr {$gl - 1.3}] $gate_lo [expr {$gl - 0.3}] $bus_hi
+    rect metal1 [expr {$gl - 1.3}] $gate_lo $gl $gate_hi
+    rect metal1 [expr {$gl - 1.3}] $bus_lo $gr $bus_hi
+    set strap [expr {$gr + 0.3}]
+    vss_strap $strap [expr {$strap + 1}] $src_lo $src_hi [expr {$ring / 2.0}]
+
+    set ymb [expr {$bus_hi + $gap + $mbl / 2.0 + 0.53}]
+    lassign [resistor RMB $mbw $mbl $x $ymb] b1 b2 t1 t2
+    rect metal1 [expr {$x - 1}] $bus_lo [expr {$x + 1}] $b2
+    set ymt [expr {$t2 + $gap + $mtl / 2.0 + 0.53}]
+    lassign [resistor RMT $mtw $mtl $x $ymt] u1 u2 v1 v2
+    rect metal1 [expr {$x - 1}] $t1 [expr {$x + 1}] $u2
+
+    set xmax [expr {$strap + 1 + $gap}]
+    set ymax [expr {$v2 + $gap}]
+    pin pd metal1 [expr {$ring + 0.4}] $t1 $x $t2
+    pin vdd metal1 [expr {$x - $mtw / 2.0}] $v1 [expr {$x + $mtw / 2.0}] $v2
+    guard_ring 0 0 [expr {$xmax + $ring}] [expr {$ymax + $ring}]
+    finish $cell
+}
+
+# Cells, sized as their schematics
+stage gain_stage 4 1 5
+stage first_stage 40 10 4.96
+driver driver 98 10 3.23 10 4.0
+input_term input_term 40 6 4.53 10 0.73
+quit -noprompt

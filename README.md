@@ -39,6 +39,19 @@ on the output, so a tester can estimate the transimpedance without light.
 The inductors are lumped models with a Q of 10 at 5 GHz (spice/inductor.spice), outside the cells,
 and spice/chain.spice and spice/coqpip.spice put the cells together.
 
+The signal path's cells (input_term, first_stage, gain_stage and driver) are drawn by
+layout/core.tcl, a Magic script, and every bench simulates them from their extracted netlists; the
+other cells are simulated from their schematics. signoff/core.toml judges each drawn cell alone
+(DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
+`make layout` builds, in signal order from the termination to the driver.
+
+![Drawn core](doc/core_layout.png)
+
+Transimpedance at the four corners, from the ac runs of `make corners` (scripts/plot_ac.py; the
+run is named in doc/corners.md):
+
+![Transimpedance at the four corners](doc/ac_corners.png)
+
 ## Results
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending with their reasons.
@@ -104,9 +117,11 @@ The bias from the replica bench of run 214308e6cdf5:
 | Command | What it does |
 |---|---|
 | `make typ` | the whole front end at typical on the schematic: ac, noise and the PRBS7 eye |
-| `make check` | netlists every cell from its schematic, runs pytest and the Icarus benches of the sequencer, then `signoff run signoff/coqpip.toml` whole |
+| `make check` | netlists every cell from its schematic, draws the core, runs pytest and the Icarus benches of the sequencer, then `signoff run` whole on signoff/coqpip.toml and signoff/core.toml |
 | `make corners` | the ac, noise, eye, servo, replica, startup and testmode benches at the four corners, written to doc/corners.md and the table above |
 | `make mc` | the ac and testmode benches over 40 fixed-seed mismatch samples at ss_cold, written to doc/mismatch.md and the table above |
+| `make layout` | draws the core cells with Magic into build/layout/ |
+| `make pex` | the drawn core's DRC, LVS, extraction and own rows (signoff/core.toml), then ac and noise of the front end at ss_hot |
 | `make crossings` | each block's shortest bench at the crossings of the corners, written to doc/crossings.md (outside CI) |
 
 `make check` is the test command, and CI runs it through `.ci/run`.
@@ -115,5 +130,5 @@ The project needs the `signoff` command, which is installed on the build machine
 row of the specification at its corners. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
-Tools used: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, xschem, Icarus Verilog,
-Python 3 with pytest.
+Tools used: ngspice 45 with the IHP SG13G2 models under $PDK_ROOT, xschem, Magic and KLayout with the
+kit's rules, Icarus Verilog, Python 3 with pytest, and matplotlib for the plots (not needed by CI).

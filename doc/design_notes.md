@@ -176,6 +176,18 @@ failed before. This was the first attempt on the circuit and the tester's settin
 at tt, 0.58 dB at ss_hot and 0.55 dB at ff_cold (testmode bench, signoff sim, no mismatch), every
 estimate still under the AC figure, as the DC transimpedance is (zt_dc 1436 against 1523 ohm at tt).
 
+**Under mismatch the second pass misses in 7 of 40 samples.** `make mc` (doc/mismatch.md, on the
+schematic before the core was drawn) ran the testmode bench over the 40 samples at ss_cold. 33
+gave a figure, the worst 1.40 dB (sample 33, zt2 1786 against 2098 ohm at 100 MHz). Six ended pass
+2 with fail set and one (sample 28) found no operating point ('source stepping failed'). Four of
+the six lie outside the 62 to 66 dBohm window the test mode was planned for (67.6 to 69.4 dBohm, so
+the first pass spans only 4 to 5 codes), but two do not. In sample 1 (1370 ohm) the first pass
+read 14% high, so the second pass put vth_b 180 mV under out, about what code 0 reaches (8 codes
+of 22 mV). In sample 26 (1121 ohm) the first pass read 7% low and code 0 still read above vth_b at
+120 mV, so the DC transfer below code 8 is flatter in that sample than its 100 MHz figure says.
+The mismatch spread of Zt at ss_cold (60.2 to 69.8 dBohm, mc_zt) is wider than the plan's window,
+which points at the stages' DC offsets against V*_ref. Not mended yet; the miss stays listed.
+
 **The test DAC turns on slowly.** Its gate line is parked at vss while the DAC is off, so the
 forced 16 uA first charges every unit's gate and then settles with a tail of 0.3 to 0.45 us. With
 a settle count of 200 clocks the line still drifted 3.2 mV during the search at ss_hot, enough to
@@ -185,6 +197,53 @@ diode-connected in test mode, so that only the switches move, would shorten it.
 **out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
 fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
 servo that is still integrating. The cause is not traced yet.
+
+## Drawn core
+
+layout/core.tcl draws input_term, first_stage, gain_stage and driver from Magic's generators for
+sg13_lv_nmos and rppd, one row of 2.5 um fingers a device. Sources sit on the even diffusion
+columns and go up through Via1 to a Metal2 bus that drops onto a strap into the substrate ring,
+drains rise on Metal1 to a bus above the row, and gates are contacted at the bottom and tied by a
+Metal1 strap that runs left to the g pin. Resistors stand upright above the drain bus, and the
+coils stay outside as SPICE models. Each gain device and its sink are two rows side by side rather
+than interdigitated, since both share d and vss and the matching that counts is to the replica in
+the bias cell.
+
+**The first LVS run saw no resistors.** Magic writes rppd without EXTBlock (111/0), so
+layout/extblock.py copies PolyRes (128/0) onto EXTBlock in the GDS.
+
+**Resistor pins came out 0.04 um wide (M1.a, M1.d).** Tcl's integer division made `1 / 2` zero.
+Every halving is written with `/ 2.0`.
+
+**Metal1 notches (M1.b)** appeared where a wire stopped inside a resistor pad or just short of the
+ring, and where input_term's pd pin ran 0.145 um from its pad. Wires now cover the whole pad, the
+straps run into the ring's contact row, and the pin lies on the pad row.
+
+**LVS found the gain devices' sources floating**, because the source bus stopped short of the
+strap. It now reaches it.
+
+**Devices were misplaced through magic::gencell**, which takes the instance name as its second
+argument and returns nothing useful. Devices are placed with `getcell` and renamed with
+`identify`.
+
+**The drain wiring cost 0.69 fF a drain strip**, mostly sidewall coupling from drain to source
+strips. A diffusion contact cover of 50% and a narrower source bus cut the driver's out-to-vss
+capacitance from 53 to 43 fF and first_stage's d-to-vss from 32 to 26 fF, and raised the extracted
+bandwidth at tt from 7.23 to 8.89 GHz (ac bench, coils of the previous tuning).
+
+**The extracted core lost half the bandwidth at the slow corners.** With the coils tuned on the
+schematic's wire estimates, the ac bench on the extracted cells gave 5.08 GHz at ss_hot and 4.07
+GHz at ss_cold (signoff sim, no mismatch), against 8.98 and 8.55 GHz on the schematic. Swapping one
+extracted cell at a time into the schematic at ss_hot spread the loss over all of them: the
+gain_stage slices cost about 0.8 dB at 4 GHz, the driver 1.4 dB at 8 GHz and first_stage 0.3 dB at
+4 GHz.
+
+The coils were set again on the extracted cells, searching each coil over the four corners to keep
+ss_cold's response above -2.5 dB out to 6.5 GHz with ff_cold's peaking near 2.5 dB. The ac bench
+of `make corners` (doc/corners.md) then gave 8.37, 7.78, 8.96 and 7.50 GHz at tt, ss_hot, ff_cold
+and ss_cold on the extracted cells. At ss_hot the same coils give 8.72 GHz on the schematic
+(signoff sim --schematic), so extraction costs 11% of the bandwidth there, within the 15% of the
+plan's budget.
 
 ## Crossings
 
@@ -211,6 +270,12 @@ no crossing. The crossings also ask +0.56 mA at ff_hot_lv and -0.61 mA at ss_col
 falls with the supply and the temperature (3.0 dB against 4.9 dB at tt) and the input gives 0.75
 dB less with rppd at bcs. The driver change above adds about 1 dB at every corner; the crossing is
 run again on the final design.
+
+**After the servo's resize, the driver change and the coils set on the extracted core**, `make
+crossings` (doc/crossings.md) met every row at ss_cold_hv, ff_hot_lv and ff_cold_wcs. The servo
+settled at every crossing, trimming -1.09 mA at ff_cold_wcs and +1.23 mA at ss_hot_bcs. ff_hot_lv's
+Zt came to 60.15 dBohm, only 0.15 dB over the limit, and ss_cold_hv and ff_cold_wcs reach 6.35 and
+6.14 GHz, under the 7 GHz stretch goal. ss_hot_bcs still loses the replica loop (Zt 59.9 dBohm).
 
 ## Whole front end
 
