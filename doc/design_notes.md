@@ -245,6 +245,11 @@ and ss_cold on the extracted cells. At ss_hot the same coils give 8.72 GHz on th
 (signoff sim --schematic), so extraction costs 11% of the bandwidth there, within the 15% of the
 plan's budget.
 
+**The testmode bench timed out on the extracted core.** The extracted cells roughly doubled the
+transient's time, and with ten simulations on eight cores a corner's two passes took more than the
+bench's 20 minutes, so `make corners` lost three of the four corners. The bench now has 40
+minutes.
+
 ## Crossings
 
 The crossings of the corners (doc/crossings.md, run 82e0c97556ec of `make crossings`, made before
