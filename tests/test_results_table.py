@@ -81,6 +81,9 @@ def make_project(tmp_path, values=CORNER_VALUES):
     (tmp_path / "limits.toml").write_text(LIMITS)
     spec = tmp_path / "sim" / "spec"
     spec.mkdir(parents=True)
+    (tmp_path / "sim" / "netlists").mkdir()
+    (tmp_path / "sim" / "netlists" / "driver.spice").write_text("* extracted\n")
+    (tmp_path / "sim" / "netlists" / "bias.schematic.spice").write_text("* schematic\n")
     (spec / "values.csv").write_text(values)
     for bench, rows in (("ac", results_table.STAGES), ("replica", results_table.BIAS)):
         for number, corner in enumerate(results_table.CORNERS):
@@ -96,6 +99,8 @@ def make_project(tmp_path, values=CORNER_VALUES):
 def make_mc(tmp_path, errors=("0.4", "1.2", None)):
     spec = tmp_path / "mc" / "spec"
     spec.mkdir(parents=True)
+    (tmp_path / "mc" / "netlists").mkdir(exist_ok=True)
+    (tmp_path / "mc" / "netlists" / "bias.schematic.spice").write_text("* schematic\n")
     (spec / "values.csv").write_text(MC_VALUES)
     for number, error in enumerate(errors, 1):
         folder = spec / "testmode" / f"ss_cold_sample_{number}"
@@ -129,8 +134,9 @@ def test_corner_rows(tmp_path):
     project = make_project(tmp_path)
     assert both(project)[1] == 0
     text = (project / "corners.md").read_text()
-    assert row_of(text, "zt") == "| zt | >= 60 dBohm | 63 | 59.5 | 62 | 65 | schematic | missed at ss_hot |"
-    assert row_of(text, "noise") == "| noise | <= 5 | - | 2.8 | - | - | schematic | met |"
+    assert row_of(text, "zt") == "| zt | >= 60 dBohm | 63 | 59.5 | 62 | 65 | extracted core | missed at ss_hot |"
+    assert row_of(text, "noise") == "| noise | <= 5 | - | 2.8 | - | - | extracted core | met |"
+    assert "The drawn cells (driver) are simulated from their extracted layout" in text
     assert "stretch, missed at ss_hot" in row_of(text, "bw_stretch")
     # stage 1 is the second figure: tt 0.25, ss_hot 1.25, ff_cold 2.25, ss_cold 3.25
     assert "| stage 1 | 0.25 | 1.25 | 2.25 | 3.25 |" in text
@@ -153,7 +159,7 @@ def test_mismatch_worst_sample(tmp_path):
     assert row_of(text, "mc_dc") == "| mc_dc | <= 60 | 25 | 2 | 3 of 3 | met |"
     assert "| testmode (record) | <= 1.5 | 1.2 | 2 | 2 of 3 | missed in 1 samples |" in text
     assert "| | | no figure | 3 | | pass 2 ended with fail high |" in text
-    assert "come from the schematic netlists" in text
+    assert "Every cell is simulated from its schematic." in text
 
 
 def test_readme_block(tmp_path):
@@ -177,7 +183,7 @@ def test_reason_of_a_failed_run(tmp_path):
     project = make_project(tmp_path)
     make_mc(project)
     log = project / "mc" / "spec" / "testmode" / "ss_cold_sample_3" / "command.log"
-    log.write_text("testmode: operating: ngspice reported 'source stepping failed'\n")
+    log.write_text("testmode: operating: ngspice reported 'source stepping failed', see /tmp/x/operating.log\n")
     assert results_table.main(arguments(project, "mc", "mc", "mismatch.md")) == 1  # no corners.md yet
     assert "| 3 | | operating: ngspice reported 'source stepping failed' |" in (project / "mismatch.md").read_text()
 
