@@ -248,7 +248,10 @@ plan's budget.
 **The testmode bench timed out on the extracted core.** The extracted cells roughly doubled the
 transient's time, and with ten simulations on eight cores a corner's two passes took more than the
 bench's 20 minutes, so `make corners` lost three of the four corners. The bench now has 40
-minutes.
+minutes. In CI on a fresh clone (commit f9c5dc8) each corner's two passes took about 27 minutes
+and the whole run 2110 s, over the 30 minutes CI aims at. Starting each pass from an operating
+point with the DAC already on at code 8 would spare simulating the 250-clock settle count; not
+done yet.
 
 ## Crossings
 
