@@ -22,12 +22,11 @@ RESET_RELEASE = 12e-9
 ENABLE_RISE = 22e-9
 DONE_EDGE = 46
 
-# The test DAC parks its gate line at vss while off, so when test_en rises the
-# forced 16 uA has to charge every unit's gate first, and the line then settles
-# with a tail of 0.3 to 0.45 us (ss_hot the slowest). The search starts right
-# after hold, so the count covers the whole turn-on, and the line's drift over
-# the search is printed. 200 clocks left 3 mV of drift at ss_hot.
-SETTLE = 250
+# The DAC's NMOS gate line follows the forced reference even while the DAC is
+# off, so only the switches and the small mid-scale line move when test_en
+# rises. The count covers their settling, and the drift of both lines over the
+# search is printed.
+SETTLE = 40
 
 # The figure is a count of codes, and out settles within a nanosecond or two of
 # each code step. Clock, bridge and PWL corners are breakpoints, so the step
@@ -188,13 +187,13 @@ echo "bench zt_ac_ohm = $&zt_ac"
 # ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which
 # multiplies the time points. xtrtol keeps the default that the other benches use.
 PASS = """set xtrtol=7
-save v(clk) v(q) v(out) v(pd) v(iref_test) {saved}
+save v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xdac.mid_gate) {saved}
 tran 100p {end:.4g} 0 {step:.4g}
 let out_op = v(out)[0]
 echo "bench out_op_v = $&out_op"
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(clk) v(q) v(out) v(pd) v(iref_test) {saved}
+wrdata {table} v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xdac.mid_gate) {saved}
 echo "bench tran_done = 1"
 """
 
@@ -296,11 +295,12 @@ def one_pass(settings, image, number, out0, dv_mv):
     if not found:
         raise BenchError(f"{name}: no comparator decision after hold")
 
-    # The DAC's gate line must have settled by hold, so its drift over the
-    # search is printed. It moves the LSB by C dV/dt of the forced 16 uA.
+    # The DAC's gate lines must have settled by hold, so their drift over the
+    # search is printed.
     start = found[0][4]
-    drift = level_at(names, rows, "iref_test", found[-1][4]) - level_at(names, rows, "iref_test", start - 2 * PERIOD)
-    print(f"gate_drift{number}_mv = {drift * 1e3:.3f}")
+    for node, label in (("iref_test", "gate"), ("xfe.xdac.mid_gate", "mid_gate")):
+        drift = level_at(names, rows, node, found[-1][4]) - level_at(names, rows, node, start - 2 * PERIOD)
+        print(f"{label}_drift{number}_mv = {drift * 1e3:.3f}")
 
     # out just before hold against out0, and the DC transimpedance from the
     # codes 0 and 15 of the vth_a search, which shows the chain's curvature

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {test_dac: 4-bit current-steering sink on pd, 16 uA LSB from iref_test, mid-scale cancelled} -400 -760 0 0 0.4 0.4 {}
-T {Every source stays on in test mode and is steered to pd or to the vdd dump. With dac_en low both
-gate lines are parked, every switch on pd is off, and pd sees only the switch drains.} -400 -710 0 0 0.25 0.25 {}
+T {Every source stays on in test mode and is steered to pd or to the vdd dump. With dac_en low every
+switch on pd is off, so pd sees only the switch drains, and the mid-scale gate line is parked at vdd.} -400 -710 0 0 0.25 0.25 {}
 
 C {iopin.sym} -400 -600 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -560 2 0 {name=p2 lab=vss}
@@ -157,10 +157,11 @@ C {lab_pin.sym} 1020 640 2 0 {name=l104 lab=vss}
 
 T {reference} 1300 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -40 0 0 {name=MREFSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of an on sink switch, so the diode's
-drain sits where the unit drains sit} 1450 -100 0 0 0.2 0.2 {}
+T {copy of an on sink switch, so the diode's drain sits where the unit
+drains sit. Always on: the long units' gate line follows iref_test
+whenever the tester forces it, so test_en needs no turn-on wait.} 1450 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -70 2 0 {name=l105 lab=iref_test}
-C {lab_pin.sym} 1380 -40 0 0 {name=l106 lab=dac_en}
+C {lab_pin.sym} 1380 -40 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} 1420 -10 2 0 {name=l107 lab=ref_drain}
 C {lab_pin.sym} 1420 -40 2 0 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 80 0 0 {name=MREF l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -170,13 +171,6 @@ C {lab_pin.sym} 1420 50 2 0 {name=l109 lab=ref_drain}
 C {lab_pin.sym} 1380 80 0 0 {name=l110 lab=iref_test}
 C {lab_pin.sym} 1420 110 2 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1420 80 2 0 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=MPARK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {parks the gate line at vss when off; 16 uA charges the
-long units' gates, so the current settles 1.5 us after dac_en} 1740 -100 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1720 -70 2 0 {name=l113 lab=iref_test}
-C {lab_pin.sym} 1680 -40 0 0 {name=l114 lab=dac_en_n}
-C {lab_pin.sym} 1720 -10 2 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1720 -40 2 0 {name=l116 lab=vss}
 
 T {binary-weighted sinks, repeated units: bit0 x1, bit1 x2, bit2 x4, bit3 x8} 1300 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MU0 l=16u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
