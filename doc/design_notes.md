@@ -193,14 +193,14 @@ forced 16 uA first charged every unit's long gate and then settled with a tail o
 With a settle count of 200 clocks the line still drifted 3.2 mV during the search at ss_hot, enough
 to move a code, so the testmode bench needed 250 clocks (1.3 mV at ss_hot), and that count made the
 bench the longest part of CI. The park switch is now gone and the reference switch is always on, so
-the line follows iref_test whenever the tester forces it and only the switches and the small mid-
-scale line move when test_en rises. The bench now runs 40 clocks. At ss_hot on the extracted core
-(`signoff sim` of the testmode bench, 9.5 minutes on an idle machine) the NMOS line moved -1.04 and
--1.05 mV over the two searches and the mid-scale line 0.18 and 0.12 mV, and the error came to 0.017
-dB, against 0.02 dB in run 0992174cddfb of `make corners`. The line's drift during the search is its
-recovery from the kicks of each code step, not the turn-on. With iref_test forced and the DAC off,
-the units now draw 242 uA from vdd through the dump switches (dac bench at tt); nothing flows in
-normal mode, where iref_test is not driven.
+the line follows iref_test whenever the tester forces it and only the switches and the small
+mid-scale line move when test_en rises. The bench now runs 40 clocks. At ss_hot on the extracted
+core (`signoff sim` of the testmode bench, 9.5 minutes on an idle machine) the NMOS line moved -1.04
+and -1.05 mV over the two searches and the mid-scale line 0.18 and 0.12 mV, and the error came to
+0.017 dB, against 0.02 dB in run 0992174cddfb of `make corners`. The line's drift during the search
+is its recovery from the kicks of each code step, not the turn-on. With iref_test forced and the DAC
+off, the units now draw 242 uA from vdd through the dump switches (dac bench at tt); nothing flows
+in normal mode, where iref_test is not driven.
 
 **out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
 fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
