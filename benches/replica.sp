@@ -12,14 +12,15 @@ rload out term 50
 vterm term 0 {vdd}
 cout out 0 30f
 
-* copy of the reference device, gate and drain at vstar, for g_m
+* copy of one of the four reference devices, gate and drain at vstar, for g_m
 egate gatecopy 0 vol='v(xfe.vstar)'
 vgate gatecopy gateac dc 0 ac 0
 edrain draincopy 0 vol='v(xfe.vstar)'
 vdrain draincopy drainac 0
 xcopy drainac gateac 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 
-* copy of R_B, set to its voltage after the first operating point
+* copy of a quarter of R_B (two of its eight strings), set to its voltage after the first
+* operating point, so g_m R_B is the copy's g_m times the copy's resistance
 vrb rbcopy 0 0
 xrb1 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
 xrb2 rbmid 0 0 rppd w=1u l=5u m=1 b=0
@@ -34,14 +35,14 @@ let vsource2 = v(xfe.xbias.source2)
 alter vrb dc = $&vsource2
 op
 let rb = v(xfe.xbias.source2) / -i(vrb)
-let iref_ua = 1e6 * v(xfe.xbias.source2) / rb
-let j_ua_um = 2 * iref_ua / 5
+let iref_ua = 4e6 * v(xfe.xbias.source2) / rb
+let j_ua_um = 2 * iref_ua / 20
 let vstar_v = v(xfe.vstar)
 let vsink_v = v(xfe.vsink)
 let repdrain_mv = 1e3 * (v(xfe.xbias.repdrain) - v(xfe.vstar))
 let bias_offset_mv = 1e3 * (v(xfe.xbias.drain2) - v(xfe.vstar))
 let idd_ma = -1e3 * i(vsup)
-let rb_ohm = rb
+let rb_ohm = rb / 4
 set rb_value = $&rb
 let out_v = v(out)
 let pd_v = v(pd)

@@ -30,7 +30,8 @@ sclamp2 vsink2 0 clamp 0 clampswitch
 sclamp3 vsink3 vdd3 clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* R_B copy that follows the first bias's degeneration voltage
+* copy of a quarter of R_B (two of its eight strings) that follows the first bias's
+* degeneration voltage
 ecopy rbcopy 0 vol='v(xbias1.source2)'
 vrb rbcopy rbtop 0
 xrb1 rbtop rbmid 0 rppd w=1u l=5u m=1 b=0
@@ -45,8 +46,8 @@ set num_threads=1
 save v(vdd1) v(vstar1) v(vsink1) v(xbias1.repdrain) i(vrb) v(vstar2) v(vsink2) v(xbias2.repdrain) v(vstar3) v(vsink3) v(xbias3.repdrain)
 tran 10n 50u uic
 
-* reference current of the ramped copy
-let iref_ua = 1e6 * i(vrb)
+* reference current of the ramped copy, all four quarters
+let iref_ua = 4e6 * i(vrb)
 meas tran bias_ua find iref_ua at=49u
 meas tran bias_early_ua find iref_ua at=15u
 

@@ -39,12 +39,12 @@ T {pulls the PMOS gates down
 from the zero-current state} -1120 150 0 0 0.2 0.2 {}
 
 T {beta multiplier} -860 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=P1 l=0.3u w=55u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=P1 l=0.3u w=220u ng=88 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -820 -200 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} -780 -170 0 1 {name=l15 lab=vstar}
 C {lab_pin.sym} -780 -200 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -550 -200 0 0 {name=P2 l=0.3u w=27.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -550 -200 0 0 {name=P2 l=0.3u w=110u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -530 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -570 -200 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} -530 -170 0 1 {name=l19 lab=drain2}
@@ -56,17 +56,18 @@ C {lab_pin.sym} -780 70 0 1 {name=l21 lab=vstar}
 C {lab_pin.sym} -820 100 0 0 {name=l22 lab=vstar}
 C {lab_pin.sym} -780 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -780 100 0 1 {name=l24 lab=vss}
-T {reference: two 2.5 um fingers of the gain
-device at J; one finger left V*_ref with
-16 mV of mismatch at ss_hot, two leave 11 mV} -900 150 0 0 0.2 0.2 {}
+T {reference: M1 and its copies M1B to M1D below,
+four 5 um devices of 2.5 um fingers at J. Its offset
+moves every stage at once (2.1 dB of Zt for 5 mV),
+so four draws average it} -900 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -550 100 0 0 {name=M2 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 70 0 1 {name=l25 lab=drain2}
 C {lab_pin.sym} -570 100 0 0 {name=l26 lab=vstar}
 C {lab_pin.sym} -530 130 0 1 {name=l27 lab=source2}
 C {lab_pin.sym} -530 100 0 1 {name=l28 lab=vss}
 T {half of M1's current at a sixth of its density
-puts J at 43 uA/um (tt) with R_B equal to
-one load unit of the chain} -660 -20 0 0 0.2 0.2 {}
+puts J at 43 uA/um (tt); M2 and its copies
+M2B to M2D are four 15 um devices} -660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -560 260 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -560 230 0 1 {name=l29 lab=source2}
 C {lab_pin.sym} -560 290 0 1 {name=l30 lab=rbmid}
@@ -79,8 +80,8 @@ C {lab_pin.sym} -440 290 0 1 {name=l34 lab=rbmid}
 C {sg13g2_pr/rppd.sym} -440 380 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -440 350 0 1 {name=l35 lab=rbmid}
 C {lab_pin.sym} -440 410 0 1 {name=l36 lab=vss}
-T {R_B: the chain's 1 x 5 um rppd unit, two in series
-twice in parallel for matching, about 1.35 kohm} -700 440 0 0 0.2 0.2 {}
+T {R_B: the chain's 1 x 5 um rppd unit, two in series,
+eight strings in parallel (six below), about 340 ohm} -700 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=P3 l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -320 -200 0 0 {name=l38 lab=pgate}
@@ -162,7 +163,7 @@ C {lab_pin.sym} 1080 10 0 1 {name=l87 lab=bout}
 C {lab_pin.sym} 1080 70 0 1 {name=l88 lab=pgate}
 T {beta loop probe} 1100 90 0 0 0.2 0.2 {}
 
-T {replica stage: half of a 10 um chain slice} 1360 -470 0 0 0.3 0.3 {}
+T {replica stage: four halves of a 10 um chain slice, each half its own device, sink and loads} 1360 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RR1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -410 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1400 -350 0 1 {name=l90 lab=rload1}
@@ -175,20 +176,21 @@ C {lab_pin.sym} 1520 -350 0 1 {name=l94 lab=rload2}
 C {sg13g2_pr/rppd.sym} 1520 -260 0 0 {name=RR4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -290 0 1 {name=l95 lab=rload2}
 C {lab_pin.sym} 1520 -230 0 1 {name=l96 lab=repdrain}
-T {R1 = R2 = 2720 ohm, each two of
-the chain's 1 x 5 um units in series} 1580 -330 0 0 0.2 0.2 {}
+T {R1 = R2 = 2720 ohm a half, each two of
+the chain's 1 x 5 um units in series;
+the other halves' loads are below} 1580 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MR l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l97 lab=repdrain}
 C {lab_pin.sym} 1380 100 0 0 {name=l98 lab=vstar}
 C {lab_pin.sym} 1420 130 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l100 lab=vss}
-T {gain device, 2 fingers} 1340 150 0 0 0.2 0.2 {}
+T {gain device, 2 fingers a half} 1340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MS l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 70 0 1 {name=l101 lab=repdrain}
 C {lab_pin.sym} 1630 100 0 0 {name=l102 lab=vsink}
 C {lab_pin.sym} 1670 130 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1670 100 0 1 {name=l104 lab=vss}
-T {sink, the chain's sink scaled} 1590 150 0 0 0.2 0.2 {}
+T {sink, the chain's sink scaled, a half} 1590 150 0 0 0.2 0.2 {}
 C {vsource.sym} 1800 40 0 0 {name=vprobe_rep value=0}
 C {lab_pin.sym} 1800 10 0 1 {name=l105 lab=repdrain}
 C {lab_pin.sym} 1800 70 0 1 {name=l106 lab=repsense}
@@ -309,3 +311,159 @@ C {lab_pin.sym} 740 590 0 1 {name=l180 lab=vss}
 C {capa.sym} 860 560 0 0 {name=Cw19 value=2f m=1}
 C {lab_pin.sym} 860 530 0 1 {name=l181 lab=rmirror}
 C {lab_pin.sym} 860 590 0 1 {name=l182 lab=vss}
+
+T {matching copies: each its own instance, so each gets its own mismatch draw} -1360 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 800 0 0 {name=M1B l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 770 0 1 {name=l201 lab=vstar}
+C {lab_pin.sym} -820 800 0 0 {name=l202 lab=vstar}
+C {lab_pin.sym} -780 830 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} -780 800 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 950 0 0 {name=M1C l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 920 0 1 {name=l205 lab=vstar}
+C {lab_pin.sym} -820 950 0 0 {name=l206 lab=vstar}
+C {lab_pin.sym} -780 980 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} -780 950 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1100 0 0 {name=M1D l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1070 0 1 {name=l209 lab=vstar}
+C {lab_pin.sym} -820 1100 0 0 {name=l210 lab=vstar}
+C {lab_pin.sym} -780 1130 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} -780 1100 0 1 {name=l212 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 800 0 0 {name=M2B l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 770 0 1 {name=l213 lab=drain2}
+C {lab_pin.sym} -570 800 0 0 {name=l214 lab=vstar}
+C {lab_pin.sym} -530 830 0 1 {name=l215 lab=source2}
+C {lab_pin.sym} -530 800 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 950 0 0 {name=M2C l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 920 0 1 {name=l217 lab=drain2}
+C {lab_pin.sym} -570 950 0 0 {name=l218 lab=vstar}
+C {lab_pin.sym} -530 980 0 1 {name=l219 lab=source2}
+C {lab_pin.sym} -530 950 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1100 0 0 {name=M2D l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 1070 0 1 {name=l221 lab=drain2}
+C {lab_pin.sym} -570 1100 0 0 {name=l222 lab=vstar}
+C {lab_pin.sym} -530 1130 0 1 {name=l223 lab=source2}
+C {lab_pin.sym} -530 1100 0 1 {name=l224 lab=vss}
+
+C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RB5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 770 0 1 {name=l225 lab=source2}
+C {lab_pin.sym} -400 830 0 1 {name=l226 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -400 920 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 890 0 1 {name=l227 lab=rbmid}
+C {lab_pin.sym} -400 950 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/rppd.sym} -300 800 0 0 {name=RB7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 770 0 1 {name=l229 lab=source2}
+C {lab_pin.sym} -300 830 0 1 {name=l230 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -300 920 0 0 {name=RB8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 890 0 1 {name=l231 lab=rbmid}
+C {lab_pin.sym} -300 950 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RB9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 770 0 1 {name=l233 lab=source2}
+C {lab_pin.sym} -200 830 0 1 {name=l234 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=RB10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 890 0 1 {name=l235 lab=rbmid}
+C {lab_pin.sym} -200 950 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/rppd.sym} -100 800 0 0 {name=RB11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 770 0 1 {name=l237 lab=source2}
+C {lab_pin.sym} -100 830 0 1 {name=l238 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RB12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 890 0 1 {name=l239 lab=rbmid}
+C {lab_pin.sym} -100 950 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 1 {name=l241 lab=source2}
+C {lab_pin.sym} 0 830 0 1 {name=l242 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=RB14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 890 0 1 {name=l243 lab=rbmid}
+C {lab_pin.sym} 0 950 0 1 {name=l244 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 770 0 1 {name=l245 lab=source2}
+C {lab_pin.sym} 100 830 0 1 {name=l246 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 100 920 0 0 {name=RB16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 890 0 1 {name=l247 lab=rbmid}
+C {lab_pin.sym} 100 950 0 1 {name=l248 lab=vss}
+
+C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RR5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 770 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1400 830 0 1 {name=l250 lab=rload3}
+C {sg13g2_pr/rppd.sym} 1400 920 0 0 {name=RR6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 890 0 1 {name=l251 lab=rload3}
+C {lab_pin.sym} 1400 950 0 1 {name=l252 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RR7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 770 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 1500 830 0 1 {name=l254 lab=rload4}
+C {sg13g2_pr/rppd.sym} 1500 920 0 0 {name=RR8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 890 0 1 {name=l255 lab=rload4}
+C {lab_pin.sym} 1500 950 0 1 {name=l256 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RR9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 770 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 1600 830 0 1 {name=l258 lab=rload5}
+C {sg13g2_pr/rppd.sym} 1600 920 0 0 {name=RR10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 890 0 1 {name=l259 lab=rload5}
+C {lab_pin.sym} 1600 950 0 1 {name=l260 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1700 800 0 0 {name=RR11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 770 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 1700 830 0 1 {name=l262 lab=rload6}
+C {sg13g2_pr/rppd.sym} 1700 920 0 0 {name=RR12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 890 0 1 {name=l263 lab=rload6}
+C {lab_pin.sym} 1700 950 0 1 {name=l264 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=RR13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 770 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 1800 830 0 1 {name=l266 lab=rload7}
+C {sg13g2_pr/rppd.sym} 1800 920 0 0 {name=RR14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 890 0 1 {name=l267 lab=rload7}
+C {lab_pin.sym} 1800 950 0 1 {name=l268 lab=repdrain}
+C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=RR15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 770 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 1900 830 0 1 {name=l270 lab=rload8}
+C {sg13g2_pr/rppd.sym} 1900 920 0 0 {name=RR16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 890 0 1 {name=l271 lab=rload8}
+C {lab_pin.sym} 1900 950 0 1 {name=l272 lab=repdrain}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MRB l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l273 lab=repdrain}
+C {lab_pin.sym} 2080 800 0 0 {name=l274 lab=vstar}
+C {lab_pin.sym} 2120 830 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 950 0 0 {name=MRC l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 920 0 1 {name=l277 lab=repdrain}
+C {lab_pin.sym} 2080 950 0 0 {name=l278 lab=vstar}
+C {lab_pin.sym} 2120 980 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 2120 950 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MRD l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1070 0 1 {name=l281 lab=repdrain}
+C {lab_pin.sym} 2080 1100 0 0 {name=l282 lab=vstar}
+C {lab_pin.sym} 2120 1130 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 2120 1100 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 800 0 0 {name=MSB l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 770 0 1 {name=l285 lab=repdrain}
+C {lab_pin.sym} 2330 800 0 0 {name=l286 lab=vsink}
+C {lab_pin.sym} 2370 830 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 2370 800 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 950 0 0 {name=MSC l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 920 0 1 {name=l289 lab=repdrain}
+C {lab_pin.sym} 2330 950 0 0 {name=l290 lab=vsink}
+C {lab_pin.sym} 2370 980 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 2370 950 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1100 0 0 {name=MSD l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 1070 0 1 {name=l293 lab=repdrain}
+C {lab_pin.sym} 2330 1100 0 0 {name=l294 lab=vsink}
+C {lab_pin.sym} 2370 1130 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 2370 1100 0 1 {name=l296 lab=vss}
+C {capa.sym} 2600 950 0 0 {name=Cw20 value=1f m=1}
+C {lab_pin.sym} 2600 920 0 1 {name=l297 lab=rload3}
+C {lab_pin.sym} 2600 980 0 1 {name=l298 lab=vss}
+C {capa.sym} 2700 950 0 0 {name=Cw21 value=1f m=1}
+C {lab_pin.sym} 2700 920 0 1 {name=l299 lab=rload4}
+C {lab_pin.sym} 2700 980 0 1 {name=l300 lab=vss}
+C {capa.sym} 2800 950 0 0 {name=Cw22 value=1f m=1}
+C {lab_pin.sym} 2800 920 0 1 {name=l301 lab=rload5}
+C {lab_pin.sym} 2800 980 0 1 {name=l302 lab=vss}
+C {capa.sym} 2900 950 0 0 {name=Cw23 value=1f m=1}
+C {lab_pin.sym} 2900 920 0 1 {name=l303 lab=rload6}
+C {lab_pin.sym} 2900 980 0 1 {name=l304 lab=vss}
+C {capa.sym} 3000 950 0 0 {name=Cw24 value=1f m=1}
+C {lab_pin.sym} 3000 920 0 1 {name=l305 lab=rload7}
+C {lab_pin.sym} 3000 980 0 1 {name=l306 lab=vss}
+C {capa.sym} 3100 950 0 0 {name=Cw25 value=1f m=1}
+C {lab_pin.sym} 3100 920 0 1 {name=l307 lab=rload8}
+C {lab_pin.sym} 3100 980 0 1 {name=l308 lab=vss}
