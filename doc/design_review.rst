@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the front end was read three times by reviewers who had not worked on it, with only
-the specification and the plan in hand. Each finding below is a failing case that they worked by
+the specification and the plan in hand, and each later change to it was read once more in the same
+way (the sections at the end). Each finding below is a failing case that they worked by
 hand from the plan's own numbers; R14 and R22 came from one-stage and bias runs instead. The
 fixes are in the plan, and the last column names the bench row or run that now covers each case.
 "Not covered yet" marks a case whose part is not built; each such part stands in
@@ -231,8 +232,14 @@ vbleed taken from a copy of the beta multiplier's current, so that the sink's sh
 device. One reviewer new to the plan read the specification and the changed plan, worked the cases
 below by hand and simulated nothing. The bleed's tracking over R_B's corner, the sink's share at
 every corner and crossing (25.5% at ss_hot_bcs, 175% at ff_cold), the headroom at ss_cold, the
-power (about +4.3 mW), the replica loop's start-up and the trim held in its cases. The change is
-not built yet, so none of these cases is covered yet; the crossing stands in ``signoff/pending``.
+power (about +4.3 mW), the replica loop's start-up and the trim held in its cases.
+
+The bleed was then built on the schematic with the fixes below and measured, and it was not
+adopted. It locked the replica loop at ss_hot_bcs, but its drain capacitance and output
+conductance cost about 0.7 dB of Zt and 10% of bandwidth at every corner, and Zt at ss_hot_bcs
+still came to 59.2 dBohm, under the 60 dBohm row. The runs are in the design notes, section
+"Crossings". The cases below are therefore not covered, and the crossing stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +281,76 @@ not built yet, so none of these cases is covered yet; the crossing stands in ``s
      - The gain is (g_m/I)(vdd - V*_ref)/(1 + s - b). The bleed does not change the resistor's
        current, so it costs no gain.
      - Not covered yet.
+
+Review of the bias's reference and replica built for matching
+-------------------------------------------------------------
+
+The 40-sample mismatch run at ss_cold spread Zt from 60.2 to 69.8 dBohm, with the overdrives of
+all four stages moving together, so the error was common to the chain. A 5 mV offset in series
+with one gate at a time moved Zt by -2.14 dB at the reference diode M1, +0.66 dB at the replica's
+device, +0.26 dB at its sink and -0.33 dB at the replica amplifier's input. The kit gives each
+instance its own threshold, width and length draws, and M1 was one instance of 5 um. The change
+builds M1, M2, R_B and the replica's device, sink and loads of four repeated instances each, at the
+same density, with P1 and P2 four times as wide and R_B and the replica's loads a quarter. One
+reviewer new to the plan read the specification, the plan and the change and worked the cases
+below by hand. The replica loop's gain and poles, the headroom at ss_cold and at the crossings,
+the currents mirrored from the PMOS gate line and the start-up held in its cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - The first pass measures up to about 66.9 dBohm if the lowest corner sits at 62 dBohm, and
+       with a Zt sigma of 1.0 to 1.2 dB about 65.25 dBohm, 5 to 8% of the dies at ss_cold lie
+       above it and get no figure.
+     - serious
+     - Run the test mode again over the 40 samples and give each miss its cause. If misses
+       remain, aim the first pass at N = 6 at the lowest corner and the second at N = 11.
+     - the 40-sample testmode run of ``make mc`` (doc/mismatch.md).
+   * - R31
+     - At 67 dBohm a second pass of N = 12 spans about 430 mV at out, and the driver's curvature
+       term grows to 3 to 4.3%, over the 1.5 dB budget's low side.
+     - serious
+     - Narrowing the spread (R32) is the cure. Cap the second pass's window at about 300 mV
+       only if the testmode run under mismatch still misses.
+     - the 40-sample testmode run of ``make mc``.
+   * - R32
+     - The change's table leaves out M2 and the width and length draws, which act through the
+       same beta-multiplier equation, and 40 samples give the spread to about 11%.
+     - serious
+     - The mismatch run draws every device, so its spread counts every term. Raising the beta
+       multiplier's ratio K from 3 would cut the pair's share further and is left for a later
+       change, because it moves M2 toward weak inversion and R22's flatness would need a rerun.
+     - mc_zt row (40 samples at ss_cold).
+   * - R33
+     - The beta loop's amplifier drives four times the PMOS gate capacitance, and bias_pm after
+       the change is not restated.
+     - minor
+     - The compensation stays on the amplifier's output (4 pF on bout). Rerun bias_pm at the
+       corners and the crossings.
+     - bias_pm row at every corner; ``make crossings``.
+   * - R34
+     - The supply current is given at ss_cold. At tt the change adds about 2.2 mA, and the bias's
+       budget is about 3 mA, not 2.5 mA.
+     - minor
+     - Power is judged at tt by the power row, from the eye bench.
+     - power row.
+   * - R35
+     - R_B falls to about a quarter (340 ohm), so 1 ohm of wire is 0.3% of g_m R_B, and the bias is
+       not drawn yet, so no extraction sees it.
+     - minor
+     - Wide, short straps and a separate return from R_B to M2's sources when the bias is drawn.
+     - Not covered yet: the bias is not drawn.
+   * - R36
+     - Averaging in the model needs four instance lines; one instance with ng = 8 or m = 4 gets one
+       draw. In silicon, gradients and stress do not average.
+     - minor
+     - Four instance lines each (M1 to M1D, M2 to M2D, MR to MRD, MS to MSD, 16 units of R_B and of
+       the replica's loads). Common-centroid placement with dummies when the bias is drawn.
+     - mc_zt row; the layout part is not covered yet.

@@ -28,12 +28,14 @@ on the output, so a tester can estimate the transimpedance without light.
 
 | Cell | Job |
 |---|---|
-| bias | beta multiplier with its drains held equal, start-up, V*_ref, replica loop on vsink, servo bias |
+| bias | beta multiplier with its drains held equal, start-up, V*_ref, replica loop on vsink, servo bias; reference and replica built of four repeated instances each for matching |
 | input_term | 50 ohm termination whose low side is a diode matched to the gain devices, so pd sits near V*_ref |
 | first_stage | 100 um PIP stage sized for noise |
 | gain_stage | 10 um slice of a PIP stage; stages 2, 3 and 4 are 5, 6 and 12 slices |
 | driver | 245 um output stage, back-termination split 91 ohm to vdd and 111 ohm to vss |
 | servo | two-stage Miller integrator with hold, divided sense, two-sided trim into pd |
+| test_dac | 4-bit current-steering sink at pd, 16 uA LSB mirrored from the tester's iref_test, mid-scale cancelled by an 8-LSB source |
+| comparator | level-shifted NMOS StrongARM with a threshold mux and an SR latch |
 | sequencer (rtl/) | test sequence and transimpedance estimate |
 
 The inductors are lumped models with a Q of 10 at 5 GHz (spice/inductor.spice), outside the cells,
