@@ -223,7 +223,16 @@ in normal mode, where iref_test is not driven.
 
 **out drifts a few mV while hold is asserted.** With out about 100 mV from its target, out at a
 fixed code moved 3 to 4 mV within about 100 ns in the testmode bench at tt, in the direction of a
-servo that is still integrating. The cause is not traced yet.
+servo that is still integrating. It is the DAC's NMOS gate line, not the servo. Each code step
+moves the units' drains between the dump and pd paths, and the kick reaches the gate line, which
+recovers with the time constant of its long units' gates and the diode's g_m (a few hundred ns).
+In the first pass at ss_hot on the extracted core (the testmode run above), the line sat at
+592.3 mV before hold, 594.3 mV at the decision of code 0 and 590.3 mV at that of code 15. A hand
+run of the dac bench at ss_hot raised the line 3.0 mV for 1% more reference current, so code 15's
+current was about 0.7% low, and out was still moving 1.7 mV between 5 and 19 ns into that code.
+The error stays inside the test mode's row at the four corners, but it is a part of the 2% LSB
+term that the plan did not count. Not mended: a cascode on each unit, or a
+MIM capacitor on the gate line, would cut it.
 
 ## Drawn core
 
