@@ -354,3 +354,88 @@ the currents mirrored from the PMOS gate line and the start-up held in its cases
      - Four instance lines each (M1 to M1D, M2 to M2D, MR to MRD, MS to MSD, 16 units of R_B and of
        the replica's loads). Common-centroid placement with dummies when the bias is drawn.
      - mc_zt row; the layout part is not covered yet.
+
+Review of a new rule for the second pass's thresholds
+-----------------------------------------------------
+
+After the matching change, 8 of the 40 mismatch samples at ss_cold still ended the second pass
+with fail set (``make mc``, doc/mismatch.md). In each, the window set from zt1 asked for more codes
+than code 8 has below it (six samples) or above it (two). The proposed rule sets dv2 for 11 codes at
+the lowest transimpedance that the first pass's code count N1 allows, dv2 = 11 dv1 / (N1 + 1). One
+reviewer new to the plan read the specification, the plan and the proposal with the failing
+samples' figures and worked the cases below by hand. The arithmetic of the rule, the recovery of N1
+from zt_ohm, the port widths and the 62 dBohm end of the window held. The rule is not built, since
+R37 to R39 ask for a third pass and a new placement first, so none of these cases is covered yet,
+and the misses stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The rule's second pass spans 8.25 to 11 codes, and at fewer than 11 the quantization term
+       (12.5% at 8 codes) with the plan's other terms passes the -15.9% side of the 1.5 dB limit.
+     - serious
+     - Adopt the plan's third pass, thresholds shifted by half an LSB and averaged with the
+       second, and budget the error for each code count.
+     - Not covered yet.
+   * - R38
+     - The DC figure over codes 0 to 15 is 5 to 12% under the 100 MHz figure, far more than the
+       plan's 1% DC term and 2 to 3% curvature, and a wide second window sits in the compressed
+       codes, so the estimate reads low on top of the quantization.
+     - serious
+     - The bench prints the chord over the second window against zt_ac for each sample, the term
+       is budgeted from it, and dv2 is capped so that the window stays out of the compressed codes.
+     - Not covered yet.
+   * - R39
+     - Samples 19 and 35 failed at the top, where the driver compresses, and not from N1's
+       quantization. Eleven codes leave about 0.4 of a code of margin (8 codes below at about 0.9
+       of the slope, 7 above at about 0.6).
+     - serious
+     - Place the second window about 3/8 above and 5/8 below out, retry once with dv2 x 10/11
+       on a range fail, and rerun samples 3, 19 and 35 before adopting the rule.
+     - Not covered yet.
+   * - R40
+     - Sample 28 found no operating point in the testmode bench, though its ac run converged, so
+       the record counts 39 samples.
+     - serious
+     - Seed the testmode bench's operating point as the ac bench does, or list the sample as a
+       circuit failure.
+     - Not covered yet.
+   * - R41
+     - The proposal's margin for sample 7 came from the DC slope, but the old vth_b, 205.8 mV
+       under out, already failed, so the lower eight codes reach less than that slope says.
+     - minor
+     - Set the margins from out at codes 0 and 15, printed for each sample.
+     - Not covered yet.
+   * - R42
+     - zt1 read 7.5 to 29% above zt_dc in the failing samples, not 4 to 29%.
+     - minor
+     - The figures and the count by side (six at the bottom, two at the top) are corrected here.
+     - This record.
+   * - R43
+     - The comparator's offset under mismatch and the hold step are not in the range margin, which
+       comes to 28 to 38 mV at the bottom for the failing samples.
+     - minor
+     - State the offset spread and the hold step from the comparator and servo benches and keep
+       that much margin at both ends.
+     - Not covered yet.
+   * - R44
+     - With zt_ohm rounded, dv2 / (16 uA x zt2) can read 7.998 for a pass of exactly 8 codes, so a
+       good pass is rejected.
+     - minor
+     - The tester compares round(dv2 / (16 uA x zt2)) with 8.
+     - Not covered yet.
+   * - R45
+     - A first pass with fail set saturates zt1 at 4095 ohm, which gives N1 = 3 and a meaningless
+       dv2, and N1 = 4 can leave the second pass under 8 codes.
+     - minor
+     - Run the second pass only when the first ends without fail and N1 lies between 5 and 12,
+       and state what the tester does otherwise.
+     - The testmode bench already runs the second pass only after a first pass with done high
+       and fail low; the N1 range is not covered yet.

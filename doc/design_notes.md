@@ -194,18 +194,27 @@ failed before. This was the first attempt on the circuit and the tester's settin
 at tt, 0.58 dB at ss_hot and 0.55 dB at ff_cold (testmode bench, signoff sim, no mismatch), every
 estimate still under the AC figure, as the DC transimpedance is (zt_dc 1436 against 1523 ohm at tt).
 
-**Under mismatch the second pass misses in 7 of 40 samples.** `make mc` (doc/mismatch.md, on the
-schematic before the core was drawn) ran the testmode bench over the 40 samples at ss_cold. 33
-gave a figure, the worst 1.40 dB (sample 33, zt2 1786 against 2098 ohm at 100 MHz). Six ended pass
-2 with fail set and one (sample 28) found no operating point ('source stepping failed'). Four of
-the six lie outside the 62 to 66 dBohm window the test mode was planned for (67.6 to 69.4 dBohm, so
-the first pass spans only 4 to 5 codes), but two do not. In sample 1 (1370 ohm) the first pass
-read 14% high, so the second pass put vth_b 180 mV under out, about what code 0 reaches (8 codes
-of 22 mV). In sample 26 (1121 ohm) the first pass read 7% low and code 0 still read above vth_b at
-120 mV, so the DC transfer below code 8 is flatter in that sample than its 100 MHz figure says.
-The mismatch spread of Zt at ss_cold (60.2 to 69.8 dBohm, mc_zt) was wider than the plan's window.
-It came from the bias's reference device and is narrowed by the matching change in the Bias
-section above.
+**Under mismatch the second pass misses.** The first record of `make mc` (run 2a0d2fca5617, on the
+schematic before the core was drawn) gave a figure in 33 of 40 samples at ss_cold, the worst 1.40
+dB (sample 33). Six ended pass 2 with fail set and one (sample 28) found no operating point
+('source stepping failed'). Four of the six lay at 67.6 to 69.4 dBohm, outside the 62 to 66 dBohm
+window the test mode was planned for. That spread came from the bias's reference device and is
+narrowed by the matching change in the Bias section.
+
+After the matching change and the DAC change, `make mc` (run ff5a5ae03ab7 in doc/mismatch.md, on
+the extracted core) spans 62.5 to 67.4 dBohm and gives a figure in 31 of 40 samples, the worst
+0.97 dB (sample 4). Eight ended pass 2 with fail set and sample 28 again found no operating point.
+The misses are not at the ends of the spread. In six of them (samples 3, 7, 15, 29, 30 and 38,
+1452 to 2104 ohm at 100 MHz) code 0 already read above vth_b, because zt1 read 7.5 to 29% above
+the DC transimpedance over codes 0 to 15, so the window set from it asked for more than the 8 codes
+below code 8. N1 is an integer, so the true count of the first pass lies between N1 - 1 and N1 +
+1, and the DC figure runs 5 to 12% under the 100 MHz one, with the slope highest near code 8. In
+the other two (samples 19 and 35) no code reached vth_a, because the driver compresses the top of
+the window. A rule that sizes dv2 at the lowest transimpedance the first pass allows was proposed
+and reviewed (doc/design_review.rst, R37 to R45). The review found that at the smaller code counts
+it gives, the error budget no longer closes without the plan's third pass, and that the top needs
+a lower placement, so it is not built yet and the misses stay listed. The testmode bench also
+needs the ac bench's starting guesses for sample 28.
 
 **The test DAC turned on slowly.** Its gate line was parked at vss while the DAC was off, so the
 forced 16 uA first charged every unit's long gate and then settled with a tail of 0.3 to 0.45 us.
