@@ -7,7 +7,7 @@ import sys
 
 LSB_UA = 16
 FIRST_DV_MV = 200
-SECOND_CODES = 12
+SECOND_CODES = 11
 LEAST_CODES = 8
 FULL_SCALE_OHM = 4095
 
@@ -21,8 +21,14 @@ class Invalid(Exception):
 
 
 def second_dv_mv(zt1_ohm):
-    """dv_mv of the second pass, for about 12 codes between the thresholds."""
-    return round(SECOND_CODES * LSB_UA * zt1_ohm / 1e3)
+    """dv_mv of the second pass, for 11 codes at the lowest transimpedance that the first
+    pass's code difference allows.
+
+    The first pass counts N1 codes between its thresholds, and the true count lies between
+    N1 - 1 and N1 + 1, so sizing the window at zt1 alone asked for more codes than code 8 has
+    below it whenever zt1 read high."""
+    first_codes = round(code_difference(FIRST_DV_MV, zt1_ohm))
+    return round(SECOND_CODES * FIRST_DV_MV / (first_codes + 1))
 
 
 # share of dv_mv above and below out at code 8, by pass

@@ -58,8 +58,9 @@ def test_low_estimate_is_a_positive_magnitude():
 
 
 def test_second_pass_dv():
-    # 12 codes of 16 uA at 1200 ohm is 230.4 mV
-    assert testmode.second_dv_mv(1200) == 230
+    # 1200 ohm is 10 codes of the first pass, so the window is 11 codes at 200 / 11 mV a code
+    assert testmode.second_dv_mv(1200) == 200
+    assert testmode.second_dv_mv(2500) == 367
     assert testmode.code_difference(230, 1200) == pytest.approx(11.979, abs=1e-3)
 
 
@@ -104,8 +105,8 @@ def test_case_file(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "testmode_good.txt")],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1385 / 1300), abs=1e-4)
-    assert figure(done.stdout, "code_a2") == 13
+    assert figure(done.stdout, "error_db") == pytest.approx(20 * math.log10(1375 / 1300), abs=1e-4)
+    assert figure(done.stdout, "code_a2") == 12
 
 
 # rejected passes
@@ -121,16 +122,16 @@ def test_fail_or_done_low_gives_no_figure(tmp_path, changes):
 
 
 def test_code_difference_under_eight_fails(tmp_path):
-    # zt1 600 ohm sets dv2 = 115 mV, which spans 7.2 codes at 1600 ohm
-    done = run(tmp_path, text(passes(zt1=600, zt2=1600, zt_ac=1600)))
+    # zt1 2500 ohm (5 codes) sets dv2 = 367 mV, which spans 7.6 codes at 3000 ohm
+    done = run(tmp_path, text(passes(zt1=2500, zt2=3000, zt_ac=3000)))
     assert done.returncode != 0
     assert "under 8" in done.stderr
 
 
 def test_code_difference_of_exactly_eight_passes():
-    # zt1 833 ohm sets dv2 = 160 mV, exactly 8 codes at 1250 ohm
-    values = passes(zt1=833, zt2=1250, zt_ac=1250)
-    assert values["dv2_mv"] == 160
+    # zt1 568 ohm (22 codes) sets dv2 = 96 mV, exactly 8 codes at 750 ohm
+    values = passes(zt1=568, zt2=750, zt_ac=750)
+    assert values["dv2_mv"] == 96
     codes, error = testmode.judge(values)
     assert codes == pytest.approx(8.0)
     assert error == 0
