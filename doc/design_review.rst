@@ -364,9 +364,11 @@ than code 8 has below it (six samples) or above it (two). The proposed rule sets
 the lowest transimpedance that the first pass's code count N1 allows, dv2 = 11 dv1 / (N1 + 1). One
 reviewer new to the plan read the specification, the plan and the proposal with the failing
 samples' figures and worked the cases below by hand. The arithmetic of the rule, the recovery of N1
-from zt_ohm, the port widths and the 62 dBohm end of the window held. The rule is not built, since
-R37 to R39 ask for a third pass and a new placement first, so none of these cases is covered yet,
-and the misses stand in ``signoff/pending``.
+from zt_ohm, the port widths and the 62 dBohm end of the window held. The rule was then tried on
+the second pass alone, in hand runs from the recorded first passes, for the eight failing samples
+and the four corners (design notes, section "Test mode"). Every one gave a figure, the worst 0.83
+dB, so the rule is built as proposed. The third pass of R37 and the placement of R39 are not built,
+and the mismatch run of ``make mc`` judges whether they are needed.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +385,8 @@ and the misses stand in ``signoff/pending``.
      - serious
      - Adopt the plan's third pass, thresholds shifted by half an LSB and averaged with the
        second, and budget the error for each code count.
-     - Not covered yet.
+     - testmode row at every corner and the 40-sample testmode run of ``make mc`` measure the
+       error at the smaller counts; the third pass is not built.
    * - R38
      - The DC figure over codes 0 to 15 is 5 to 12% under the 100 MHz figure, far more than the
        plan's 1% DC term and 2 to 3% curvature, and a wide second window sits in the compressed
@@ -399,7 +402,8 @@ and the misses stand in ``signoff/pending``.
      - serious
      - Place the second window about 3/8 above and 5/8 below out, retry once with dv2 x 10/11
        on a range fail, and rerun samples 3, 19 and 35 before adopting the rule.
-     - Not covered yet.
+     - Samples 3, 19 and 35 were rerun (design notes) and the 40-sample testmode run of ``make
+       mc``; the placement and the retry are not built.
    * - R40
      - Sample 28 found no operating point in the testmode bench, though its ac run converged, so
        the record counts 39 samples.

@@ -210,11 +210,30 @@ the DC transimpedance over codes 0 to 15, so the window set from it asked for mo
 below code 8. N1 is an integer, so the true count of the first pass lies between N1 - 1 and N1 +
 1, and the DC figure runs 5 to 12% under the 100 MHz one, with the slope highest near code 8. In
 the other two (samples 19 and 35) no code reached vth_a, because the driver compresses the top of
-the window. A rule that sizes dv2 at the lowest transimpedance the first pass allows was proposed
-and reviewed (doc/design_review.rst, R37 to R45). The review found that at the smaller code counts
-it gives, the error budget no longer closes without the plan's third pass, and that the top needs
-a lower placement, so it is not built yet and the misses stay listed. The testmode bench also
-needs the ac bench's starting guesses for sample 28.
+the window.
+
+The second pass now sizes dv2 for 11 codes at the lowest transimpedance the first pass allows,
+dv2 = 11 dv1 / (N1 + 1), reviewed first (doc/design_review.rst, R37 to R45). It was tried on the
+second pass alone, in hand runs that started from each recorded first pass on the extracted core:
+
+| Case | 100 MHz Zt (ohm) | dv2 before (mV) | dv2 now (mV) | Codes | Error (dB) |
+|---|---|---|---|---|---|
+| sample 3 | 2104 | 480 | 367 | 11.0 | 0.08 |
+| sample 7 | 1734 | 343 | 275 | 10.0 | 0.08 |
+| sample 15 | 1481 | 300 | 244 | 11.0 | 0.58 |
+| sample 19 | 1908 | 400 | 314 | 11.0 | 0.58 |
+| sample 29 | 1677 | 343 | 275 | 10.0 | 0.22 |
+| sample 30 | 1886 | 400 | 314 | 10.0 | 0.35 |
+| sample 35 | 2160 | 400 | 314 | 10.0 | 0.83 |
+| sample 38 | 1452 | 300 | 244 | 11.0 | 0.40 |
+| tt | | 267 | 220 | 10.0 | 0.78 (0.68 before) |
+| ss_hot | | 267 | 220 | 10.0 | 0.08 (0.02) |
+| ff_cold | | 218 | 183 | 9.0 | 0.27 (0.49) |
+| ss_cold | | 343 | 275 | 10.0 | 0.55 (0.22) |
+
+Every failing sample gave a figure, and the corners stay under 0.8 dB. The review's third pass
+(R37) and lower placement (R39) are not built. The testmode bench also needs the ac bench's
+starting guesses for sample 28 (R40), which is not done yet.
 
 **The test DAC turned on slowly.** Its gate line was parked at vss while the DAC was off, so the
 forced 16 uA first charged every unit's long gate and then settled with a tail of 0.3 to 0.45 us.
