@@ -231,9 +231,12 @@ second pass alone, in hand runs that started from each recorded first pass on th
 | ff_cold | | 218 | 183 | 9.0 | 0.27 (0.49) |
 | ss_cold | | 343 | 275 | 10.0 | 0.55 (0.22) |
 
-Every failing sample gave a figure, and the corners stay under 0.8 dB. The review's third pass
-(R37) and lower placement (R39) are not built. The testmode bench also needs the ac bench's
-starting guesses for sample 28 (R40), which is not done yet.
+Every failing sample gave a figure, and the corners stay under 0.8 dB. With the rule built,
+`make mc` (run fdd1c2ecc957 in doc/mismatch.md) gave a figure in 39 of 40 samples, the worst 1.32
+dB (sample 4, 0.97 dB under the old rule), so the smaller code counts cost margin as R37 expected
+but stay inside the 1.5 dB limit. The review's third pass (R37) and lower placement (R39) are not
+built. Sample 28 still finds no operating point in the testmode bench, though its ac run
+converges, and the bench needs the ac bench's starting guesses there (R40), not done yet.
 
 **The test DAC turned on slowly.** Its gate line was parked at vss while the DAC was off, so the
 forced 16 uA first charged every unit's long gate and then settled with a tail of 0.3 to 0.45 us.
