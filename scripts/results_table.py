@@ -224,6 +224,9 @@ def corners_doc(sim, limits):
              "netlists that it simulated). Each figure is the worst at its corner, supply points "
              f"included, with no mismatch. {sentence}", ""]
     lines += corners_table(values, limits, kind)
+    load = read_figures(spec / "eye" / "tt" / "run.log", ["load_mw"])["load_mw"]
+    lines += ["", f"The power row is the front end's own supply. The receiver's 50 ohm termination draws "
+              f"{load:.1f} mW more from its own supply at tt (load_mw of the eye bench of run {ident})."]
     lines += ["", f"Each stage's gain from the ac bench of run {ident}:", ""]
     lines += bench_table(spec, "ac", STAGES, "Gain at 100 MHz (dB)", 2)
     lines += ["", f"The bias from the replica bench of run {ident}:", ""]

@@ -92,6 +92,9 @@ def make_project(tmp_path, values=CORNER_VALUES):
             lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(rows)]
             folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
             folder.joinpath("run.sp").write_text(f"* {bench} at {corner}\n")
+    eye = spec / "eye" / "tt"
+    eye.mkdir(parents=True)
+    (eye / "run.log").write_text("eye_mv = 250\nload_mw = 13.42\n")
     (tmp_path / "README.md").write_text("intro\n<!-- results: begin -->\nstale\n<!-- results: end -->\ntail\n")
     return tmp_path
 
@@ -211,3 +214,18 @@ def test_missing_testmode_log_fails(tmp_path):
     project = make_project(tmp_path)
     make_mc(project, errors=("0.4", "1.2"))
     assert results_table.main(arguments(project, "mc", "mc", "mismatch.md")) == 1
+
+
+def test_receiver_load_is_named_with_its_run(tmp_path):
+    project = make_project(tmp_path)
+    both(project)
+    text = (project / "corners.md").read_text()
+    assert "draws 13.4 mW more" in text
+    assert "eye bench of run " in text
+
+
+def test_missing_receiver_load_fails(tmp_path):
+    project = make_project(tmp_path)
+    (project / "sim" / "spec" / "eye" / "tt" / "run.log").write_text("eye_mv = 250\n")
+    assert both(project)[0] == 1
+    assert not (project / "corners.md").exists()
