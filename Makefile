@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := first_stage gain_stage driver input_term
 GDS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists layout check test logic signoff typ corners crossings mc pex model testmode datasheet clean
+.PHONY: all netlists layout check test logic signoff typ corners crossings mc pex model testmode eye10g datasheet clean
 
 all: netlists
 
@@ -38,6 +38,9 @@ test:
 
 tests/cases/prbs7_8g.inc: scripts/prbs.py
 	$(PYTHON) scripts/prbs.py --output $@
+
+tests/cases/prbs7_10g.inc: scripts/prbs.py
+	$(PYTHON) scripts/prbs.py --bit-ps 100 --edge-ps 20 --output $@
 
 logic:
 	bash tb/run_logic.sh
@@ -68,11 +71,16 @@ mc: netlists layout
 	signoff sim $(CONFIG) ac testmode --corner ss_cold --samples 40 -j $(JOBS) --out build/mc; \
 	status=$$?; $(PYTHON) scripts/results_table.py mc --sim build/mc --output doc/mismatch.md && exit $$status
 
-# whole front end at typical on the schematic
-typ: netlists
-	signoff sim $(CONFIG) ac --corner tt
-	signoff sim $(CONFIG) noise --corner tt
-	signoff sim $(CONFIG) eye --corner tt
+# whole front end at typical, the drawn cells extracted, with no mismatch samples
+typ: netlists layout
+	rm -rf build/typ
+	signoff sim $(CONFIG) ac noise eye --corner tt --samples 0 -j 3 --out build/typ; \
+	status=$$?; $(PYTHON) scripts/typical.py --sim build/typ && exit $$status
+
+# the eye at 10 Gb/s at the four corners, a record outside CI
+eye10g: netlists layout
+	rm -rf build/eye10g
+	signoff sim benches/records.toml eye10g --samples 0 -j $(JOBS) --out build/eye10g
 
 # each block's shortest bench at the crossings of the corners, outside CI
 crossings: netlists layout

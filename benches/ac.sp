@@ -81,6 +81,15 @@ meas ac gain3_db find stage3 at=100e6
 meas ac gain4_db find stage4 at=100e6
 meas ac gain_drv_db find stage_drv at=100e6
 
+* supply rejection: out over vdd with the receiver's own supply held
+alter iin acmag=0
+alter vsup acmag=1
+ac lin 10 100e6 1e9
+meas ac psr_100mhz_db find vdb(out) at=100e6
+meas ac psr_1ghz_db find vdb(out) at=1e9
+alter vsup acmag=0
+alter iin acmag=1
+
 * input match with the photodiode removed
 alter cpd capacitance = 1e-18
 ac dec 50 100e6 5e9

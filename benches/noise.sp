@@ -34,5 +34,10 @@ print irn_ua
 let zt_ref = $zt_value
 set filetype=ascii
 write noise.raw
+
+* output density over the 100 MHz transimpedance, for the datasheet's plot
+setplot noise1
+let input_density = onoise_spectrum / $zt_value
+wrdata noise_density.txt input_density
 .endc
 .end
