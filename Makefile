@@ -88,7 +88,7 @@ crossings: netlists layout
 
 # the sequencer on Icarus, then its stock flow
 testmode: logic
-	@echo "make testmode: the stock OpenROAD flow of the sequencer is not built yet, see signoff/pending"; exit 1
+	bash flow/run.sh
 
 # Front-end benches; each stays a failing target until its blocks and bench exist.
 model datasheet:
