@@ -21,8 +21,8 @@ FIGURES = [
 
 
 def figure(folder, name):
-    # a deck prints its figures in run.log, a post script in post.log
-    for log in (folder / "run.log", folder / "post.log"):
+    # a deck prints its figures in run.log, a post script in post.log, a command in command.log
+    for log in (folder / "run.log", folder / "post.log", folder / "command.log"):
         text = log.read_text() if log.is_file() else ""
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if match:
