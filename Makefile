@@ -90,9 +90,36 @@ crossings: netlists layout
 testmode: logic
 	bash flow/run.sh
 
-# Front-end benches; each stays a failing target until its blocks and bench exist.
-model datasheet:
+# the model is not built yet
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+# The datasheet reads the runs of make corners, mc, model and eye10g, and makes each one that is
+# missing. A target that misses a row still leaves its run, which the datasheet then shows as missed.
+DATASHEET_RUNS := build/corners/spec/values.csv build/mc/spec/values.csv build/model/spec/values.csv \
+    build/eye10g/spec/eye10g build/logic_flow/spec/values.csv
+EYE_DELAY = $(shell sed -n 's/^eye_delay_ps = //p' build/corners/spec/eye/ss_hot/post.log)
+
+build/corners/spec/values.csv:
+	-$(MAKE) corners
+build/mc/spec/values.csv:
+	-$(MAKE) mc
+build/model/spec/values.csv:
+	-$(MAKE) model
+build/eye10g/spec/eye10g:
+	$(MAKE) eye10g
+build/logic_flow/spec/values.csv: netlists
+	-signoff sim $(CONFIG) logic flow --corner tt --samples 0 --out build/logic_flow
+
+datasheet: $(DATASHEET_RUNS) layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_ac.py --sim build/corners --output doc/ac_corners.png
+	$(PYTHON) scripts/plot_eye.py build/corners/spec/eye/ss_hot/eye.txt --delay-ps "$(EYE_DELAY)" \
+	    --output doc/eye_ss_hot.png
+	$(PYTHON) scripts/plot_noise.py build/corners/spec/noise/ss_hot/noise_density.txt --output doc/noise_ss_hot.png
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py --gds-dir build/layout --output doc/core_layout.png
+	$(PYTHON) scripts/datasheet.py
+
 
 clean:
 	rm -rf build
