@@ -51,6 +51,8 @@ OUTPUTS = ["dac_en", "code3", "code2", "code1", "code0", "sel", "hold"] + [
 DRIVEN = ["dac_en", "hold", "sel", "code3", "code2", "code1", "code0"]
 READOUT = [name for name in OUTPUTS if name not in DRIVEN]
 
+NODESET = ".nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62"
+
 
 class BenchError(Exception):
     pass
@@ -134,6 +136,10 @@ def deck(settings, title, vth_a, vth_b, sequencer, control):
 
 vsup vdd 0 {{vdd}}
 xfe pd out vdd 0 iref_test dac_en hold sel clk code3 code2 code1 code0 vth_a vth_b q coqpip
+
+* starting guesses for the operating point, as in the ac bench; without them one
+* mismatch sample at ss_cold found none
+{NODESET}
 
 * photodiode model
 cpd pd 0 300f

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {gain_stage: one 10 um slice of a PIP stage at density J} -200 -420 0 0 0.4 0.4 {}
-T {Stages are built from repeated slices (2: x5, 3: x4, 4: x8), so R_L x W stays 6800 ohm.um
+T {Stages are built from repeated slices (2: x5, 3: x6, 4: x12), so R_L x W stays 6800 ohm.um
 and every stage is a scaled copy of the replica in the bias cell.} -200 -380 0 0 0.25 0.25 {}
 T {L1, L2 and L3 are lumped models outside the cell, on l1, l2 and between d and gn.} -200 -320 0 0 0.25 0.25 {}
 N -160 0 -20 0 {lab=g}

@@ -224,8 +224,11 @@ C {sg13g2_pr/rppd.sym} 1920 -60 0 0 {name=RIP w=6u l=0.9u model=rppd body=vss sp
 T {50 ohm, for headroom} 1940 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 -130 2 0 {name=l80 sig_type=std_logic lab=trimp}
 C {lab_pin.sym} 1920 -30 0 0 {name=l81 sig_type=std_logic lab=trim}
-C {sg13g2_pr/rppd.sym} 1920 130 0 0 {name=RIN w=3u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 ohm, so 1.7 mA still fits at pd = 0.61 V} 1940 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1920 130 0 0 {name=RIN w=1.5u l=20.3u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {100 ohm, so 1.7 mA still fits at pd = 0.61 V. rsil, since
+only headroom asks for its value; its +3100 ppm/K lowers it
+at the cold corners, where the sink is needed. 1.5 um wide
+for the 1.1 mA that pd needs at most, since its width is on pd} 1940 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 100 0 0 {name=l82 sig_type=std_logic lab=trim}
 N 1920 160 1920 220 {lab=sinkd}
 C {lab_pin.sym} 1920 190 2 0 {name=l83 sig_type=std_logic lab=sinkd}

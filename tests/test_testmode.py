@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 import sys
@@ -188,3 +189,19 @@ def test_failed_first_pass_is_named_when_the_second_never_ran(tmp_path):
     done = run(tmp_path, text(values))
     assert done.returncode != 0
     assert "pass 1 ended with fail high" in done.stderr
+
+
+# the bench's decks
+
+def test_every_deck_starts_from_the_ac_benchs_guesses():
+    spec = importlib.util.spec_from_file_location("testmode_bench", ROOT / "benches" / "testmode.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    guesses = [line for line in (ROOT / "benches" / "ac.sp").read_text().splitlines()
+               if line.startswith(".nodeset")]
+    assert len(guesses) == 1
+    settings = {"vdd": 1.08, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    decks = [bench.deck(settings, "operating point and AC", 0.0, 0.0, bench.reset_state(), bench.OPERATING),
+             bench.deck(settings, "pass 1", 0.7, 0.6, bench.logic(1.08, "sequencer.vvp", 100), bench.PASS)]
+    for text in decks:
+        assert text.splitlines().count(guesses[0]) == 1
