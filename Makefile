@@ -90,9 +90,13 @@ crossings: netlists layout
 testmode: logic
 	bash flow/run.sh
 
-# the model is not built yet
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# the model fitted to each corner's block runs, against the front end on transistors; the table
+# is written even when a row is missed, and the target then fails with the simulator's status
+model: netlists layout
+	rm -rf build/model
+	signoff sim $(CONFIG) model --samples 0 -j 4 --out build/model; \
+	status=$$?; $(PYTHON) scripts/model_table.py --sim build/model --corners build/corners \
+	    --output doc/model.md && exit $$status
 
 # The datasheet reads the runs of make corners, mc, model and eye10g, and makes each one that is
 # missing. A target that misses a row still leaves its run, which the datasheet then shows as missed.
@@ -119,7 +123,6 @@ datasheet: $(DATASHEET_RUNS) layout
 	$(PYTHON) scripts/plot_noise.py build/corners/spec/noise/ss_hot/noise_density.txt --output doc/noise_ss_hot.png
 	$${PYTHON_EXE:-python3} scripts/plot_layout.py --gds-dir build/layout --output doc/core_layout.png
 	$(PYTHON) scripts/datasheet.py
-
 
 clean:
 	rm -rf build

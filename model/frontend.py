@@ -1,0 +1,201 @@
+"""The front end's small-signal network and its figures."""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from .network import GROUND, Network
+
+
+@dataclass
+class Table:
+    """A block's admittance over its sweep, read linearly in log f and held at the ends."""
+    frequencies: np.ndarray
+    values: np.ndarray
+
+    def __call__(self, s):
+        where = np.log(np.abs(s) / (2 * np.pi))
+        axis = np.log(self.frequencies)
+        return np.interp(where, axis, self.values.real) + 1j * np.interp(where, axis, self.values.imag)
+
+
+@dataclass
+class Device:
+    gm: float
+    go: float
+    c_in: float
+    c_out: float
+    c_gd: float
+
+
+@dataclass
+class Sink:
+    gm: float
+    c_d: float
+    c_g: float
+    c_gate: float
+
+
+@dataclass
+class StageValues:
+    device: Device
+    r1: float
+    r2: float
+    c_l1: float
+    c_gn: float
+    c_l2: float
+    sink: Sink
+
+
+@dataclass
+class Bias:
+    g: float
+    c: float
+    admittance: Table
+
+
+@dataclass
+class Input:
+    r_term: float
+    c_term: float
+    c_pd: float
+    servo: Table
+    servo_input: Table
+
+
+@dataclass
+class Load:
+    r_load: float
+    c_load: float
+
+
+@dataclass
+class FrontEnd:
+    chain: object
+    input: Input
+    stages: list
+    driver: Device
+    load: Load
+    bias: Bias
+
+
+def without_coils(chain):
+    """The same chain with every L at zero and each coil's series resistance kept."""
+    stages = [replace(stage, coils={key: replace(coil, l=0.0) for key, coil in stage.coils.items()})
+              for stage in chain.stages]
+    return replace(chain, stages=stages, input_coil=replace(chain.input_coil, l=0.0))
+
+
+def device(network, gate, drain, values):
+    network.capacitor(gate, GROUND, values.c_in)
+    network.capacitor(gate, drain, values.c_gd)
+    network.capacitor(drain, GROUND, values.c_out)
+    network.conductance(drain, GROUND, values.go)
+    network.transconductance(drain, gate, values.gm)
+
+
+def network(front, coils=True, servo=True):
+    chain = front.chain if coils else without_coils(front.chain)
+    net = Network()
+
+    # input pi: photodiode and termination at pd, L_M, the first gate
+    pd = chain.ports[0]
+    net.resistor(pd, GROUND, front.input.r_term)
+    net.capacitor(pd, GROUND, front.input.c_term + front.input.c_pd)
+    coil = chain.input_coil
+    net.coil(coil.a, coil.b, coil.l, coil.r)
+
+    # offset servo, from out to pd; in hold its output stays put
+    out = chain.ports[1]
+    if servo:
+        net.transconductance(pd, out, front.input.servo)
+    net.admittance(out, GROUND, front.input.servo_input)
+
+    # sinks' gate line, held by the bias cell's replica loop
+    vsink = chain.ports[4]
+    net.admittance(vsink, GROUND, front.bias.admittance)
+
+    # PIP stages, as in Section II of the 75-dB·Ω 10-Gb/s TIA paper: R1 + L1 from the drain
+    # to vdd, L3 from the drain to the next gate, R2 + L2 from that gate to vdd
+    for stage, values in zip(chain.stages, front.stages):
+        device(net, stage.g, stage.d, values.device)
+        coils = stage.coils
+        net.resistor(stage.d, stage.l1, values.r1)
+        net.coil(coils["l1"].a, coils["l1"].b, coils["l1"].l, coils["l1"].r)
+        net.coil(coils["l3"].a, coils["l3"].b, coils["l3"].l, coils["l3"].r)
+        net.resistor(stage.gn, stage.l2, values.r2)
+        net.coil(coils["l2"].a, coils["l2"].b, coils["l2"].l, coils["l2"].r)
+
+        # the resistors' own capacitance
+        net.capacitor(stage.l1, GROUND, values.c_l1)
+        net.capacitor(stage.gn, GROUND, values.c_gn)
+        net.capacitor(stage.l2, GROUND, values.c_l2)
+
+        # sinks, working against vsink
+        sink = values.sink
+        net.transconductance(stage.d, vsink, sink.gm)
+        net.capacitor(stage.d, vsink, sink.c_d)
+        net.capacitor(stage.g, vsink, sink.c_g)
+        net.capacitor(vsink, GROUND, sink.c_gate)
+
+    # driver and receiver
+    gate, out = chain.driver
+    device(net, gate, out, front.driver)
+    net.resistor(out, GROUND, front.load.r_load)
+    net.capacitor(out, GROUND, front.load.c_load)
+
+    # vdd is AC ground
+    net.join(GROUND, chain.ports[2])
+    return net
+
+
+def zt(front, frequencies, coils=True):
+    """Transimpedance from pd to out in ohm."""
+    chain = front.chain
+    return network(front, coils).transimpedance(frequencies, chain.ports[0], chain.ports[1])
+
+
+def node_voltages(front, frequency, coils=True):
+    return network(front, coils).voltages(frequency, front.chain.ports[0])
+
+
+def dc_transimpedance(front, node, frequency=1.0):
+    """pd to node with the servo in hold, at a frequency where every L and C is out of play."""
+    net = network(front, servo=False)
+    return float(net.transimpedance([frequency], front.chain.ports[0], node)[0].real)
+
+
+def sweep(points_per_decade=50, start=10e6, stop=40e9):
+    """The ac bench's sweep (ac dec 50 10e6 40e9), closed at stop."""
+    decades = np.log10(stop / start)
+    count = int(np.floor(decades * points_per_decade + 1e-9)) + 1
+    frequencies = start * 10 ** (np.arange(count) / points_per_decade)
+    return frequencies if frequencies[-1] >= stop * (1 - 1e-9) else np.append(frequencies, stop)
+
+
+def value_at(frequencies, values, frequency):
+    return float(np.interp(frequency, frequencies, values))
+
+
+def bandwidth(frequencies, zt_db, reference=100e6):
+    """First fall 3 dB under zt at reference, linear between points as ngspice's meas."""
+    edge = value_at(frequencies, zt_db, reference) - 3
+    for number in range(1, len(frequencies)):
+        if zt_db[number - 1] >= edge > zt_db[number] and frequencies[number] > reference:
+            share = (zt_db[number - 1] - edge) / (zt_db[number - 1] - zt_db[number])
+            return float(frequencies[number - 1] + share * (frequencies[number] - frequencies[number - 1]))
+    raise ValueError("the response never falls 3 dB within the sweep")
+
+
+def figures(front, frequencies=None, reference=100e6):
+    """zt_db, bw_ghz, peaking_db and bwer, with and without coils."""
+    frequencies = sweep() if frequencies is None else frequencies
+    result = {}
+    for coils, tag in ((True, ""), (False, "_nocoil")):
+        db = 20 * np.log10(np.abs(zt(front, frequencies, coils)))
+        low = value_at(frequencies, db, reference)
+        result[f"zt_db{tag}"] = low
+        result[f"bw_ghz{tag}"] = bandwidth(frequencies, db, reference) / 1e9
+        result[f"peaking_db{tag}"] = float(np.max(db[frequencies >= reference]) - low)
+    result["bwer"] = result["bw_ghz"] / result["bw_ghz_nocoil"]
+    return result
