@@ -396,3 +396,57 @@ opened to 237 mV (eye bench at ff_cold).
 sample 28 of the ac bench found its operating point only through ngspice's transient fallback,
 although its figures were sane. Starting guesses (.nodeset) on vstar, vsink, pd and out in the
 front-end benches let every run converge directly; the figures of that sample moved by 0.03 mV.
+
+## Termination and rsil
+
+**rsil in R_MB widened the Zt spread to 3.26 dB.** R_MB (26 ohm) was drawn as rsil (3 um by
+9.89 um) in place of its short rppd. Every row still held on the ac bench at the four corners, but
+rsil's +3100 ppm/K raised Zt by 0.95 dB at ss_hot and lowered it by 0.51 dB at ff_cold, so the
+spread grew from 2.91 to 3.26 dB and ff_cold fell to 61.84 dBohm, outside the 3 dB and 62 to
+66 dBohm that the test mode's window is planned on. R_MB sets the termination, which is rppd's
+job, so it stayed rppd. rsil went to RIN in the servo, the 100 ohm between trim and the sink's
+drain, whose value only sets headroom. At 3 um wide it put enough capacitance on pd to move S11 at
+ff_cold to -10.37 dB, so it is 1.5 um wide. In the same runs with RIN in rsil, Zt, S11 and mc_dc
+moved by less than 0.1 dB and 0.01 mV against the last `make corners` and `make mc` records.
+
+**The drawn rsil failed Rsil.e.** Magic writes rsil's EXTBlock with its 0.18 um enclosure, and
+layout/extblock.py replaces every EXTBlock with the PolyRes shapes of the rppd devices, which
+leaves rsil without its enclosure. This does not arise while no drawn cell holds an rsil. A drawn
+rsil needs extblock.py to keep Magic's own EXTBlock where PolyRes lies under RES (24/0).
+
+## Model
+
+**vsink is no AC ground.** The first fit treated the sinks' gate line as ground and missed
+model_bwer at tt (11.5%), with stage gains off by -0.71 dB in stage 1 and +0.36 dB in stage 2. Each
+sink's C_gd couples its drain onto vsink, which only the bias cell's cap_cmim and the replica loop
+hold, and at 100 MHz vsink moved by about 15% of v(g1). Each sink's g_m then feeds that back into
+its drain. vsink is now a node of the model: each stage's block run has it as a port (the sink's
+g_m, its C_gd to d and its gate capacitance), and the bias cell is read as a one-port at vsink.
+Zt then matched the transistors within 0.003 dB.
+
+**The model's noise read 18% high** (3.60 against 3.05 uA at tt). The bias cell's admittance at
+1 GHz understates how firmly the replica loop holds vsink at a few MHz, and the servo's loop was
+left out. Both are now tables swept over frequency, the bias at vsink and the servo's transadmittance
+from out to pd, and the model gives 3.14 uA.
+
+**Tool trips in the model bench.** numpy 2's `linalg.solve` takes a batched right-hand side of
+shape (F, n) as a matrix, so the vector is given as (F, n, 1). ngspice numbers its plots across
+types, so after six AC runs the first noise plot was noise6 and `setplot noise1` failed; each noise
+analysis is followed by `setplot previous`. A `wr_vecnames` left set put headers in the noise
+tables.
+
+## Sequencer flow
+
+**The clock tree's root buffer drove 16 leaves.** With CTS_BUF_DISTANCE at 100 the tree's root
+buffer drove all 16 leaf buffers, over the cells' fanout limit of 8. The flow's timing figures did
+not show it, only its DRV metrics. At 50 the tree gets another level and every clock net stays
+within 8.
+
+**A time-out left the tools running.** `timeout --foreground` stops only make, so openroad and
+yosys kept running. flow/run.sh uses plain `timeout`, which ends the whole process group.
+
+**The post-CTS hook lost the SDC.** ORFS clears SDC_FILE before POST_CTS_TCL runs, so the hook reads
+the constraints from a variable of its own, SEQUENCER_SDC.
+
+**A load set after the parasitics was timed wrongly.** The final timing step reads the SPEF again
+after the SDC, since a load set after parasitics are read is not applied until they are read again.
