@@ -404,9 +404,14 @@ def main():
 
         transfer = driver_transfer(settings, chain, voltages, load)
         zt_gate = frontend.dc_transimpedance(front, chain.driver[0])
+        curve = testmode.out_curve(zt_gate, voltages[chain.driver[0]], transfer)
         out = testmode.out_of_code(zt_gate, voltages[chain.driver[0]], transfer)
         zt_ac = abs(frontend.zt(front, [REFERENCE])[0])
         passes = testmode.sequence(out, zt_ac)
+
+        # budget terms beside the error, without the LSB mirror, comparator offset and hold charge
+        zt_dc = abs(frontend.dc_transimpedance(front, chain.driver[1]))
+        terms = testmode.budget(curve, passes, zt_dc, zt_ac)
     except (BenchError, ValueError, KeyError, ZeroDivisionError, np.linalg.LinAlgError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
@@ -425,6 +430,11 @@ def main():
         "testmode_error_db": passes["error_db"], "testmode_zt2_ohm": passes["zt2_ohm"],
         "testmode_zt1_ohm": passes["zt1_ohm"], "testmode_dv2_mv": passes["dv2_mv"],
         "testmode_codes2": passes["code_a2"] - passes["code_b2"], "zt_ac_ohm": zt_ac,
+        "testmode_quantization1_pct": terms["quantization1"] * 100,
+        "testmode_quantization2_pct": terms["quantization2"] * 100,
+        "testmode_curvature_pct": terms["curvature"] * 100, "testmode_dc_gain_pct": terms["dc_gain"] * 100,
+        "testmode_bound_pct": terms["bound"] * 100, "testmode_bound_db": terms["bound_db"],
+        "testmode_codes1": passes["code_a1"] - passes["code_b1"], "zt_dc_ohm": zt_dc,
         "out_code0_v": out[0], "out_code8_v": out[8], "out_code15_v": out[15],
         "r_term_ohm": source.r_term, "c_term_ff": source.c_term * 1e15,
     }

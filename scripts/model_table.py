@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("testmode_measure", ROOT / "scripts" / "testmode.py")
 measure = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(measure)
+_spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts" / "results_table.py")
+results = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(results)
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 
@@ -26,6 +29,17 @@ FIGURES = [
 ]
 ERRORS = ["bw_error_pct", "bwer_error_pct"]
 
+# test-mode budget terms, name and digits
+TERMS = [
+    ("quantization, first pass (%)", "testmode_quantization1_pct", 1),
+    ("quantization, second pass (%)", "testmode_quantization2_pct", 1),
+    ("driver curvature (%)", "testmode_curvature_pct", 2),
+    ("DC against 100 MHz gain (%)", "testmode_dc_gain_pct", 2),
+    ("worst-case sum (%)", "testmode_bound_pct", 1),
+    ("bound (dB)", "testmode_bound_db", 2),
+    ("model test-mode error (dB)", "testmode_error_db", 2),
+]
+
 
 class TableError(Exception):
     pass
@@ -40,6 +54,7 @@ def read_run(sim, corner):
     except measure.Invalid as problem:
         raise TableError(f"{path}: {problem}") from None
     needed = [name for _, model, transistor, _ in FIGURES for name in (model, transistor) if name] + ERRORS
+    needed += [name for _, name, _ in TERMS]
     missing = [name for name in needed if name not in values]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
@@ -80,7 +95,22 @@ def table(sim, corners_sim=None):
     for name in ERRORS:
         cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.2f}" for corner in CORNERS]
         errors.append(f"| model.{name} | " + " | ".join(cells) + " |")
-    return "\n".join(lines) + "\n", "\n".join(errors) + "\n", [corner for corner in CORNERS if runs[corner] is None]
+    terms = ["| Test-mode term | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, name, digits in TERMS:
+        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.{digits}f}" for corner in CORNERS]
+        terms.append(f"| {label} | " + " | ".join(cells) + " |")
+    missing = [corner for corner in CORNERS if runs[corner] is None]
+    return "\n".join(lines) + "\n", "\n".join(errors) + "\n", "\n".join(terms) + "\n", missing, bool(measured)
+
+
+def run_names(sim, corners_sim, quoted):
+    """The model run's name, and the corners run's where its figures are quoted."""
+    try:
+        model = results.run_id(sim)
+        corners = results.run_id(corners_sim) if quoted else None
+    except results.ResultsError as problem:
+        raise TableError(str(problem)) from None
+    return model, corners
 
 
 def main(argv=None):
@@ -90,11 +120,15 @@ def main(argv=None):
     parser.add_argument("--output", help="Markdown file to write")
     arguments = parser.parse_args(argv)
     try:
-        figures, errors, missing = table(arguments.sim, arguments.corners)
+        figures, errors, terms, missing, quoted = table(arguments.sim, arguments.corners)
+        model_run, corners_run = run_names(arguments.sim, arguments.corners, quoted)
     except TableError as problem:
         print(f"model_table: {problem}", file=sys.stderr)
         return 1
-    print(figures + "\n" + errors, end="")
+    print(figures + "\n" + errors + "\n" + terms, end="")
+    corners_text = (f"The transistors' test-mode error is testmode.error_db from run {corners_run} of make corners."
+                    if corners_run else "No make corners run is quoted, so the transistors' test-mode error "
+                                        "reads not run.")
     if arguments.output:
         Path(arguments.output).write_text(
             "# Model against transistors\n\n"
@@ -102,9 +136,23 @@ def main(argv=None):
             "The model is the front end's small-signal network, fitted at each corner to block runs of the "
             "extracted cells and compared with the whole front end as the ac and noise benches run it. "
             "The transistors' bandwidth without coils comes from the same front end with every coil's L "
-            "removed and its series resistance kept. The transistors' test-mode error is testmode.error_db "
-            "from make corners.\n\n"
-            + figures + "\nThe rows require each error to be at most 10% at every corner.\n\n" + errors)
+            f"removed and its series resistance kept. The model's figures are from run {model_run} of make "
+            f"model. {corners_text}\n\n"
+            + figures + "\nThe rows require each error to be at most 10% at every corner.\n\n" + errors
+            + "\n## Test-mode bound\n\n"
+            "The model runs the tester's two passes on its own out(code) and reports the error of the "
+            "second estimate against its transimpedance at 100 MHz. Beside that error, it works out the "
+            "terms of the test-mode budget from its own figures at each corner. Quantization is 1/N for "
+            "the N codes between a pass's thresholds. The driver's curvature is the secant slope of "
+            "out(code) between the second pass's thresholds against its slope at code 8, both from the "
+            "driver's DC transfer. The gain term sets the DC transimpedance with the servo in hold against "
+            "the transimpedance at 100 MHz. The worst-case sum takes the second pass's quantization, since "
+            "its estimate is the result. The bound in dB is -20 log10(1 - sum), since an estimate that "
+            "reads low loses more decibels than one that reads high by the same share.\n\n"
+            "The model has an exact 16 uA LSB, an ideal comparator and a servo whose output stays put in "
+            "hold, so the LSB mirror, the comparator's offset change between thresholds and the charge that "
+            "hold injects are not in the sum. The bound is therefore not a worst case for the chip.\n\n"
+            + terms)
     if missing:
         print(f"model_table: no model run at {', '.join(missing)}", file=sys.stderr)
         return 1

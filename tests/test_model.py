@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import frontend  # noqa: E402
+from model import frontend, testmode  # noqa: E402
 from model.netlist import read_chain, spice_number  # noqa: E402
 from model.network import Network  # noqa: E402
 
@@ -161,6 +161,64 @@ def test_resistor_noise_through_network():
     assert total == pytest.approx(BOLTZMANN * 300 / 1e-12, rel=0.01)
 
 
+# test-mode budget terms
+
+LSB = 16e-6
+
+
+def passes_on(curve, zt_ac_ohm):
+    return testmode.sequence({code: curve(code) for code in testmode.CODES}, zt_ac_ohm)
+
+
+def test_linear_out_has_no_curvature():
+    """19 mV a code puts 10.53 codes in 200 mV: 10 between the first pass's thresholds at
+    codes 12.91 and 2.39, and 11 between the second's at 12.21 and 1.68."""
+    curve = lambda code: 0.5 + 0.019 * (code - 8)  # noqa: E731
+    zt_dc = 0.019 / LSB
+    passes = passes_on(curve, zt_dc / 1.05)
+    terms = testmode.budget(curve, passes, -zt_dc, zt_dc / 1.05)
+    assert terms["quantization1"] == pytest.approx(1 / 10, rel=1e-12)
+    assert terms["quantization2"] == pytest.approx(1 / 11, rel=1e-12)
+    assert terms["curvature"] == pytest.approx(0, abs=1e-9)
+    assert terms["dc_gain"] == pytest.approx(0.05, rel=1e-9)
+    assert terms["bound"] == pytest.approx(1 / 11 + 0.05, rel=1e-9)
+    assert terms["bound_db"] == pytest.approx(-20 * math.log10(1 - 1 / 11 - 0.05), rel=1e-9)
+
+
+def test_square_law_curvature():
+    """The secant of a + b x^2 between x_a and x_b is a + b (x_a + x_b), where the slope at
+    code 8 is a, with each crossing from the quadratic formula."""
+    slope, square = 0.019, -4e-4
+    curve = lambda code: 0.5 + slope * (code - 8) + square * (code - 8) ** 2  # noqa: E731
+    passes = passes_on(curve, slope / LSB)
+    vth_a, vth_b = testmode.measure.thresholds(0.5, passes["dv2_mv"], 2)
+
+    def root(threshold):
+        return (-slope + math.sqrt(slope ** 2 + 4 * square * (threshold - 0.5))) / (2 * square)
+    expected = abs(square * (root(vth_a) + root(vth_b)) / slope)
+    assert expected > 0.02
+    terms = testmode.budget(curve, passes, slope / LSB, slope / LSB)
+    assert terms["curvature"] == pytest.approx(expected, rel=1e-6)
+    assert terms["dc_gain"] == pytest.approx(0, abs=1e-12)
+    assert terms["bound"] == pytest.approx(terms["quantization2"] + expected, rel=1e-6)
+
+
+def test_out_curve_meets_the_codes():
+    driver = lambda gate: 2.0 - 1.9 * gate  # noqa: E731
+    out = testmode.out_of_code(1000.0, 0.7, driver)
+    curve = testmode.out_curve(1000.0, 0.7, driver)
+    assert out[8] == pytest.approx(driver(0.7))
+    assert out[9] - out[8] == pytest.approx(1.9 * 1000 * LSB, rel=1e-9)
+    assert curve(8.5) == pytest.approx((out[8] + out[9]) / 2, rel=1e-12)
+
+
+def test_falling_out_has_no_bound():
+    curve = lambda code: 0.5 + 0.019 * (code - 8)  # noqa: E731
+    passes = passes_on(curve, 0.019 / LSB)
+    with pytest.raises(ValueError):
+        testmode.budget(lambda code: 0.5 - 0.019 * (code - 8), passes, 1000.0, 1000.0)
+
+
 # table of runs
 
 _table_spec = importlib.util.spec_from_file_location("model_table", ROOT / "scripts" / "model_table.py")
@@ -173,6 +231,7 @@ def runs(tmp_path, text, corners=model_table.CORNERS):
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "model.txt").write_text(text)
+        (folder / "driver.sp").write_text(f"coqpip model: driver at {corner}\n.end\n")
     return tmp_path
 
 
@@ -182,7 +241,45 @@ def test_table_shows_both_sides(tmp_path, capsys):
     row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| BWER"))
     model = float(next(line for line in text.splitlines() if line.startswith("bwer = ")).split("=")[1])
     assert row.split("|")[2].strip() == f"{model:.2f}"
-    assert "not run" in (tmp_path / "model.md").read_text()
+    document = (tmp_path / "model.md").read_text()
+    assert f"run {model_table.results.run_id(tmp_path)} of make model" in document
+    assert "No make corners run is quoted" in document
+
+
+def test_table_names_the_corners_run(tmp_path):
+    text = (CASES / "model_tt.txt").read_text()
+    corners = tmp_path / "corners"
+    (corners / "spec" / "testmode" / "tt").mkdir(parents=True)
+    (corners / "spec" / "testmode" / "tt" / "ac.sp").write_text("coqpip testmode: ac\n.end\n")
+    (corners / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ntestmode,tt,0.5,dB,schematic\n")
+    sim = runs(tmp_path / "model", text)
+    assert model_table.main(["--sim", str(sim), "--corners", str(corners), "--output", str(tmp_path / "model.md")]) == 0
+    document = (tmp_path / "model.md").read_text()
+    assert f"run {model_table.results.run_id(corners)} of make corners" in document
+    assert model_table.results.run_id(corners) != model_table.results.run_id(sim)
+    row = next(line for line in document.splitlines() if line.startswith("| test-mode error"))
+    assert row.split("|")[3].strip() == "0.50"
+
+
+def test_table_shows_the_bound(tmp_path, capsys):
+    text = (CASES / "model_tt.txt").read_text()
+    model_table.main(["--sim", str(runs(tmp_path, text))])
+    bound = float(next(line for line in text.splitlines() if line.startswith("testmode_bound_db = ")).split("=")[1])
+    row = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| bound (dB)"))
+    assert row.split("|")[2].strip() == f"{bound:.2f}"
+
+
+def test_table_needs_a_run_folder(tmp_path):
+    assert model_table.main(["--sim", str(tmp_path / "absent"), "--output", str(tmp_path / "model.md")]) == 1
+    assert not (tmp_path / "model.md").exists()
+
+
+def test_table_needs_decks_to_name_the_run(tmp_path):
+    runs(tmp_path, (CASES / "model_tt.txt").read_text())
+    for deck in tmp_path.rglob("*.sp"):
+        deck.unlink()
+    assert model_table.main(["--sim", str(tmp_path), "--output", str(tmp_path / "model.md")]) == 1
+    assert not (tmp_path / "model.md").exists()
 
 
 @pytest.mark.parametrize("change", [
