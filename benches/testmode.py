@@ -51,6 +51,17 @@ OUTPUTS = ["dac_en", "code3", "code2", "code1", "code0", "sel", "hold"] + [
 DRIVEN = ["dac_en", "hold", "sel", "code3", "code2", "code1", "code0"]
 READOUT = [name for name in OUTPUTS if name not in DRIVEN]
 
+# sequencer outputs under reset (code 8, all else low)
+RESET_HIGH = ["code3"]
+
+# d_cosim outputs read zero until Icarus first runs, one cell delay into the
+# transient, so the operating point would see code 0 rather than the reset code
+# 8, and at code 0 one mismatch sample at ss_cold has no operating point. The
+# reset-high lines are ORed with a flip-flop that starts set and clears on the
+# first clock edge, by when the sequencer drives them itself. It stays digital
+# because a bridged analog pulse moves during gmin and source stepping.
+PRESET_DELAY = 1e-12
+
 NODESET = ".nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62"
 
 
@@ -94,8 +105,9 @@ def logic(vdd, image, dv_mv):
     half = vdd / 2
     inputs = ["clk_d", "rst_n_d", "test_en_d"] + bits(SETTLE, 16) + bits(dv_mv, 10) + ["q_d"]
     outputs = [f"{name}_d" for name in OUTPUTS]
-    driven = [f"{name}_d" for name in DRIVEN]
+    driven = [f"{name}_held" if name in RESET_HIGH else f"{name}_d" for name in DRIVEN]
     read = [f"{name}_d" for name in READOUT]
+    presets = "".join(f"apreset_{name} [{name}_d preset_d] {name}_held preset_or\n" for name in RESET_HIGH)
     return f"""* sequencer: clock and q enter through bridges with one threshold, since a band
 * passes X and Verilog would count two clock edges for each
 ainputs [clk reset enable q] [clk_d rst_n_d test_en_d q_d] input_bridge
@@ -106,6 +118,12 @@ azero zero tie_low
 .model tie_low d_pulldown
 asequencer [{' '.join(inputs)}] [{' '.join(outputs)}] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["{image}"] delay={CELL_DELAY:.4g}
+
+* reset code at the operating point
+apreset zero clk_d NULL NULL preset_d NULL preset_flop
+.model preset_flop d_dff(ic=1 clk_delay={PRESET_DELAY:.4g} rise_delay={PRESET_DELAY:.4g} fall_delay={PRESET_DELAY:.4g})
+{presets}.model preset_or d_or(rise_delay={PRESET_DELAY:.4g} fall_delay={PRESET_DELAY:.4g})
+
 adrives [{' '.join(driven)}] [{' '.join(f"{name}_drive" for name in DRIVEN)}] drive_bridge
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise={EDGE:.4g} t_fall={EDGE:.4g})
 areadout [{' '.join(read)}] [{' '.join(f"{name}_level" for name in READOUT)}] readout_bridge
@@ -120,8 +138,23 @@ def reset_state():
     An Icarus image runs once and can't be rewound, so d_cosim serves one
     transient and no operating point or AC analysis of its own.
     """
-    levels = {"code3": "{vdd}"}
-    return "\n".join(f"vseq_{name} {name}_drive 0 {levels.get(name, 0)}" for name in DRIVEN) + "\n"
+    return "\n".join(f"vseq_{name} {name}_drive 0 {'{vdd}' if name in RESET_HIGH else 0}"
+                     for name in DRIVEN) + "\n"
+
+
+def check_reset_start(names, rows, vdd):
+    """The drives at the transient's operating point must be the reset state."""
+    column = {name.lower(): index for index, name in enumerate(names)}
+    wrong = []
+    for name in DRIVEN:
+        key = f"v({name}_drive)"
+        if key not in column:
+            raise BenchError(f"no {key} in the table")
+        high = rows[0][column[key]] > vdd / 2
+        if high != (name in RESET_HIGH):
+            wrong.append(name)
+    if wrong:
+        raise BenchError("the operating point is not at the reset code: " + ", ".join(wrong) + " wrong")
 
 
 def deck(settings, title, vth_a, vth_b, sequencer, control):
@@ -280,6 +313,10 @@ def one_pass(settings, image, number, out0, dv_mv):
         raise BenchError(f"{name}: out at the operating point is {values['out_op_v']:.6f} V, not {out0:.6f} V")
 
     names, rows = table(settings["folder"] / f"{name}.txt")
+    try:
+        check_reset_start(names, rows, settings["vdd"])
+    except BenchError as problem:
+        raise BenchError(f"{name}: {problem}") from None
     column = {name.lower(): index for index, name in enumerate(names)}
     last = rows[-1]
     vdd = settings["vdd"]

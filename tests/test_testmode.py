@@ -205,3 +205,45 @@ def test_every_deck_starts_from_the_ac_benchs_guesses():
              bench.deck(settings, "pass 1", 0.7, 0.6, bench.logic(1.08, "sequencer.vvp", 100), bench.PASS)]
     for text in decks:
         assert text.splitlines().count(guesses[0]) == 1
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("testmode_bench", ROOT / "benches" / "testmode.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def start_table(bench, code):
+    names = ["time"] + [f"v({name}_drive)" for name in bench.DRIVEN]
+    levels = {f"code{bit}": code >> bit & 1 for bit in range(4)}
+    row = [0.0] + [1.08 * levels.get(name, 0) for name in bench.DRIVEN]
+    return names, [row]
+
+
+def test_pass_deck_holds_the_reset_code_at_its_operating_point():
+    bench = bench_module()
+    text = bench.logic(1.08, "sequencer.vvp", 100)
+    drives = [line for line in text.splitlines() if line.startswith("adrives ")]
+    assert len(drives) == 1 and "code3_held" in drives[0] and "code3_d " not in drives[0]
+    assert "apreset_code3 [code3_d preset_d] code3_held preset_or" in text
+    assert "d_dff(ic=1" in text
+
+
+def test_reset_code_at_the_start_passes():
+    bench = bench_module()
+    bench.check_reset_start(*start_table(bench, 8), 1.08)
+
+
+@pytest.mark.parametrize("code", [0, 9, 12])
+def test_other_code_at_the_start_fails(code):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError, match="reset code"):
+        bench.check_reset_start(*start_table(bench, code), 1.08)
+
+
+def test_start_without_a_drive_column_fails():
+    bench = bench_module()
+    names, rows = start_table(bench, 8)
+    with pytest.raises(bench.BenchError):
+        bench.check_reset_start(names[:-1], [rows[0][:-1]], 1.08)
