@@ -265,6 +265,19 @@ The error stays inside the test mode's row at the four corners, but it is a part
 term that the plan did not count. Not mended: a cascode on each unit, or a
 MIM capacitor on the gate line, would cut it.
 
+**Mismatch sample 28 found no operating point in its first pass.** In the record of `make mc`
+(run fdd1c2ecc957) sample 28 at ss_cold stopped with 'source stepping failed', though its ac run
+converged. The ac bench's starting guesses, given to every testmode deck, mended the operating
+deck but not the passes. There the d_cosim outputs read zero until Icarus first runs, one cell
+delay into the transient, so the transient's operating point saw code 0 rather than the reset
+code 8, and at code 0 that sample has no operating point. Hand runs of op-only copies of the pass
+deck converged with the drive bridges fed at code 8 and failed at code 0. The bench now ORs the
+reset-high code line with a flip-flop that starts set and clears on the first clock edge, so both
+passes start from the operating deck's own circuit, and it refuses a pass whose first time point
+is not at the reset code. A bench-side analog pulse in its place failed too, because its source
+moves during gmin and source stepping. Sample 28 then gave 0.86 dB in a hand run with the mismatch
+seed of that sample, and the nominal ss_cold run stayed at 0.5512 dB.
+
 ## Drawn core
 
 layout/core.tcl draws input_term, first_stage, gain_stage and driver from Magic's generators for
