@@ -25,6 +25,16 @@ def read_curve(path):
     return points
 
 
+def save(figure, axes, xlabel, ylabel, title, output):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", linewidth=0.3)
+    if title:
+        axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--sim", default="build/corners")
@@ -42,14 +52,8 @@ def main(argv=None):
         axes.semilogx([f / 1e9 for f, _ in points], [z for _, z in points], label=corner)
     axes.set_xlim(0.1, 40)
     axes.set_ylim(40, 70)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("Zt (dBohm)")
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left")
-    if args.title:
-        axes.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.output)
+    save(figure, axes, "frequency (GHz)", "Zt (dBohm)", args.title, args.output)
     return 0
 
 

@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from eye import EyeError, read_waveform  # noqa: E402
+from plot_ac import save  # noqa: E402
 
 
 def traces(times, values, bit_s, start_s, skip_bits, delay_s=0.0, span_bits=2):
@@ -60,13 +61,7 @@ def main(argv=None):
         axes.plot([phase * 1e12 for phase, _ in trace], [value * 1e3 for _, value in trace],
                   color="tab:blue", linewidth=0.4, alpha=0.5)
     axes.set_xlim(0, 2 * args.bit_ps)
-    axes.set_xlabel("time (ps)")
-    axes.set_ylabel("out (mV)")
-    axes.grid(True, linewidth=0.3)
-    if args.title:
-        axes.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.output)
+    save(figure, axes, "time (ps)", "out (mV)", args.title, args.output)
     return 0
 
 

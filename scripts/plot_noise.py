@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from plot_ac import read_curve  # noqa: E402
+from plot_ac import read_curve, save  # noqa: E402
 
 
 def main(argv=None):
@@ -26,13 +26,7 @@ def main(argv=None):
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.loglog([f / 1e9 for f, _ in points], [d * 1e12 for _, d in points])
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.grid(True, which="both", linewidth=0.3)
-    if args.title:
-        axes.set_title(args.title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(args.output)
+    save(figure, axes, "frequency (GHz)", "input noise (pA/sqrt(Hz))", args.title, args.output)
     return 0
 
 
