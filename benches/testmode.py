@@ -64,6 +64,12 @@ PRESET_DELAY = 1e-12
 
 NODESET = ".nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62"
 
+# Starting guesses, tried in this order until the operating deck converges, and
+# then kept for both passes. Under mismatch at ss_cold the ac bench's guesses
+# found no operating point for one sample that converged without them, and
+# another needed them.
+STARTS = [("guessed", NODESET), ("plain", "* no starting guesses")]
+
 
 class BenchError(Exception):
     pass
@@ -157,7 +163,7 @@ def check_reset_start(names, rows, vdd):
         raise BenchError("the operating point is not at the reset code: " + ", ".join(wrong) + " wrong")
 
 
-def deck(settings, title, vth_a, vth_b, sequencer, control):
+def deck(settings, title, vth_a, vth_b, sequencer, control, start=NODESET):
     vdd = settings["vdd"]
     drives = "\n".join(f"rseq_{name} {name}_drive {name} {CELL_RESISTANCE:g}" for name in DRIVEN)
     enable_end = ENABLE_RISE + 100e-12
@@ -170,9 +176,8 @@ def deck(settings, title, vth_a, vth_b, sequencer, control):
 vsup vdd 0 {{vdd}}
 xfe pd out vdd 0 iref_test dac_en hold sel clk code3 code2 code1 code0 vth_a vth_b q coqpip
 
-* starting guesses for the operating point, as in the ac bench; without them one
-* mismatch sample at ss_cold found none
-{NODESET}
+* starting guesses for the operating point
+{start}
 
 * photodiode model
 cpd pd 0 300f
@@ -298,7 +303,7 @@ def lowest_above(found, sel):
     return min(above) if above else None
 
 
-def one_pass(settings, image, number, out0, dv_mv):
+def one_pass(settings, image, number, out0, dv_mv, start):
     vth_a, vth_b = measure.thresholds(out0, dv_mv, number)
     saved = " ".join([f"v({name}_drive)" for name in DRIVEN] + [f"v({name}_level)" for name in READOUT])
     end = FIRST_EDGE + (DONE_EDGE + SETTLE + 2) * PERIOD
@@ -306,7 +311,7 @@ def one_pass(settings, image, number, out0, dv_mv):
     control = PASS.format(saved=saved, end=end, step=MAX_STEP, table=f"{name}.txt")
     sequencer = logic(settings["vdd"], image, dv_mv)
     values = run(settings, name, deck(settings, f"pass {number}, dv_mv {dv_mv}",
-                                      vth_a, vth_b, sequencer, control))
+                                      vth_a, vth_b, sequencer, control, start))
     if values.get("tran_done") != 1 or "out_op_v" not in values:
         raise BenchError(f"{name}: the transient did not finish")
     if abs(values["out_op_v"] - out0) > 1e-4:
@@ -368,17 +373,28 @@ def main():
         settings = environment()
         image = compile_sequencer(settings["folder"])
 
-        operating = run(settings, "operating", deck(settings, "operating point and AC",
-                                                    0.0, 0.0, reset_state(), OPERATING))
+        operating, start, refused = None, None, []
+        for label, lines in STARTS:
+            try:
+                operating = run(settings, f"operating_{label}", deck(settings, "operating point and AC", 0.0, 0.0,
+                                                                     reset_state(), OPERATING, lines))
+            except BenchError as problem:
+                refused.append(str(problem))
+                continue
+            start = lines
+            print(f"start_{label} = 1")
+            break
+        if operating is None:
+            raise BenchError("operating: no operating point from any start: " + "; ".join(refused))
         missing = [key for key in ("out0_v", "zt_ac_ohm") if key not in operating]
         if missing:
             raise BenchError("operating: no " + ", ".join(missing))
         results = {"out0_v": operating["out0_v"], "zt_ac_ohm": operating["zt_ac_ohm"]}
 
-        results |= one_pass(settings, image, 1, results["out0_v"], measure.FIRST_DV_MV)
+        results |= one_pass(settings, image, 1, results["out0_v"], measure.FIRST_DV_MV, start)
         if results["done1"] and not results["fail1"] and results["zt1_ohm"] > 0:
             dv2 = measure.second_dv_mv(results["zt1_ohm"])
-            results |= one_pass(settings, image, 2, results["out0_v"], dv2)
+            results |= one_pass(settings, image, 2, results["out0_v"], dv2, start)
     except BenchError as problem:
         print(f"testmode: {problem}", file=sys.stderr)
         return 1

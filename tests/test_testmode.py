@@ -247,3 +247,56 @@ def test_start_without_a_drive_column_fails():
     names, rows = start_table(bench, 8)
     with pytest.raises(bench.BenchError):
         bench.check_reset_start(names[:-1], [rows[0][:-1]], 1.08)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("testmode_bench", ROOT / "benches" / "testmode.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def fake_bench(tmp_path, failing):
+    """The bench with ngspice replaced: operating decks whose start is in failing find no
+    operating point, and each pass records the start it was given."""
+    bench = load_bench()
+    used = []
+    settings = {"vdd": 1.08, "folder": tmp_path, "header": Path("h"), "netlist": Path("n"), "corner": "ss_cold"}
+    bench.environment = lambda: settings
+    bench.compile_sequencer = lambda folder: "sequencer.vvp"
+
+    def run(settings, name, text):
+        if any(line in text for line in failing):
+            raise bench.BenchError(f"{name}: ngspice reported 'source stepping failed'")
+        return {"out0_v": 0.6, "zt_ac_ohm": 1500.0}
+
+    def one_pass(settings, image, number, out0, dv_mv, start):
+        used.append(start)
+        raise bench.BenchError("stop after the first pass")
+
+    bench.run = run
+    bench.one_pass = one_pass
+    return bench, used
+
+
+def test_passes_keep_the_start_that_converged(tmp_path):
+    bench, used = fake_bench(tmp_path, failing=[bench_guesses()])
+    assert bench.main() == 1
+    assert used == ["* no starting guesses"]
+
+
+def test_guessed_start_is_tried_first(tmp_path):
+    bench, used = fake_bench(tmp_path, failing=[])
+    assert bench.main() == 1
+    assert used == [bench_guesses()]
+
+
+def test_no_start_converging_fails(tmp_path, capsys):
+    bench, used = fake_bench(tmp_path, failing=[bench_guesses(), "* no starting guesses"])
+    assert bench.main() == 1
+    assert used == []
+    assert "no operating point from any start" in capsys.readouterr().err
+
+
+def bench_guesses():
+    return load_bench().NODESET
