@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """model bench: block runs at the corner, the model fitted to them, and the front end on transistors."""
 
+import cmath
 import importlib.util
 import math
 import os
@@ -16,6 +17,7 @@ from model import frontend, noise, testmode  # noqa: E402
 from model.noise import Spectrum  # noqa: E402
 from model.frontend import Bias, Device, FrontEnd, Input, Load, Sink, StageValues, Table  # noqa: E402
 from model.netlist import read_chain, spice_number, subcircuit  # noqa: E402
+from model.network import Network  # noqa: E402
 
 
 def _load(name, path):
@@ -258,20 +260,27 @@ def admittances(values, ports):
     return result
 
 
+def delay(y_forward, c_feedback):
+    """The transconductance's delay, from its phase once the feedback capacitance is taken out."""
+    omega = 2 * math.pi * Y_FREQUENCY
+    return -cmath.phase(y_forward + 1j * omega * c_feedback) / omega
+
+
 def two_port(y, gate, drain):
     omega = 2 * math.pi * Y_FREQUENCY
     c_gd = -y[(gate, drain)].imag / omega
     return Device(gm=y[(drain, gate)].real, go=y[(drain, drain)].real,
                   c_in=y[(gate, gate)].imag / omega - c_gd,
-                  c_out=y[(drain, drain)].imag / omega - c_gd, c_gd=c_gd)
+                  c_out=y[(drain, drain)].imag / omega - c_gd, c_gd=c_gd,
+                  delay=delay(y[(drain, gate)], c_gd))
 
 
-def stage_run(settings, stage, voltages):
+def stage_run(settings, stage, voltages, vsink):
     ports = {"g": voltages[stage.g], "d": voltages[stage.d], "gn": voltages[stage.gn],
              "l1": voltages[stage.l1], "l2": voltages[stage.l2], "vsink": voltages["vsink"]}
     lines = "".join(f"x{number} g d gn l1 l2 0 vsink {stage.cell}\n" for number in range(stage.slices))
     deck = block_deck(f"{stage.name}, {stage.slices} x {stage.cell}", settings, lines, ports,
-                      ("d", "l1", "gn"), stage.name)
+                      ("d", "l1", "gn"), stage.name, tuple(ports))
     y = admittances(testbench.run(settings, stage.name, deck), ports)
     omega = 2 * math.pi * Y_FREQUENCY
 
@@ -290,14 +299,22 @@ def stage_run(settings, stage, voltages):
     values = StageValues(device=device, r1=r1, r2=r2, c_l1=y[("l1", "l1")].imag / omega,
                          c_gn=y[("gn", "gn")].imag / omega, c_l2=y[("l2", "l2")].imag / omega,
                          sink=Sink(gm=y[("d", "vsink")].real, c_d=c_dv, c_g=c_gv,
-                                   c_gate=y[("vsink", "vsink")].imag / omega - c_dv - c_gv))
+                                   c_gate=y[("vsink", "vsink")].imag / omega - c_dv - c_gv,
+                                   delay=delay(y[("d", "vsink")], c_dv)))
 
     # With d shorted, l1 carries R1's noise alone and gn R2's, so the devices' own is what
     # the drain has beyond R1's.
     at_drain, at_l1, at_gn = (spectrum(settings, stage.name, port) for port in ("d", "l1", "gn"))
     sources = [(stage.d, "0", at_drain.minus(at_l1), f"{stage.name}_devices"),
                (stage.d, stage.l1, at_l1, f"{stage.name}_r1"), (stage.gn, stage.l2, at_gn, f"{stage.name}_r2")]
-    return values, sources
+
+    # the block over frequency, beyond its lumped elements
+    nodes = {"g": stage.g, "d": stage.d, "gn": stage.gn, "l1": stage.l1, "l2": stage.l2, "vsink": vsink}
+    lumped = Network()
+    frontend.stage_elements(lumped, stage, values, vsink)
+    measured = {(nodes[port], nodes[driven]): swept(settings, stage.name, driven, port)
+                for port in ports for driven in ports}
+    return values, sources, frontend.excess(lumped, measured, Y_FREQUENCY)
 
 
 def bias_run(settings, voltages):
@@ -334,9 +351,15 @@ def termination_run(settings, chain, voltages, c_pd):
 def driver_run(settings, chain, voltages):
     gate, out = chain.driver
     ports = {"g": voltages[gate], "out": voltages[out]}
-    deck = block_deck("driver", settings, "xdrv g out vdd 0 driver\n", ports, ("out",), "driver")
+    deck = block_deck("driver", settings, "xdrv g out vdd 0 driver\n", ports, ("out",), "driver", tuple(ports))
     device = two_port(admittances(testbench.run(settings, "driver", deck), ports), "g", "out")
-    return device, [(out, "0", spectrum(settings, "driver", "out"), "driver")]
+    nodes = {"g": gate, "out": out}
+    lumped = Network()
+    frontend.delayed_device(lumped, gate, out, device)
+    measured = {(nodes[port], nodes[driven]): swept(settings, "driver", driven, port)
+                for port in ports for driven in ports}
+    return device, [(out, "0", spectrum(settings, "driver", "out"), "driver")], frontend.excess(lumped, measured,
+                                                                                             Y_FREQUENCY)
 
 
 def driver_transfer(settings, chain, voltages, load):
@@ -386,17 +409,19 @@ def main():
         coils, nocoil = transistors["coils"], transistors["nocoil"]
         voltages = {name: coils[f"op_{name}"] for name in nodes}
 
-        runs = [stage_run(settings, stage, voltages) for stage in chain.stages]
-        stages = [values for values, _ in runs]
-        sources = [item for _, found in runs for item in found]
-        driver, found = driver_run(settings, chain, voltages)
+        runs = [stage_run(settings, stage, voltages, chain.ports[4]) for stage in chain.stages]
+        stages = [values for values, _, _ in runs]
+        sources = [item for _, found, _ in runs for item in found]
+        excess = [item for _, _, found in runs for item in found]
+        driver, found, more = driver_run(settings, chain, voltages)
         sources += found
+        excess += more
         bias, found = bias_run(settings, voltages)
         sources += found
         source, found = termination_run(settings, chain, voltages, c_pd)
         sources += found
 
-        front = FrontEnd(chain, source, stages, driver, load, bias)
+        front = FrontEnd(chain, source, stages, driver, load, bias, excess)
         model = frontend.figures(front)
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         irn_ua, contributions = noise.input_noise(front, sources, temperature, NOISE_START, NOISE_STOP)

@@ -1,6 +1,6 @@
 """The front end's small-signal network and its figures."""
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -26,6 +26,7 @@ class Device:
     c_in: float
     c_out: float
     c_gd: float
+    delay: float = 0.0
 
 
 @dataclass
@@ -34,6 +35,7 @@ class Sink:
     c_d: float
     c_g: float
     c_gate: float
+    delay: float = 0.0
 
 
 @dataclass
@@ -77,6 +79,7 @@ class FrontEnd:
     driver: Device
     load: Load
     bias: Bias
+    excess: list = field(default_factory=list)
 
 
 def without_coils(chain):
@@ -92,6 +95,65 @@ def device(network, gate, drain, values):
     network.capacitor(drain, GROUND, values.c_out)
     network.conductance(drain, GROUND, values.go)
     network.transconductance(drain, gate, values.gm)
+
+
+def delayed_device(network, gate, drain, values):
+    device(network, gate, drain, values)
+    if values.delay:
+        network.transconductance(drain, gate, lag(values.gm, values.delay))
+
+
+def lag(gm, delay):
+    """What a delay adds to a transconductance, gm (exp(-s delay) - 1)."""
+    return lambda s: gm * np.expm1(-s * delay)
+
+
+def stage_elements(network, stage, values, vsink):
+    """One stage's device, resistors and sinks, without its coils."""
+    delayed_device(network, stage.g, stage.d, values.device)
+    network.resistor(stage.d, stage.l1, values.r1)
+    network.resistor(stage.gn, stage.l2, values.r2)
+
+    # the resistors' own capacitance
+    network.capacitor(stage.l1, GROUND, values.c_l1)
+    network.capacitor(stage.gn, GROUND, values.c_gn)
+    network.capacitor(stage.l2, GROUND, values.c_l2)
+
+    # sinks, working against vsink
+    sink = values.sink
+    network.transconductance(stage.d, vsink, sink.gm)
+    if sink.delay:
+        network.transconductance(stage.d, vsink, lag(sink.gm, sink.delay))
+    network.capacitor(stage.d, vsink, sink.c_d)
+    network.capacitor(stage.g, vsink, sink.c_g)
+    network.capacitor(vsink, GROUND, sink.c_gate)
+
+
+def excess(lumped, measured, reading):
+    """A block's swept y-parameters less its lumped network's, as (row, column, table).
+
+    measured maps (row, column) nodes to tables on one frequency axis that spans reading,
+    the frequency where the lumped values were read. Any capacitance left over there is taken
+    out at every frequency, so a wrong lumped capacitor still shows in the figures and the
+    tables carry what the lumped elements can't, such as the gate's loss that grows with
+    frequency."""
+    tables = list(measured.values())
+    frequencies = tables[0].frequencies
+    if any(not np.array_equal(table.frequencies, frequencies) for table in tables):
+        raise ValueError("the swept tables of one block do not share their frequencies")
+    if not frequencies[0] <= reading <= frequencies[-1]:
+        raise ValueError(f"the swept tables do not reach {reading:g} Hz")
+    y, index = lumped.matrix(frequencies)
+    found = []
+    for (row, column), table in measured.items():
+        row_node, column_node = lumped.node(row), lumped.node(column)
+        if row_node not in index or column_node not in index:
+            raise ValueError(f"the lumped block has no node {row} or {column}")
+        left = table.values - y[:, index[row_node], index[column_node]]
+        at_reading = Table(frequencies, left)(np.array([2j * np.pi * reading]))[0]
+        left = left - 1j * at_reading.imag * frequencies / reading
+        found.append((row, column, Table(frequencies, left)))
+    return found
 
 
 def network(front, coils=True, servo=True):
@@ -118,31 +180,21 @@ def network(front, coils=True, servo=True):
     # PIP stages, as in Section II of the 75-dB·Ω 10-Gb/s TIA paper: R1 + L1 from the drain
     # to vdd, L3 from the drain to the next gate, R2 + L2 from that gate to vdd
     for stage, values in zip(chain.stages, front.stages):
-        device(net, stage.g, stage.d, values.device)
+        stage_elements(net, stage, values, vsink)
         coils = stage.coils
-        net.resistor(stage.d, stage.l1, values.r1)
         net.coil(coils["l1"].a, coils["l1"].b, coils["l1"].l, coils["l1"].r)
         net.coil(coils["l3"].a, coils["l3"].b, coils["l3"].l, coils["l3"].r)
-        net.resistor(stage.gn, stage.l2, values.r2)
         net.coil(coils["l2"].a, coils["l2"].b, coils["l2"].l, coils["l2"].r)
-
-        # the resistors' own capacitance
-        net.capacitor(stage.l1, GROUND, values.c_l1)
-        net.capacitor(stage.gn, GROUND, values.c_gn)
-        net.capacitor(stage.l2, GROUND, values.c_l2)
-
-        # sinks, working against vsink
-        sink = values.sink
-        net.transconductance(stage.d, vsink, sink.gm)
-        net.capacitor(stage.d, vsink, sink.c_d)
-        net.capacitor(stage.g, vsink, sink.c_g)
-        net.capacitor(vsink, GROUND, sink.c_gate)
 
     # driver and receiver
     gate, out = chain.driver
-    device(net, gate, out, front.driver)
+    delayed_device(net, gate, out, front.driver)
     net.resistor(out, GROUND, front.load.r_load)
     net.capacitor(out, GROUND, front.load.c_load)
+
+    # what the block runs hold beyond the lumped elements
+    for row, column, table in front.excess:
+        net.transconductance(row, column, table)
 
     # vdd is AC ground
     net.join(GROUND, chain.ports[2])

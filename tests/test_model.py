@@ -56,6 +56,55 @@ def test_pip_stage_bwer():
     assert bandwidth(pip_stage(0, 0, 0.86), "d", "g") / plain == pytest.approx(2.15, rel=0.01)
 
 
+def test_excess_keeps_only_what_grows_with_frequency():
+    """A capacitance the lumped block lacks is left out, and a gate loss in f^2 is kept."""
+    values = frontend.Device(gm=20e-3, go=1e-3, c_in=40e-15, c_out=30e-15, c_gd=10e-15)
+    lumped, block = Network(), Network()
+    for network in (lumped, block):
+        frontend.device(network, "g", "d", values)
+    block.capacitor("g", "d", 5e-15)
+    loss = 1e-4 / 1e20
+    block.admittance("g", "0", lambda s: loss * (s / (2j * np.pi)) ** 2 + 0j)
+    frequencies = 10 ** (6 + np.arange(47) / 10)
+    y, index = block.matrix(frequencies)
+    measured = {(row, column): frontend.Table(frequencies, y[:, index[row], index[column]])
+                for row in ("g", "d") for column in ("g", "d")}
+    found = {(row, column): table for row, column, table in frontend.excess(lumped, measured, 1e9)}
+    s = 2j * np.pi * frequencies[[35, 40]]
+    assert np.allclose(found[("g", "g")](s), loss * frequencies[[35, 40]] ** 2, rtol=1e-6)
+    for key in (("g", "d"), ("d", "g"), ("d", "d")):
+        assert np.allclose(found[key](s), 0, atol=1e-12)
+
+
+def test_excess_needs_one_frequency_axis():
+    lumped = Network()
+    lumped.resistor("a", "0", 1.0)
+    measured = {("a", "a"): frontend.Table(np.array([1e6, 1e10]), np.ones(2)),
+                ("0", "a"): frontend.Table(np.array([1e6, 2e10]), np.ones(2))}
+    with pytest.raises(ValueError):
+        frontend.excess(lumped, measured, 1e9)
+    with pytest.raises(ValueError):
+        frontend.excess(lumped, {("a", "a"): frontend.Table(np.array([1e6, 1e8]), np.ones(2))}, 1e9)
+
+
+def test_delay_is_read_from_the_phase():
+    omega = 2 * math.pi * bench.Y_FREQUENCY
+    gm, delay, c_gd = 20e-3, 2e-12, 10e-15
+    y = {("g", "g"): 1j * omega * 50e-15, ("g", "d"): -1j * omega * c_gd,
+         ("d", "g"): gm * np.exp(-1j * omega * delay) - 1j * omega * c_gd, ("d", "d"): 1e-3 + 1j * omega * 40e-15}
+    assert bench.two_port(y, "g", "d").delay == pytest.approx(delay, rel=1e-9)
+
+
+def test_delayed_transconductance():
+    network = Network()
+    network.resistor("g", "0", 1.0)
+    frontend.delayed_device(network, "g", "d", frontend.Device(gm=0.01, go=0.0, c_in=0.0, c_out=0.0, c_gd=0.0,
+                                                       delay=5e-12))
+    network.resistor("d", "0", 300.0)
+    voltage = network.voltages(10e9, "g")["d"]
+    assert voltage == pytest.approx(-3.0 * np.exp(-2j * np.pi * 10e9 * 5e-12), rel=1e-9)
+
+
 def test_transconductance_sign():
     network = Network()
     network.resistor("g", "0", 1.0)
@@ -95,6 +144,17 @@ VOLTAGES = {"g1": 0.67, "d1": 0.65, "g2": 0.66, "l1s1": 1.18, "l2s1": 1.17, "vsi
 
 
 WHITE = "".join(f" {frequency:.6e}  1.0e-11\n" for frequency in (1e6, 1e8, 1e10))
+PORTS = ("g", "d", "gn", "l1", "l2", "vsink")
+
+
+def flat_sweep(log, driven):
+    """A sweep that holds the 1 GHz y-parameters of the log at every frequency."""
+    found = dict(line.split()[1::2] for line in log.splitlines() if line.startswith("bench y_"))
+    header = "frequency " + " ".join(f"y_{port}_re y_{port}_im" for port in PORTS)
+    rows = [f"{frequency:.6e} " + " ".join(f"{found.get(f'y_{port}_{driven}_re', '0')} "
+                                          f"{found.get(f'y_{port}_{driven}_im', '0')}" for port in PORTS)
+            for frequency in (1e6, 1e9, 1e10)]
+    return "\n".join([header] + rows) + "\n"
 
 
 def stage_from(tmp_path, monkeypatch, log, noise=WHITE):
@@ -102,12 +162,14 @@ def stage_from(tmp_path, monkeypatch, log, noise=WHITE):
         stdout.write(log)
         for port in ("d", "l1", "gn"):
             (tmp_path / f"noise_stage1_{port}.txt").write_text(noise)
+        for port in PORTS:
+            (tmp_path / f"sweep_stage1_{port}.txt").write_text(flat_sweep(log, port))
         return subprocess.CompletedProcess(arguments, 0)
 
     monkeypatch.setattr(bench.testbench.subprocess, "run", fake)
     settings = {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    stage = read_chain(ROOT / "spice").stages[0]
-    values, sources = bench.stage_run(settings, stage, VOLTAGES)
+    chain = read_chain(ROOT / "spice")
+    values, sources, excess = bench.stage_run(settings, chain.stages[0], VOLTAGES, chain.ports[4])
     return values
 
 
