@@ -442,6 +442,27 @@ Zt then matched the transistors within 0.003 dB.
 left out. Both are now tables swept over frequency, the bias at vsink and the servo's transadmittance
 from out to pd, and the model gives 3.14 uA.
 
+**The model's peaking read 0.3 dB high at tt** (0.46 against 0.13 dB, 2.85 against 2.47 dB at
+ff_cold) with the bandwidth within 1%. Each block was read at 1 GHz alone, and its C_in, C_out,
+C_gd, g_m and g_o move by less than 1% between 1 and 10 GHz, so the lumped values were not the
+cause. The sinks' transconductance lags by about 6 ps and the gain devices' by about 0.4 ps, and
+the gate's loss grows with frequency. The model now gives every device and sink its delay, read
+from the phase at 1 GHz, and carries each block's swept y-parameters less its lumped network as a
+table beside it. Any capacitance left over at 1 GHz is taken out of that table, so a wrong lumped
+capacitor still moves the figures (the planted C_gd fault still misses model_bw). Peaking then came
+to 0.16 dB at tt and 2.49 dB at ff_cold.
+
+**The model's test-mode error reads 1.18 dB at ff_cold against the transistors' 0.27 dB.** The
+model's DC transimpedance with the servo in hold is right (1226.6 ohm against 1226.8 ohm in a hand
+AC run of the front end at 1 Hz with the servo's held node pinned), and it lies 6.4% under Zt at
+100 MHz, because above a few MHz vsink follows the drains, which the replica loop holds only at
+DC. The test mode holds each code for 20 ns, shorter than the bias loop needs, so the transistors'
+codes 0 and 15 end 2 to 5 mV short of their DC levels and their estimate sits nearer Zt at 10 to
+30 MHz. The chain's own curvature up to the driver's gate (its step grows from 8.4 to 10.3 mV a
+code over the range) is left out of the model too. At ff_cold the second pass's count turns on
+0.5 mV at code 12, where the transistors count 9 codes and the model 10. A model of the test mode
+that agrees there needs the chain's DC transfer and out at the end of each 20 ns code.
+
 **Tool trips in the model bench.** numpy 2's `linalg.solve` takes a batched right-hand side of
 shape (F, n) as a matrix, so the vector is given as (F, n, 1). ngspice numbers its plots across
 types, so after six AC runs the first noise plot was noise6 and `setplot noise1` failed; each noise
