@@ -443,3 +443,64 @@ and the mismatch run of ``make mc`` judges whether they are needed.
        and state what the tester does otherwise.
      - The testmode bench already runs the second pass only after a first pass with done high
        and fail low; the N1 range is not covered yet.
+
+Review of the model's plan
+--------------------------
+
+Before any model code was written, one reviewer new to the design read the specification, the
+plan's Model section and the landed chain, worked the cases below by hand from the chain's own
+values and the corner figures, and simulated nothing but a check that a zero inductance acts as a
+short in ngspice. The Model section was rewritten for all five, and the model was then built that
+way. The model run named below is the ``make model`` run whose figures stand in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R46
+     - Stages solved as a product of separate transfers, with C_gd taken out of C_in and C_out,
+       never load a drain with the next stage's C_gd x (1 - A). Stage 4's 43 fF swings against a
+       drain that moves 4.1 times its gate at 8 GHz, and a hand model gave 9.2 GHz with the whole
+       matrix and 14.6 GHz without the interstage C_gd.
+     - serious
+     - One admittance matrix for the whole front end at each frequency, every C_gd kept as a g-d
+       element.
+     - model_bw row at every corner (run 02b1adf6f497 of ``make model``); the planted fault that drops C_gd from the
+       matrix misses model_bw at every corner.
+   * - R47
+     - The block runs left out the driver's input (its gate and C_gd times 1 + A_drv, all of stage
+       4's C2) and the pd node (R_term 44.8 to 52.6 ohm, the diode behind R_MB, the trim and DAC
+       drains), which moves the bandwidth by up to 25%. The chain can't run without the servo.
+     - serious
+     - The driver's y11 and y12 from its own runs, a one-port AC at pd with termination, servo and
+       DAC in normal mode, the receiver's 50 ohm and 30 fF, and the comparison against the front
+       end as the ac bench runs it.
+     - model_bw and model_bwer rows (run 02b1adf6f497 of ``make model``); the model bench prints R_term and C_term at
+       each corner.
+   * - R48
+     - The coils' series resistance carries DC, so d1 to d4 sit 29 to 68 mV under V*_ref at tt and
+       stages 2 and 3 differ by 0.74 dB. One slice run at V*_ref would put Zt 0.6 to 2.0 dB high.
+     - serious
+     - Block runs biased at the front end's own operating point, each stage apart.
+     - The model's Zt against the transistors in ``make model`` (run 02b1adf6f497 of ``make model``).
+   * - R49
+     - Each density referred through abs(Zt(f)) before integrating is not the specification's figure
+       and doubles the integrand near 7.5 GHz at ss_hot, and R1, R2, the trim and the diode were
+       left out.
+     - serious
+     - Every source carried to out through the one matrix, integrated, then divided by abs(Zt) at
+       100 MHz, with densities from .noise of each block run.
+     - The model's noise against the transistors' in ``make model`` (run 02b1adf6f497 of ``make model``).
+   * - R50
+     - A worst-case sum of typed terms set against the transistors' 0.08 to 0.78 dB says nothing
+       either way and types figures into the model.
+     - serious
+     - The test sequence run on the model's out(code), with the driver's DC transfer and the
+       tester's threshold placement; the sum of the terms the model computes is kept apart as a
+       bound.
+     - The model's test-mode error against the testmode row in ``make model`` (run 02b1adf6f497 of ``make model``).
