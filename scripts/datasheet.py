@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # the logic and flow benches run no deck, so their run is named by what they read
 LOGIC_SOURCES = ["rtl/*.sv", "tb/*.sv", "tb/*.sh", "flow/*"]
 
-PSR = [("psr_100mhz_db", "out over vdd at 100 MHz (dB)"), ("psr_1ghz_db", "out over vdd at 1 GHz (dB)")]
-EYE10G = [("eye_mv", "eye opening (mV)"), ("bit_errors", "bit errors at the eye centre")]
+# figure, label, digits
+PSR = [("psr_100mhz_db", "out over vdd at 100 MHz (dB)", 2), ("psr_1ghz_db", "out over vdd at 1 GHz (dB)", 2)]
+EYE10G = [("eye_mv", "eye opening (mV)", 1), ("bit_errors", "bit errors at the eye centre", 0)]
 
 # model figure, transistor figure, label, digits
 MODEL = [
@@ -41,9 +42,9 @@ def source_id(patterns, root=ROOT):
     return digest.hexdigest()[:12]
 
 
-def figures_table(spec, bench, rows, heading, digits):
+def figures_table(spec, bench, rows, heading):
     lines = [f"| {heading} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for name, label in rows:
+    for name, label, digits in rows:
         cells = [f"{figure(spec / bench / corner, name):.{digits}f}" for corner in CORNERS]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
@@ -172,9 +173,10 @@ def build(args):
                       "(`make datasheet`); do not edit."),
         "runs": runs_text,
         "rows": "\n".join(rows_table(limits, runs)),
-        "stages": "\n".join(figures_table(corners, "ac", results.STAGES[:-2], "Gain at 100 MHz (dB)", 2)),
-        "psr": "\n".join(figures_table(corners, "ac", PSR, "Supply rejection", 2)),
-        "eye10g": "\n".join(figures_table(eye10g, "eye10g", EYE10G, "10 Gb/s", 1)),
+        "stages": "\n".join(figures_table(corners, "ac", [(name, label, 2) for name, label in results.STAGES[:-2]],
+                                            "Gain at 100 MHz (dB)")),
+        "psr": "\n".join(figures_table(corners, "ac", PSR, "Supply rejection")),
+        "eye10g": "\n".join(figures_table(eye10g, "eye10g", EYE10G, "10 Gb/s")),
         "mismatch": "\n".join(results.mismatch_table(mc_values, limits, mc, args.samples)),
         "model": "\n".join(model_table(model, runs[0][0])),
         "open": "\n".join(open_items(args.pending)),

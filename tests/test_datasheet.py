@@ -130,6 +130,7 @@ def test_datasheet_from_the_runs(tmp_path):
     assert "| -3 dB bandwidth (GHz) | model | 8.30 | 8.30 | 8.30 | 8.30 |" in text
     assert "| test-mode error (dB) | extracted core and RTL | 0.50 | 0.50 | 0.50 | 0.50 |" in text
     assert "| eye opening (mV) | 238.6 | 238.6 | 238.6 | 238.6 |" in text
+    assert "| bit errors at the eye centre | 0 | 0 | 0 | 0 |" in text
     assert "| crossings | unmet at ss_hot_bcs, zt 59.9 dBohm |" in text
     assert results_table.run_id(root / "build" / "corners") in text
 
