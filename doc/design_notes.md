@@ -278,6 +278,13 @@ is not at the reset code. A bench-side analog pulse in its place failed too, bec
 moves during gmin and source stepping. Sample 28 then gave 0.86 dB in a hand run with the mismatch
 seed of that sample, and the nominal ss_cold run stayed at 0.5512 dB.
 
+**The starting guesses then cost sample 27 its operating point.** The next `make mc` gave sample
+28 a figure, but sample 27's operating deck now failed with 'source stepping failed', and an op-only
+copy of that deck without the `.nodeset` line converged at once (out0 = 0.5838 V). The same guesses
+help one sample and hurt another, so the bench tries the ac bench's guesses first and no guesses
+second, keeps the first start that converges, and gives both passes that start. `make mc` (run
+2a5998efde2d) then gave a figure for all 40 samples, the worst 1.32 dB at sample 4.
+
 ## Drawn core
 
 layout/core.tcl draws input_term, first_stage, gain_stage and driver from Magic's generators for
