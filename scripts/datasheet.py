@@ -9,6 +9,7 @@ from pathlib import Path
 import results_table as results
 from results_table import CORNERS, ResultsError
 from testmode import FIRST_DV_MV, LEAST_CODES, SECOND_CODES
+from model_table import FIGURES as MODEL
 from typical import figure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,18 +20,6 @@ LOGIC_SOURCES = ["rtl/*.sv", "tb/*.sv", "tb/*.sh", "flow/*"]
 # figure, label, digits
 PSR = [("psr_100mhz_db", "out over vdd at 100 MHz (dB)", 2), ("psr_1ghz_db", "out over vdd at 1 GHz (dB)", 2)]
 EYE10G = [("eye_mv", "eye opening (mV)", 1), ("bit_errors", "bit errors at the eye centre", 0)]
-
-# model figure, transistor figure, label, digits
-MODEL = [
-    ("zt_db", "transistor_zt_db", "transimpedance at 100 MHz (dBohm)", 2),
-    ("bw_ghz", "transistor_bw_ghz", "-3 dB bandwidth (GHz)", 2),
-    ("peaking_db", "transistor_peaking_db", "peaking (dB)", 2),
-    ("bw_nocoil_ghz", "transistor_bw_nocoil_ghz", "bandwidth without the coils (GHz)", 3),
-    ("bwer", "transistor_bwer", "bandwidth enhancement ratio", 3),
-    ("irn_ua", "transistor_irn_ua", "input-referred noise to 7.5 GHz (uA)", 3),
-    ("testmode_error_db", None, "test-mode error (dB)", 2),
-]
-
 
 def source_id(patterns, root=ROOT):
     files = sorted(path for pattern in patterns for path in root.glob(pattern) if path.is_file())
@@ -52,7 +41,7 @@ def figures_table(spec, bench, rows, heading):
 
 def model_table(spec, corner_values):
     lines = ["| Figure | From | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
-    for model_name, transistor_name, label, digits in MODEL:
+    for label, model_name, transistor_name, digits in MODEL:
         cells = [f"{figure(spec / 'model' / corner, model_name):.{digits}f}" for corner in CORNERS]
         lines.append(f"| {label} | model | " + " | ".join(cells) + " |")
         if transistor_name:

@@ -157,18 +157,18 @@ every coil's inductance set to zero and its series resistance kept.
 
 | Figure | From | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
-| transimpedance at 100 MHz (dBohm) | model | 63.55 | 62.85 | 62.35 | 65.25 |
-| transimpedance at 100 MHz (dBohm) | extracted core | 63.55 | 62.85 | 62.35 | 65.26 |
+| Zt at 100 MHz (dBohm) | model | 63.55 | 62.85 | 62.35 | 65.25 |
+| Zt at 100 MHz (dBohm) | extracted core | 63.55 | 62.85 | 62.35 | 65.26 |
 | -3 dB bandwidth (GHz) | model | 8.36 | 7.78 | 8.95 | 7.51 |
 | -3 dB bandwidth (GHz) | extracted core | 8.36 | 7.77 | 8.95 | 7.48 |
+| bandwidth without coils (GHz) | model | 1.48 | 1.44 | 1.58 | 1.37 |
+| bandwidth without coils (GHz) | extracted core | 1.48 | 1.44 | 1.58 | 1.37 |
+| BWER | model | 5.65 | 5.39 | 5.67 | 5.48 |
+| BWER | extracted core | 5.66 | 5.39 | 5.68 | 5.47 |
 | peaking (dB) | model | 0.16 | 0.00 | 2.49 | 0.00 |
 | peaking (dB) | extracted core | 0.13 | 0.00 | 2.47 | 0.00 |
-| bandwidth without the coils (GHz) | model | 1.480 | 1.444 | 1.579 | 1.370 |
-| bandwidth without the coils (GHz) | extracted core | 1.478 | 1.442 | 1.576 | 1.369 |
-| bandwidth enhancement ratio | model | 5.649 | 5.388 | 5.672 | 5.479 |
-| bandwidth enhancement ratio | extracted core | 5.656 | 5.388 | 5.679 | 5.469 |
-| input-referred noise to 7.5 GHz (uA) | model | 3.096 | 2.836 | 3.671 | 2.341 |
-| input-referred noise to 7.5 GHz (uA) | extracted core | 3.054 | 2.791 | 3.620 | 2.313 |
+| input noise to 7.5 GHz (uA) | model | 3.10 | 2.84 | 3.67 | 2.34 |
+| input noise to 7.5 GHz (uA) | extracted core | 3.05 | 2.79 | 3.62 | 2.31 |
 | test-mode error (dB) | model | 0.78 | 0.08 | 1.18 | 0.55 |
 | test-mode error (dB) | extracted core and RTL | 0.78 | 0.08 | 0.27 | 0.55 |
 
