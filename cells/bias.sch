@@ -68,20 +68,28 @@ C {lab_pin.sym} -530 100 0 1 {name=l28 lab=vss}
 T {half of M1's current at a sixth of its density
 puts J at 43 uA/um (tt); M2 and its copies
 M2B to M2D are four 15 um devices} -660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -560 260 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -560 230 0 1 {name=l29 lab=source2}
-C {lab_pin.sym} -560 290 0 1 {name=l30 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -560 380 0 0 {name=RB2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -560 350 0 1 {name=l31 lab=rbmid}
-C {lab_pin.sym} -560 410 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} -440 260 0 0 {name=RB3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -440 230 0 1 {name=l33 lab=source2}
-C {lab_pin.sym} -440 290 0 1 {name=l34 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -440 380 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -440 350 0 1 {name=l35 lab=rbmid}
-C {lab_pin.sym} -440 410 0 1 {name=l36 lab=vss}
-T {R_B: the chain's 1 x 5 um rppd unit, two in series,
-eight strings in parallel (six below), about 340 ohm} -700 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -560 240 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 210 0 1 {name=l500 lab=source2}
+C {lab_pin.sym} -560 270 0 1 {name=l501 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -560 330 0 0 {name=RB2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 300 0 1 {name=l502 lab=rbmid}
+C {lab_pin.sym} -560 360 0 1 {name=l503 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -560 420 0 0 {name=RB3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -560 390 0 1 {name=l504 lab=rbmid2}
+C {lab_pin.sym} -560 450 0 1 {name=l505 lab=vss}
+C {sg13g2_pr/rppd.sym} -440 240 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 210 0 1 {name=l506 lab=source2}
+C {lab_pin.sym} -440 270 0 1 {name=l507 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -440 330 0 0 {name=RB5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 300 0 1 {name=l508 lab=rbmid}
+C {lab_pin.sym} -440 360 0 1 {name=l509 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -440 420 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -440 390 0 1 {name=l510 lab=rbmid2}
+C {lab_pin.sym} -440 450 0 1 {name=l511 lab=vss}
+T {R_B: the chain's 1 x 5 um rppd unit, three in series,
+eleven strings in parallel (nine below), about 370 ohm;
+9% over two-by-eight, so J is 16% lower and the replica
+sink keeps a share at ss_hot_bcs} -700 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=P3 l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} -320 -200 0 0 {name=l38 lab=pgate}
@@ -163,7 +171,7 @@ C {lab_pin.sym} 1080 10 0 1 {name=l87 lab=bout}
 C {lab_pin.sym} 1080 70 0 1 {name=l88 lab=pgate}
 T {beta loop probe} 1100 90 0 0 0.2 0.2 {}
 
-T {replica stage: four halves of a 10 um chain slice, each half its own device, sink and loads} 1360 -470 0 0 0.3 0.3 {}
+T {replica stage: four halves of an 11 um chain slice, each half its own device, sink and loads} 1360 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RR1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -410 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1400 -350 0 1 {name=l90 lab=rload1}
@@ -179,13 +187,13 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l96 lab=repdrain}
 T {R1 = R2 = 2720 ohm a half, each two of
 the chain's 1 x 5 um units in series;
 the other halves' loads are below} 1580 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MR l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MR l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l97 lab=repdrain}
 C {lab_pin.sym} 1380 100 0 0 {name=l98 lab=vstar}
 C {lab_pin.sym} 1420 130 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1420 100 0 1 {name=l100 lab=vss}
-T {gain device, 2 fingers a half} 1340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MS l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gain device, 2 fingers of 2.75 um a half} 1340 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 100 0 0 {name=MS l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1670 70 0 1 {name=l101 lab=repdrain}
 C {lab_pin.sym} 1630 100 0 0 {name=l102 lab=vsink}
 C {lab_pin.sym} 1670 130 0 1 {name=l103 lab=vss}
@@ -345,42 +353,88 @@ C {lab_pin.sym} -570 1100 0 0 {name=l222 lab=vstar}
 C {lab_pin.sym} -530 1130 0 1 {name=l223 lab=source2}
 C {lab_pin.sym} -530 1100 0 1 {name=l224 lab=vss}
 
-C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RB5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 770 0 1 {name=l225 lab=source2}
-C {lab_pin.sym} -400 830 0 1 {name=l226 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -400 920 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -400 890 0 1 {name=l227 lab=rbmid}
-C {lab_pin.sym} -400 950 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 800 0 0 {name=RB7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 770 0 1 {name=l229 lab=source2}
-C {lab_pin.sym} -300 830 0 1 {name=l230 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -300 920 0 0 {name=RB8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 890 0 1 {name=l231 lab=rbmid}
-C {lab_pin.sym} -300 950 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RB9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 770 0 1 {name=l233 lab=source2}
-C {lab_pin.sym} -200 830 0 1 {name=l234 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=RB10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 890 0 1 {name=l235 lab=rbmid}
-C {lab_pin.sym} -200 950 0 1 {name=l236 lab=vss}
-C {sg13g2_pr/rppd.sym} -100 800 0 0 {name=RB11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 770 0 1 {name=l237 lab=source2}
-C {lab_pin.sym} -100 830 0 1 {name=l238 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RB12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 890 0 1 {name=l239 lab=rbmid}
-C {lab_pin.sym} -100 950 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 770 0 1 {name=l241 lab=source2}
-C {lab_pin.sym} 0 830 0 1 {name=l242 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=RB14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 890 0 1 {name=l243 lab=rbmid}
-C {lab_pin.sym} 0 950 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 770 0 1 {name=l245 lab=source2}
-C {lab_pin.sym} 100 830 0 1 {name=l246 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 100 920 0 0 {name=RB16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 890 0 1 {name=l247 lab=rbmid}
-C {lab_pin.sym} 100 950 0 1 {name=l248 lab=vss}
+
+C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RB7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 770 0 1 {name=l512 lab=source2}
+C {lab_pin.sym} -400 830 0 1 {name=l513 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -400 920 0 0 {name=RB8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 890 0 1 {name=l514 lab=rbmid}
+C {lab_pin.sym} -400 950 0 1 {name=l515 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -400 1040 0 0 {name=RB9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 1010 0 1 {name=l516 lab=rbmid2}
+C {lab_pin.sym} -400 1070 0 1 {name=l517 lab=vss}
+C {sg13g2_pr/rppd.sym} -300 800 0 0 {name=RB10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 770 0 1 {name=l518 lab=source2}
+C {lab_pin.sym} -300 830 0 1 {name=l519 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -300 920 0 0 {name=RB11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 890 0 1 {name=l520 lab=rbmid}
+C {lab_pin.sym} -300 950 0 1 {name=l521 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -300 1040 0 0 {name=RB12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -300 1010 0 1 {name=l522 lab=rbmid2}
+C {lab_pin.sym} -300 1070 0 1 {name=l523 lab=vss}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RB13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 770 0 1 {name=l524 lab=source2}
+C {lab_pin.sym} -200 830 0 1 {name=l525 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=RB14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 890 0 1 {name=l526 lab=rbmid}
+C {lab_pin.sym} -200 950 0 1 {name=l527 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -200 1040 0 0 {name=RB15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 1010 0 1 {name=l528 lab=rbmid2}
+C {lab_pin.sym} -200 1070 0 1 {name=l529 lab=vss}
+C {sg13g2_pr/rppd.sym} -100 800 0 0 {name=RB16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 770 0 1 {name=l530 lab=source2}
+C {lab_pin.sym} -100 830 0 1 {name=l531 lab=rbmid}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RB17 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 890 0 1 {name=l532 lab=rbmid}
+C {lab_pin.sym} -100 950 0 1 {name=l533 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} -100 1040 0 0 {name=RB18 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 1010 0 1 {name=l534 lab=rbmid2}
+C {lab_pin.sym} -100 1070 0 1 {name=l535 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB19 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 1 {name=l536 lab=source2}
+C {lab_pin.sym} 0 830 0 1 {name=l537 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=RB20 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 890 0 1 {name=l538 lab=rbmid}
+C {lab_pin.sym} 0 950 0 1 {name=l539 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RB21 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1010 0 1 {name=l540 lab=rbmid2}
+C {lab_pin.sym} 0 1070 0 1 {name=l541 lab=vss}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB22 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 770 0 1 {name=l542 lab=source2}
+C {lab_pin.sym} 100 830 0 1 {name=l543 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 100 920 0 0 {name=RB23 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 890 0 1 {name=l544 lab=rbmid}
+C {lab_pin.sym} 100 950 0 1 {name=l545 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} 100 1040 0 0 {name=RB24 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 1010 0 1 {name=l546 lab=rbmid2}
+C {lab_pin.sym} 100 1070 0 1 {name=l547 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RB25 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 770 0 1 {name=l548 lab=source2}
+C {lab_pin.sym} 200 830 0 1 {name=l549 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 200 920 0 0 {name=RB26 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 890 0 1 {name=l550 lab=rbmid}
+C {lab_pin.sym} 200 950 0 1 {name=l551 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} 200 1040 0 0 {name=RB27 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1010 0 1 {name=l552 lab=rbmid2}
+C {lab_pin.sym} 200 1070 0 1 {name=l553 lab=vss}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB28 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 770 0 1 {name=l554 lab=source2}
+C {lab_pin.sym} 300 830 0 1 {name=l555 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 300 920 0 0 {name=RB29 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 890 0 1 {name=l556 lab=rbmid}
+C {lab_pin.sym} 300 950 0 1 {name=l557 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=RB30 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 1010 0 1 {name=l558 lab=rbmid2}
+C {lab_pin.sym} 300 1070 0 1 {name=l559 lab=vss}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RB31 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 770 0 1 {name=l560 lab=source2}
+C {lab_pin.sym} 400 830 0 1 {name=l561 lab=rbmid}
+C {sg13g2_pr/rppd.sym} 400 920 0 0 {name=RB32 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 890 0 1 {name=l562 lab=rbmid}
+C {lab_pin.sym} 400 950 0 1 {name=l563 lab=rbmid2}
+C {sg13g2_pr/rppd.sym} 400 1040 0 0 {name=RB33 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1010 0 1 {name=l564 lab=rbmid2}
+C {lab_pin.sym} 400 1070 0 1 {name=l565 lab=vss}
 
 C {sg13g2_pr/rppd.sym} 1400 800 0 0 {name=RR5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 770 0 1 {name=l249 lab=vdd}
@@ -419,32 +473,32 @@ C {sg13g2_pr/rppd.sym} 1900 920 0 0 {name=RR16 w=1u l=5u model=rppd body=vss spi
 C {lab_pin.sym} 1900 890 0 1 {name=l271 lab=rload8}
 C {lab_pin.sym} 1900 950 0 1 {name=l272 lab=repdrain}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MRB l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MRB l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 1 {name=l273 lab=repdrain}
 C {lab_pin.sym} 2080 800 0 0 {name=l274 lab=vstar}
 C {lab_pin.sym} 2120 830 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 2120 800 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 950 0 0 {name=MRC l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 950 0 0 {name=MRC l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 920 0 1 {name=l277 lab=repdrain}
 C {lab_pin.sym} 2080 950 0 0 {name=l278 lab=vstar}
 C {lab_pin.sym} 2120 980 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 2120 950 0 1 {name=l280 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MRD l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1100 0 0 {name=MRD l=0.13u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1070 0 1 {name=l281 lab=repdrain}
 C {lab_pin.sym} 2080 1100 0 0 {name=l282 lab=vstar}
 C {lab_pin.sym} 2120 1130 0 1 {name=l283 lab=vss}
 C {lab_pin.sym} 2120 1100 0 1 {name=l284 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 800 0 0 {name=MSB l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 800 0 0 {name=MSB l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 770 0 1 {name=l285 lab=repdrain}
 C {lab_pin.sym} 2330 800 0 0 {name=l286 lab=vsink}
 C {lab_pin.sym} 2370 830 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 2370 800 0 1 {name=l288 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 950 0 0 {name=MSC l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 950 0 0 {name=MSC l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 920 0 1 {name=l289 lab=repdrain}
 C {lab_pin.sym} 2330 950 0 0 {name=l290 lab=vsink}
 C {lab_pin.sym} 2370 980 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 2370 950 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1100 0 0 {name=MSD l=0.5u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 1100 0 0 {name=MSD l=0.5u w=5.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 1070 0 1 {name=l293 lab=repdrain}
 C {lab_pin.sym} 2330 1100 0 0 {name=l294 lab=vsink}
 C {lab_pin.sym} 2370 1130 0 1 {name=l295 lab=vss}

@@ -22,8 +22,9 @@ C {ipin.sym} -160 0 0 0 {name=p1 lab=g}
 C {opin.sym} 300 -60 0 0 {name=p2 lab=out}
 C {iopin.sym} 200 -240 3 0 {name=p3 lab=vdd}
 C {iopin.sym} -160 160 2 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=245u ng=98 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {245 um at J carries about 11 mA;
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=269.5u ng=98 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {269.5 um, 98 fingers of 2.75 um like the stages;
+at J it carries about 11 mA;
 g_m of about 90 mS into 25 ohm} -120 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 60 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 60 0 0 1 {name=l2 lab=vss}

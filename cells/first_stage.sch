@@ -26,15 +26,15 @@ C {iopin.sym} 20 -150 3 0 {name=p4 lab=l1}
 C {iopin.sym} 480 -150 3 0 {name=p5 lab=l2}
 C {iopin.sym} -160 200 2 0 {name=p6 lab=vss}
 C {ipin.sym} 180 100 0 0 {name=p7 lab=vsink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=100u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gain device: 100 um at J, about 4.5 mA, for g_m of 30 mS or more at ss_hot;
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=110u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gain device: 110 um (2.75 um fingers) at J, about 4 mA, for g_m of 30 mS or more at ss_hot;
 its noise sets the input-referred floor with the termination} -120 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 60 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 60 0 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/rppd.sym} 20 -90 0 0 {name=R1 w=10u l=4.96u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R1 = 2 R_L = 136 ohm for 100 um;
+T {R1 = 2 R_L = 136 ohm for 110 um;
 10 um wide for 3.8 mA} 50 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=MX l=0.5u w=100u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=MX l=0.5u w=110u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink: takes the load current the device must not carry;
 0.5 um for output resistance and low noise g_m} 280 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 160 0 0 {name=l3 lab=vss}

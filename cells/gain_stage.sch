@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {gain_stage: one 10 um slice of a PIP stage at density J} -200 -420 0 0 0.4 0.4 {}
-T {Stages are built from repeated slices (2: x5, 3: x6, 4: x12), so R_L x W stays 6800 ohm.um
+T {gain_stage: one 11 um slice of a PIP stage at density J} -200 -420 0 0 0.4 0.4 {}
+T {Stages are built from repeated slices (2: x5, 3: x6, 4: x12), so R_L x W stays 7480 ohm.um
 and every stage is a scaled copy of the replica in the bias cell.} -200 -380 0 0 0.25 0.25 {}
 T {L1, L2 and L3 are lumped models outside the cell, on l1, l2 and between d and gn.} -200 -320 0 0 0.25 0.25 {}
 N -160 0 -20 0 {lab=g}
@@ -28,15 +28,15 @@ C {iopin.sym} 20 -150 3 0 {name=p4 lab=l1}
 C {iopin.sym} 480 -150 3 0 {name=p5 lab=l2}
 C {iopin.sym} -160 200 2 0 {name=p6 lab=vss}
 C {ipin.sym} 180 100 0 0 {name=p7 lab=vsink}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gain device: 10 um at J, about 0.45 mA;
-2.5 um fingers, the unit of every stage} -120 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gain device: 11 um at J, about 0.4 mA; 2.75 um fingers,
+the unit of every stage, 10% wider than at the old J to hold g_m} -120 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 60 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 60 0 0 1 {name=l2 lab=vss}
 C {sg13g2_pr/rppd.sym} 20 -90 0 0 {name=R1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R1 = 2 R_L = 1360 ohm for 10 um;
+T {R1 = 2 R_L = 1360 ohm for 11 um;
 1 um wide to keep its capacitance low} 50 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=MX l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=MX l=0.5u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink: takes the load current the device must not carry;
 0.5 um for output resistance and low noise g_m} 280 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 160 0 0 {name=l3 lab=vss}

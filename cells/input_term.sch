@@ -27,8 +27,8 @@ T {R_MT = 208 ohm: (vdd - V*_ref) / 2.5 mA} 130 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 70 0 0 {name=RMB w=10u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R_MB = 26 ohm: with 1/g_m of MREP the leg is 66 ohm,
 and 66 || 208 = 50 ohm} 130 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 0 {name=MREP l=0.13u w=100u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {diode at about half of J, so V_GS plus the drop
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 0 {name=MREP l=0.13u w=121u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {121 um diode (44 fingers of 2.75 um) at about half of J, so V_GS plus the drop
 in R_MB lands on V*_ref} 130 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 260 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 140 200 0 1 {name=l2 lab=vss}

@@ -163,7 +163,7 @@ C {lab_pin.sym} 1420 180 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 -100 2 0 {name=l70 sig_type=std_logic lab=integ}
 
 T {trim} 1580 -460 0 0 0.3 0.3 {}
-T {The sink takes I_0 - 2 I_P, with I_0 = 110 times MP0's reference (1.9 mA at tt) and I_P the source's current as MPR copies it.
+T {The sink takes I_0 - 2 I_P, with I_0 = 130 times MP0's reference (1.9 mA at tt) and I_P the source's current as MPR copies it.
 The trim is 3 I_P - I_0 until I_P = I_0 / 2, where the sink turns off, and both devices stand at I_0 / 3 when it is zero.
 vtrim is 0 V and gives the testbench the trim current.} 1580 460 0 0 0.2 0.2 {}
 C {vsource.sym} 1750 50 0 0 {name=vtrim value=0 savecurrent=false}
@@ -184,8 +184,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2350 0 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=s
 C {lab_pin.sym} 2330 0 0 0 {name=l99 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 2370 0 2 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2370 30 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -200 0 0 {name=MPQ l=1u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {I_0 / 10, 11x MP0} 2390 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -200 0 0 {name=MPQ l=1u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {I_0 / 10, 13x MP0, since the beta multiplier's current fell with J} 2390 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2330 -200 0 0 {name=l143 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2370 -230 0 0 {name=l144 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2370 -200 2 0 {name=l145 sig_type=std_logic lab=vdd}

@@ -2,7 +2,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes
-set finger 2.5       ;# finger width of every gain, sink and replica device, as in the schematics
+set finger 2.75      ;# finger width of every gain, sink and replica device, as in the schematics
 set lgain 0.13       ;# gain, driver and replica length
 set lsink 0.5        ;# sink length, for output resistance
 set cover 50         ;# diffusion contact cover in percent; shorter strips couple less to the drains
@@ -212,5 +212,5 @@ proc input_term {cell nf mtw mtl mbw mbl} {
 stage gain_stage 4 1 5
 stage first_stage 40 10 4.96
 driver driver 98 10 3.23 10 4.0
-input_term input_term 40 6 4.53 10 0.73
+input_term input_term 44 6 4.53 10 0.73
 quit -noprompt

@@ -17,13 +17,13 @@
 xterm pd vdd vss input_term
 * bond pad at pd, which the drawn termination leaves out
 cpad pd vss 30f
-xlm pd g1 inductor l=0.775n
+xlm pd g1 inductor l=0.8912n
 
 * stage 1: 100 um, R = 136 ohm, C1 = 138 fF
 x1 g1 d1 g2 l1s1 l2s1 vss vsink first_stage
-xl1s1 l1s1 vdd inductor l=1.26n
-xl3s1 d1 g2 inductor l=1.33n
-xl2s1 l2s1 vdd inductor l=2.27n
+xl1s1 l1s1 vdd inductor l=1.386n
+xl3s1 d1 g2 inductor l=1.463n
+xl2s1 l2s1 vdd inductor l=2.497n
 
 * stage 2: 5 slices, 50 um, R = 272 ohm, C1 = 74 fF
 x2a g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
@@ -31,9 +31,9 @@ x2b g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
 x2c g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
 x2d g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
 x2e g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-xl1s2 l1s2 vdd inductor l=3.02n
-xl3s2 d2 g3 inductor l=3.29n
-xl2s2 l2s2 vdd inductor l=5.43n
+xl1s2 l1s2 vdd inductor l=3.322n
+xl3s2 d2 g3 inductor l=3.619n
+xl2s2 l2s2 vdd inductor l=5.973n
 
 * stage 3: 6 slices, 60 um, R = 227 ohm, C1 = 88 fF
 x3a g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
@@ -42,9 +42,9 @@ x3c g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3d g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3e g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
 x3f g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-xl1s3 l1s3 vdd inductor l=2.29n
-xl3s3 d3 g4 inductor l=3.28n
-xl2s3 l2s3 vdd inductor l=5.71n
+xl1s3 l1s3 vdd inductor l=2.519n
+xl3s3 d3 g4 inductor l=3.608n
+xl2s3 l2s3 vdd inductor l=6.281n
 
 * stage 4: 12 slices, 120 um, R = 113 ohm, C1 = 175 fF
 x4a g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
@@ -59,9 +59,9 @@ x4i g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4j g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4k g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
 x4l g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-xl1s4 l1s4 vdd inductor l=2.61n
-xl3s4 d4 g5 inductor l=2.68n
-xl2s4 l2s4 vdd inductor l=4.24n
+xl1s4 l1s4 vdd inductor l=2.44n
+xl3s4 d4 g5 inductor l=2.506n
+xl2s4 l2s4 vdd inductor l=4.664n
 
 * output
 xdrv g5 out vdd vss driver
