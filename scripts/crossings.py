@@ -11,11 +11,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-BENCHES = ["startup", "replica", "ac", "servo", "dac", "comparator"]
+# the longest first, so that two at a time finish together
+BENCHES = ["eye10g", "eye", "model", "noise", "startup", "replica", "ac", "servo", "dac", "comparator"]
 
 # the run is named by a hash of these
-INPUTS = ["benches/crossings.toml", "signoff/coqpip.toml", "signoff/coqpip.limits.toml", "spice/*.spice",
-          "cells/*.sch", "layout/*", "scripts/crossings.py"] + [f"benches/{bench}.sp" for bench in BENCHES]
+INPUTS = ["benches/*.toml", "benches/*.sp", "benches/*.py", "model/*.py", "signoff/coqpip.toml",
+          "signoff/coqpip.limits.toml", "spice/*.spice", "cells/*.sch", "layout/*", "tests/cases/prbs7_*.inc",
+          "scripts/crossings.py", "scripts/eye.py", "scripts/noise_contributions.py", "scripts/testmode.py"]
+
+# what a run leaves: the deck's or the command's own print, then the post script's
+LOGS = ["run.log", "command.log", "post.log"]
+
+# The eye is also held to an aim above its row at both bit rates. A miss of the aim is
+# printed, but fails nothing.
+EYE_AIM_MV = 150
 
 
 class CrossingsError(Exception):
@@ -33,6 +42,7 @@ class Check:
     magnitude: bool = False
     limit: str = ""
     stretch: bool = False
+    aim: bool = False
 
     def judge(self, value):
         if self.low is None and self.high is None:
@@ -60,7 +70,8 @@ class Check:
 def checks(limits):
     rows = {row["name"]: row for row in limits.get("spec", [])}
 
-    def row(bench, figure, name, label):
+    def row(bench, figure, name, label, held=None, where=""):
+        """A figure held to row name's limit; held names another bench that borrows it."""
         if name not in rows:
             raise CrossingsError(f"the limits have no row {name}")
         spec = rows[name]
@@ -70,8 +81,11 @@ def checks(limits):
         words = " and ".join(part for part in (f"at least {low}" if low is not None else "",
                                                f"at most {high}" if high is not None else "") if part)
         stretch = bool(spec.get("stretch"))
-        return Check(bench, figure, label, name, low, high, limit=f"{words} ({name}{', stretch' if stretch else ''})",
-                     stretch=stretch)
+        return Check(held or bench, figure, label, name, low, high,
+                     limit=f"{words} ({name}{', stretch' if stretch else ''}{where})", stretch=stretch)
+
+    def aim(bench, label):
+        return Check(bench, "eye_mv", label, low=EYE_AIM_MV, limit=f"at least {EYE_AIM_MV} (aim)", aim=True)
 
     return [
         row("startup", "bias_ua", "startup", "bias current after the ramp (uA)"),
@@ -111,6 +125,25 @@ def checks(limits):
               limit="within the sweep's 3 mV overdrive"),
         Check("comparator", "decision_ps", "slowest decision (ps)", high=4000,
               limit="before the bench's sample, 4 ns after the edge"),
+        row("noise", "irn_ua", "noise", "input noise to 7.5 GHz (uA)"),
+        Check("noise", "zt_ohm", "transimpedance of the noise run (ohm)"),
+        row("eye", "eye_mv", "eye", "eye opening at 8 Gb/s (mV)"),
+        aim("eye", "eye opening at 8 Gb/s (mV)"),
+        row("eye", "bit_errors", "function", "bit errors at 8 Gb/s"),
+        Check("eye", "power_mw", "front end's supply power (mW)"),
+        row("eye", "eye_mv", "eye", "eye opening at 10 Gb/s (mV)", "eye10g", ", stated at 8 Gb/s"),
+        aim("eye10g", "eye opening at 10 Gb/s (mV)"),
+        row("eye", "bit_errors", "function", "bit errors at 10 Gb/s", "eye10g", ", stated at 8 Gb/s"),
+        row("model", "bw_error_pct", "model_bw", "model's bandwidth against the transistors (%)"),
+        row("model", "bwer_error_pct", "model_bwer", "model's BWER against the transistors (%)"),
+        Check("model", "transistor_bw_ghz", "bandwidth on transistors (GHz)"),
+        Check("model", "bw_ghz", "bandwidth of the model (GHz)"),
+        Check("model", "bw_lumped_ghz", "bandwidth of the lumped network (GHz)"),
+        Check("model", "transistor_zt_db", "transimpedance on transistors (dBohm)"),
+        Check("model", "zt_db", "transimpedance of the model (dBohm)"),
+        Check("model", "zt_lumped_db", "transimpedance of the lumped network (dBohm)"),
+        Check("model", "peaking_db", "peaking of the model (dB)"),
+        Check("model", "peaking_lumped_db", "peaking of the lumped network (dB)"),
     ]
 
 
@@ -195,17 +228,21 @@ def failure(text):
 def collect(out, bench, corner):
     """Every run of one bench at one corner, as {run label: (figures, reason it was voided or None)}."""
     folder = out / bench / corner / "spec" / bench
-    logs = sorted(folder.glob("*/run.log")) if folder.is_dir() else []
+    places = sorted({log.parent for name in LOGS for log in folder.glob(f"*/{name}")}) if folder.is_dir() else []
     void = voided(transcript(out, bench, corner), bench, corner)
     runs = {}
-    for log in logs:
-        figures = read_log(log)
+    for place in places:
+        figures = {}
+        for name in LOGS:
+            if (place / name).is_file():
+                for figure, values in read_log(place / name).items():
+                    figures.setdefault(figure, []).extend(values)
         if "pd_v" in figures and "vstar_v" in figures:
             try:
                 figures["pd_mv"] = [1e3 * (figures["pd_v"][-1] - figures["vstar_v"][-1])]
             except TypeError:
-                figures["pd_mv"] = [f"{log}: pd_v or vstar_v is not a number"]
-        label = log.parent.name.removeprefix(corner).lstrip("_").replace("vdd_", "") or corner
+                figures["pd_mv"] = [f"{place}: pd_v or vstar_v is not a number"]
+        label = place.name.removeprefix(corner).lstrip("_").replace("vdd_", "") or corner
         runs[label] = (figures, void.get(label))
     return runs
 
@@ -238,7 +275,7 @@ def entry(check, runs, why, note):
 def table(out, corner_names, checks_list):
     lines = ["| Bench | Figure | Limit | " + " | ".join(corner_names) + " |",
              "|---|---|---|" + "---|" * len(corner_names)]
-    misses, notes, runs = [], [], {}
+    misses, short, notes, runs = [], [], [], {}
 
     def note(text):
         if text not in notes:
@@ -259,13 +296,15 @@ def table(out, corner_names, checks_list):
             else:
                 why = f"{check.bench} at {corner}: {failure(transcript(out, check.bench, corner))}"
                 text, verdict = entry(check, runs[key], why, note)
-            if verdict is False and not check.stretch:
+            if verdict is False and check.aim:
+                short.append((corner, f"{check.bench}.{check.figure}"))
+            elif verdict is False and not check.stretch:
                 misses.append((corner, f"{check.bench}.{check.figure}"))
             cells.append(text)
         lines.append(f"| {check.bench} | {check.label} | {check.limit or 'recorded'} | " + " | ".join(cells) + " |")
     if notes:
         lines += ["", "Notes:", ""] + [f"{number}. {text}" for number, text in enumerate(notes, start=1)]
-    return lines, misses
+    return lines, misses, short
 
 
 def describe(corner):
@@ -274,36 +313,55 @@ def describe(corner):
             f"res, cap and hbt {' and '.join(passives)})")
 
 
-def document(ident, corner_list, lines, misses, config):
+def document(ident, corner_list, lines, misses, short, config):
     names = ", ".join(describe(corner) for corner in corner_list)
     text = [
         "# Crossings of the corners",
         "",
-        f"Generated by `make crossings` with scripts/crossings.py, run {ident} (a hash of the configuration, "
-        "the limits, the cells, the layout, the SPICE levels, the benches and the script).",
+        f"Generated by `make crossings` with scripts/crossings.py, run {ident} (a hash of the configurations, "
+        "the limits, the cells, the layout, the SPICE levels, the benches, the model and the scripts).",
         "",
-        "Each block's shortest bench is run once at the crossings that the specification's ranges allow, "
+        "Each block's shortest bench, the whole front end's noise and eye benches and the model bench are run "
+        "once at the crossings that the specification's ranges allow, "
         f"with `signoff sim {config} BENCH --corner NAME --samples 0`, without mismatch, on the extracted "
-        f"layout of the drawn cells and the schematic of the others. The crossings are {names}. The bias is judged by the startup and replica "
-        "benches, the gain chain by ac, the servo by servo, the test DAC by dac and the comparator by comparator.",
+        f"layout of the drawn cells and the schematic of the others. The crossings are {names}. "
+        "The fifth corner of the specification, ss_hot_bcs, is judged with the other four by `make corners`. "
+        "The bias is judged by the startup and replica benches, the gain chain by ac, the servo by servo, "
+        "the test DAC by dac and the comparator by comparator. The whole front end is judged by noise, by "
+        "eye (PRBS7 at 8 Gb/s) and by eye10g (PRBS7 at 10 Gb/s), and the model by model, which also prints "
+        "the figures of its lumped network without the swept tables.",
         "",
         "A figure that feeds a row is held to that row's limit, and any other to what its bench needs to call "
-        "the block working. The startup bench runs at both supply ends at every corner, so its cells give "
-        "1.08 V first. pd against V*_ref is read with the servo trimming, and the trim current is the servo "
-        "bench's own print. A run that signoff voids is missed even where it printed a figure.",
+        "the block working. The eye row and the function row are stated at 8 Gb/s, and the 10 Gb/s eye is "
+        f"held to the same limits. Both eyes are also held to an aim of {EYE_AIM_MV} mV, whose misses are "
+        "listed apart and do not fail the run. The startup bench runs at both supply ends at every corner, "
+        "so its cells give 1.08 V first. pd against V*_ref is read with the servo trimming, and the trim "
+        "current is the servo bench's own print. A run that signoff voids is missed even where it printed "
+        "a figure.",
         "",
     ]
     text += lines
     text.append("")
+    corners_order = [corner["name"] for corner in corner_list]
     if misses:
         text.append("Missed outside the stretch rows:")
         text.append("")
-        for corner in (corner["name"] for corner in corner_list):
+        for corner in corners_order:
             figures = [figure for where, figure in misses if where == corner]
             if figures:
                 text.append(f"- {corner}: {', '.join(figures)}")
     else:
         text.append("Every figure outside the stretch rows was met.")
+    text.append("")
+    if short:
+        text.append(f"Short of the {EYE_AIM_MV} mV aim:")
+        text.append("")
+        for corner in corners_order:
+            figures = [figure for where, figure in short if where == corner]
+            if figures:
+                text.append(f"- {corner}: {', '.join(figures)}")
+    else:
+        text.append(f"Every eye met the {EYE_AIM_MV} mV aim.")
     return "\n".join(text) + "\n"
 
 
@@ -330,12 +388,12 @@ def main(argv=None):
             jobs = [(bench, corner) for bench in BENCHES for corner in names]
             with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
                 list(pool.map(lambda job: simulate(args.config, job[0], job[1], out), jobs))
-        lines, misses = table(out, names, checks_list)
+        lines, misses, short = table(out, names, checks_list)
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     Path(args.doc).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.doc).write_text(document(ident, corner_list, lines, misses, args.config))
+    Path(args.doc).write_text(document(ident, corner_list, lines, misses, short, args.config))
     if misses:
         print(f"crossings: {len(misses)} missed, see {args.doc}", file=sys.stderr)
         return 1

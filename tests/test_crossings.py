@@ -18,11 +18,12 @@ def make_runs(tmp_path, edit=None):
     blocks = {}
     for line in (CASES / "crossings_good.txt").read_text().splitlines():
         if line.startswith("== "):
-            bench, folder = line[3:].split()
-            blocks[(bench, folder)] = []
+            bench, folder, *log = line[3:].split()
+            log = log[0] if log else "run.log"
+            blocks[(bench, folder, log)] = []
         elif bench:
-            blocks[(bench, folder)].append(line)
-    for (bench, folder), lines in blocks.items():
+            blocks[(bench, folder, log)].append(line)
+    for (bench, folder, log), lines in blocks.items():
         text = "\n".join(lines) + "\n"
         if edit:
             text = edit(bench, folder, text)
@@ -31,7 +32,7 @@ def make_runs(tmp_path, edit=None):
         if folder == "transcript":
             path = out / bench / "hot_lv.txt"
         else:
-            path = out / bench / "hot_lv" / "spec" / bench / folder / "run.log"
+            path = out / bench / "hot_lv" / "spec" / bench / folder / log
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     return out
@@ -169,3 +170,60 @@ def test_garbled_line_of_no_figure_is_ignored(tmp_path):
 
     code, doc = run(tmp_path, make_runs(tmp_path, extra))
     assert code == 0
+
+
+def test_eye_is_held_to_its_row_and_to_the_aim(tmp_path):
+    code, doc = run(tmp_path, make_runs(tmp_path))
+    eight = row(doc, "eye opening at 8 Gb/s (mV)")
+    assert "at least 120 (eye)" in eight[0] and eight[0].endswith("| 160.6 met |")
+    assert f"at least {crossings.EYE_AIM_MV} (aim)" in eight[1] and eight[1].endswith("| 160.6 met |")
+    ten = row(doc, "eye opening at 10 Gb/s (mV)")
+    assert "at least 120 (eye, stated at 8 Gb/s)" in ten[0] and ten[1].endswith("| 152.4 met |")
+    assert row(doc, "bit errors at 10 Gb/s")[0].endswith("| 0 met |")
+    assert f"Every eye met the {crossings.EYE_AIM_MV} mV aim." in doc
+
+
+def test_eye_under_the_aim_is_listed_but_fails_nothing(tmp_path):
+    def low(bench, folder, text):
+        return text.replace("eye_mv = 152.431", "eye_mv = 131.2") if bench == "eye10g" else text
+
+    code, doc = run(tmp_path, make_runs(tmp_path, low))
+    assert code == 0
+    ten = row(doc, "eye opening at 10 Gb/s (mV)")
+    assert ten[0].endswith("| 131.2 met |") and ten[1].endswith("| 131.2 missed |")
+    assert "- hot_lv: eye10g.eye_mv" in doc.split("Short of the")[1]
+    assert "Every figure outside the stretch rows was met." in doc
+
+
+def test_eye_under_the_row_fails(tmp_path):
+    def low(bench, folder, text):
+        return text.replace("eye_mv = 160.557", "eye_mv = 119.5") if bench == "eye" else text
+
+    code, doc = run(tmp_path, make_runs(tmp_path, low))
+    assert code == 1
+    assert "- hot_lv: eye.eye_mv" in doc.split("Missed outside")[1].split("Short of")[0]
+
+
+def test_figures_of_the_post_script_and_the_command_are_read(tmp_path):
+    code, doc = run(tmp_path, make_runs(tmp_path))
+    assert row(doc, "input noise to 7.5 GHz (uA)")[0].endswith("| 4.406 met |")
+    assert row(doc, "bandwidth of the lumped network (GHz)")[0].endswith("| 8.994 |")
+    assert row(doc, "model's bandwidth against the transistors (%)")[0].endswith("| 0.08584 met |")
+
+
+def test_missing_post_log_fails(tmp_path):
+    def drop(bench, folder, text):
+        return None if bench == "eye10g" and "eye_mv" in text else text
+
+    code, doc = run(tmp_path, make_runs(tmp_path, drop))
+    assert code == 1
+    assert "missed, not printed" in row(doc, "eye opening at 10 Gb/s (mV)")[0]
+
+
+def test_model_error_over_its_row_fails(tmp_path):
+    def high(bench, folder, text):
+        return text.replace("bw_error_pct = 0.085838", "bw_error_pct = 10.5") if bench == "model" else text
+
+    code, doc = run(tmp_path, make_runs(tmp_path, high))
+    assert code == 1
+    assert "- hot_lv: model.bw_error_pct" in doc
