@@ -5,6 +5,7 @@ import cmath
 import importlib.util
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -41,7 +42,8 @@ DRIVER_SPAN = 0.2
 DRIVER_STEP = 1e-3
 AC_BENCH = ROOT / "benches" / "ac.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
-HIERARCHY = "xfe.xchain."
+FRONT_END = "xfe."
+HIERARCHY = FRONT_END + "xchain."
 
 
 def echo(name, expression):
@@ -172,7 +174,23 @@ def run_noise(settings, spice):
 
 # block runs
 
-def block_deck(title, settings, lines, ports, senses=(), name="block", swept=()):
+def starting_guesses(lines, ports, levels=None):
+    """The ac bench's .nodeset, kept to the nodes of the front end's top level that a block
+    deck holds and does not drive, and levels {node: volts} of the front end's own."""
+    guesses = []
+    for line in AC_BENCH.read_text().splitlines():
+        if line.lower().startswith(".nodeset"):
+            guesses += re.findall(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", line)
+    if not guesses:
+        raise BenchError(f"{AC_BENCH} has no .nodeset to start from")
+    nodes = {word for line in lines.splitlines() for word in line.split()[1:]}
+    found = {node.removeprefix(FRONT_END): spice_number(value) for node, value in guesses}
+    found.update(levels or {})
+    kept = [f"v({node})={value:.6g}" for node, value in found.items() if node in nodes and node not in ports]
+    return f".nodeset {' '.join(kept)}\n" if kept else ""
+
+
+def block_deck(title, settings, lines, ports, senses=(), name="block", swept=(), guesses=""):
     """A cell between DC sources at the front end's own voltages, one AC run with the
     source at each port in turn, a sweep with the source at each swept port, and the
     short-circuit noise current at each sensed port."""
@@ -202,7 +220,7 @@ def block_deck(title, settings, lines, ports, senses=(), name="block", swept=())
         control += f"noise v(sense_{port}) v{first} dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}\n"
         control += f"setplot previous\nwrdata {noise_file(name, port)} onoise_spectrum\n"
     return (f"coqpip model: {title}\n.include \"{settings['header']}\"\n.include \"{settings['netlist']}\"\n\n"
-            f"vsup vdd 0 {{vdd}}\n{lines}\n{sources}\n.options method=gear\n.control\nset num_threads=1\n"
+            f"vsup vdd 0 {{vdd}}\n{lines}\n{sources}{guesses}\n.options method=gear\n.control\nset num_threads=1\n"
             f"{control}.endc\n.end\n")
 
 
@@ -339,7 +357,10 @@ def termination_run(settings, chain, voltages, c_pd):
     vss = chain.ports[3]
     for words in chain.termination:
         lines += " ".join({vss: "0"}.get(word, word) for word in words) + "\n"
-    deck = block_deck("pd with termination, servo and DAC", settings, lines, ports, ("pd",), "pd", ("out",))
+    # With out held, the servo's integrator leaves the operating point hard to find. At
+    # ss_cold_hv it was found only from the ac bench's guesses with iservo at its own level.
+    guesses = starting_guesses(lines, ports, {"iservo": voltages["iservo"]})
+    deck = block_deck("pd with termination, servo and DAC", settings, lines, ports, ("pd",), "pd", ("out",), guesses)
     y = admittances(testbench.run(settings, "pd", deck), ports)[("pd", "pd")]
     omega = 2 * math.pi * Y_FREQUENCY
     # the servo closes its loop through the model, from out back to pd
@@ -423,6 +444,7 @@ def main():
 
         front = FrontEnd(chain, source, stages, driver, load, bias, excess)
         model = frontend.figures(front)
+        lumped = frontend.lumped_figures(front, Y_FREQUENCY)
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         irn_ua, contributions = noise.input_noise(front, sources, temperature, NOISE_START, NOISE_STOP)
         transistor_irn = run_noise(settings, folders["coils"])
@@ -451,6 +473,7 @@ def main():
         "bw_nocoil_ghz": model["bw_ghz_nocoil"], "transistor_bw_nocoil_ghz": nocoil["t_bw_hz"] / 1e9,
         "bwer": model["bwer"], "transistor_bwer": t_bwer,
         "peaking_db": model["peaking_db"], "transistor_peaking_db": coils["t_peaking_db"],
+        **lumped,
         "irn_ua": irn_ua, "transistor_irn_ua": transistor_irn,
         "testmode_error_db": passes["error_db"], "testmode_zt2_ohm": passes["zt2_ohm"],
         "testmode_zt1_ohm": passes["zt1_ohm"], "testmode_dv2_mv": passes["dv2_mv"],

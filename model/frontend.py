@@ -20,6 +20,16 @@ class Table:
 
 
 @dataclass
+class Element:
+    """A conductance and a capacitance in parallel, as a block's one-frequency reading gives them."""
+    g: float
+    c: float
+
+    def __call__(self, s):
+        return self.g + s * self.c
+
+
+@dataclass
 class Device:
     gm: float
     go: float
@@ -169,7 +179,7 @@ def network(front, coils=True, servo=True):
 
     # offset servo, from out to pd; in hold its output stays put
     out = chain.ports[1]
-    if servo:
+    if servo and front.input.servo is not None:
         net.transconductance(pd, out, front.input.servo)
     net.admittance(out, GROUND, front.input.servo_input)
 
@@ -251,3 +261,40 @@ def figures(front, frequencies=None, reference=100e6):
         result[f"peaking_db{tag}"] = float(np.max(db[frequencies >= reference]) - low)
     result["bwer"] = result["bw_ghz"] / result["bw_ghz_nocoil"]
     return result
+
+
+def reading(table, frequency):
+    """A swept admittance at one frequency, as G and C."""
+    frequencies = np.asarray(table.frequencies, dtype=float)
+    values = np.asarray(table.values)
+    if frequencies.size < 2 or not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(values))):
+        raise ValueError("a swept table is empty or not finite")
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"a swept table does not reach {frequency:g} Hz")
+    value = table(np.array([2j * np.pi * frequency]))[0]
+    return Element(float(value.real), float(value.imag / (2 * np.pi * frequency)))
+
+
+def lumped(front, frequency):
+    """The front end from its lumped elements alone, with no swept table.
+
+    Each block keeps what was read from it at frequency (g_m, g_o, C_in, C_gd, C_out, the
+    resistors, the sinks and the delays), the bias cell and the servo's sense input become a
+    G and a C from that same reading, and the servo's loop is left open, since it crosses
+    over near 1 MHz, two decades under the 100 MHz reference."""
+    for name in ("g", "c"):
+        if not np.isfinite(getattr(front.bias, name)):
+            raise ValueError(f"the bias cell's {name} is not finite")
+    bias = replace(front.bias, admittance=Element(front.bias.g, front.bias.c))
+    source = replace(front.input, servo=None, servo_input=reading(front.input.servo_input, frequency))
+    return replace(front, input=source, bias=bias, excess=[])
+
+
+LUMPED_NAMES = {"zt_db": "zt_lumped_db", "bw_ghz": "bw_lumped_ghz", "peaking_db": "peaking_lumped_db",
+                "bw_ghz_nocoil": "bw_nocoil_lumped_ghz", "bwer": "bwer_lumped"}
+
+
+def lumped_figures(front, frequency, frequencies=None, reference=100e6):
+    """figures() of the lumped network, under names of their own."""
+    found = figures(lumped(front, frequency), frequencies, reference)
+    return {name: found[key] for key, name in LUMPED_NAMES.items()}
