@@ -357,9 +357,10 @@ def termination_run(settings, chain, voltages, c_pd):
     vss = chain.ports[3]
     for words in chain.termination:
         lines += " ".join({vss: "0"}.get(word, word) for word in words) + "\n"
-    # With out held, the servo's integrator leaves the operating point hard to find. At
-    # ss_cold_hv it was found only from the ac bench's guesses with iservo at its own level.
-    guesses = starting_guesses(lines, ports, {"iservo": voltages["iservo"]})
+    # With out held, the servo's integrator makes the operating point hard to find. At
+    # ss_cold_hv Newton needs more than the default 100 steps, and starts from the ac bench's
+    # guesses only with iservo at its own level, since vsink's guess alone led it astray.
+    guesses = starting_guesses(lines, ports, {"iservo": voltages["iservo"]}) + ".options itl1=500\n"
     deck = block_deck("pd with termination, servo and DAC", settings, lines, ports, ("pd",), "pd", ("out",), guesses)
     y = admittances(testbench.run(settings, "pd", deck), ports)[("pd", "pd")]
     omega = 2 * math.pi * Y_FREQUENCY

@@ -5,6 +5,7 @@ import argparse
 import csv
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +16,7 @@ _spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts"
 results = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(results)
 
-CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+CONFIG = ROOT / "signoff" / "coqpip.toml"
 
 # figure, model name, transistor name, digits
 FIGURES = [
@@ -28,6 +29,15 @@ FIGURES = [
     ("test-mode error (dB)", "testmode_error_db", None, 2),
 ]
 ERRORS = ["bw_error_pct", "bwer_error_pct"]
+
+# the full model against its lumped network alone: figure, full name, lumped name, digits
+LUMPED = [
+    ("Zt at 100 MHz (dBohm)", "zt_db", "zt_lumped_db", 2),
+    ("-3 dB bandwidth (GHz)", "bw_ghz", "bw_lumped_ghz", 2),
+    ("bandwidth without coils (GHz)", "bw_nocoil_ghz", "bw_nocoil_lumped_ghz", 2),
+    ("BWER", "bwer", "bwer_lumped", 2),
+    ("peaking (dB)", "peaking_db", "peaking_lumped_db", 2),
+]
 
 # test-mode budget terms, name and digits
 TERMS = [
@@ -45,6 +55,26 @@ class TableError(Exception):
     pass
 
 
+def config_corners(path):
+    """Corner names of a configuration and of every file it includes, in order."""
+    names, seen, queue = [], set(), [Path(path)]
+    while queue:
+        current = queue.pop(0)
+        if current in seen:
+            continue
+        seen.add(current)
+        try:
+            data = tomllib.loads(current.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as problem:
+            raise TableError(f"{current}: {problem}") from None
+        names += [corner["name"] for corner in data.get("corner", []) if corner["name"] not in names]
+        included = data.get("include", [])
+        queue += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
+    if not names:
+        raise TableError(f"{path}: no corners")
+    return names
+
+
 def read_run(sim, corner):
     path = Path(sim) / "spec" / "model" / corner / "model.txt"
     if not path.exists():
@@ -54,7 +84,7 @@ def read_run(sim, corner):
     except measure.Invalid as problem:
         raise TableError(f"{path}: {problem}") from None
     needed = [name for _, model, transistor, _ in FIGURES for name in (model, transistor) if name] + ERRORS
-    needed += [name for _, name, _ in TERMS]
+    needed += [name for _, name, _ in TERMS] + [name for _, _, name, _ in LUMPED]
     missing = [name for name in needed if name not in values]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
@@ -73,14 +103,15 @@ def testmode_errors(corners_sim):
     return found
 
 
-def table(sim, corners_sim=None):
-    runs = {corner: read_run(sim, corner) for corner in CORNERS}
+def table(sim, corners_sim=None, corners=None):
+    names = corners or config_corners(CONFIG)
+    runs = {corner: read_run(sim, corner) for corner in names}
     measured = testmode_errors(corners_sim)
-    lines = ["| Figure | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |",
-             "|---|" + "---|---|" * len(CORNERS)]
+    lines = ["| Figure | " + " | ".join(f"{corner} model | {corner} transistors" for corner in names) + " |",
+             "|---|" + "---|---|" * len(names)]
     for label, model, transistor, digits in FIGURES:
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             values = runs[corner]
             if values is None:
                 cells += ["not run", "not run"]
@@ -91,16 +122,26 @@ def table(sim, corners_sim=None):
             else:
                 cells.append(f"{measured[corner]:.{digits}f}" if corner in measured else "not run")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    errors = ["| Row figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    errors = ["| Row figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for name in ERRORS:
-        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.2f}" for corner in CORNERS]
+        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.2f}" for corner in names]
         errors.append(f"| model.{name} | " + " | ".join(cells) + " |")
-    terms = ["| Test-mode term | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    terms = ["| Test-mode term | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for label, name, digits in TERMS:
-        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.{digits}f}" for corner in CORNERS]
+        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.{digits}f}" for corner in names]
         terms.append(f"| {label} | " + " | ".join(cells) + " |")
-    missing = [corner for corner in CORNERS if runs[corner] is None]
-    return "\n".join(lines) + "\n", "\n".join(errors) + "\n", "\n".join(terms) + "\n", missing, bool(measured)
+    lumped = ["| Figure | " + " | ".join(f"{corner} full | {corner} lumped" for corner in names) + " |",
+              "|---|" + "---|---|" * len(names)]
+    for label, full, alone, digits in LUMPED:
+        cells = []
+        for corner in names:
+            values = runs[corner]
+            cells += ["not run", "not run"] if values is None else [f"{values[full]:.{digits}f}",
+                                                                   f"{values[alone]:.{digits}f}"]
+        lumped.append(f"| {label} | " + " | ".join(cells) + " |")
+    missing = [corner for corner in names if runs[corner] is None]
+    return ("\n".join(lines) + "\n", "\n".join(errors) + "\n", "\n".join(terms) + "\n", "\n".join(lumped) + "\n",
+            missing, bool(measured))
 
 
 def run_names(sim, corners_sim, quoted):
@@ -118,14 +159,16 @@ def main(argv=None):
     parser.add_argument("--sim", required=True, help="output folder of signoff sim ... model")
     parser.add_argument("--corners", help="output folder of make corners, for testmode.error_db")
     parser.add_argument("--output", help="Markdown file to write")
+    parser.add_argument("--config", default=str(CONFIG), help="configuration whose corners the table has")
     arguments = parser.parse_args(argv)
     try:
-        figures, errors, terms, missing, quoted = table(arguments.sim, arguments.corners)
+        figures, errors, terms, lumped, missing, quoted = table(arguments.sim, arguments.corners,
+                                                                config_corners(arguments.config))
         model_run, corners_run = run_names(arguments.sim, arguments.corners, quoted)
     except TableError as problem:
         print(f"model_table: {problem}", file=sys.stderr)
         return 1
-    print(figures + "\n" + errors + "\n" + terms, end="")
+    print(figures + "\n" + errors + "\n" + lumped + "\n" + terms, end="")
     corners_text = (f"The transistors' test-mode error is testmode.error_db from run {corners_run} of make corners."
                     if corners_run else "No make corners run is quoted, so the transistors' test-mode error "
                                         "reads not run.")
@@ -139,6 +182,14 @@ def main(argv=None):
             f"removed and its series resistance kept. The model's figures are from run {model_run} of make "
             f"model. {corners_text}\n\n"
             + figures + "\nThe rows require each error to be at most 10% at every corner.\n\n" + errors
+            + "\n## Lumped network\n\n"
+            "The full model adds to its lumped elements what each block's swept y-parameters hold beyond "
+            "them, such as the gate's loss that grows with frequency. The lumped network leaves those tables "
+            "out and keeps what was read from each block at 1 GHz (g_m, g_o, C_in, C_gd, C_out and the "
+            "delay of each device, the stage resistors and sinks) with the coils. The bias cell and the "
+            "servo's sense input become a conductance and a capacitance from the same reading, and the "
+            "servo's loop is left open, because it crosses over near 1 MHz. No row reads the lumped "
+            "figures, which show what the tables add.\n\n" + lumped
             + "\n## Test-mode bound\n\n"
             "The model runs the tester's two passes on its own out(code) and reports the error of the "
             "second estimate against its transimpedance at 100 MHz. Beside that error, it works out the "

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import frontend, testmode  # noqa: E402
-from model.netlist import read_chain, spice_number  # noqa: E402
+from model.netlist import Chain, Coil, read_chain, spice_number  # noqa: E402
 from model.network import Network  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -288,7 +288,10 @@ model_table = importlib.util.module_from_spec(_table_spec)
 _table_spec.loader.exec_module(model_table)
 
 
-def runs(tmp_path, text, corners=model_table.CORNERS):
+CORNERS = model_table.config_corners(model_table.CONFIG)
+
+
+def runs(tmp_path, text, corners=CORNERS):
     for corner in corners:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
@@ -356,3 +359,112 @@ def test_table_refuses_a_bad_run(tmp_path, change):
 def test_table_fails_on_a_missing_corner(tmp_path):
     text = (CASES / "model_tt.txt").read_text()
     assert model_table.main(["--sim", str(runs(tmp_path, text, ["tt", "ss_hot"]))]) == 1
+
+
+def test_table_has_the_lock_corners():
+    assert {"tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_bcs"} <= set(CORNERS)
+
+
+def test_table_shows_the_lumped_network(tmp_path, capsys):
+    text = (CASES / "model_tt.txt").read_text()
+    assert model_table.main(["--sim", str(runs(tmp_path, text))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith("| Figure | tt full | tt lumped"))
+    row = next(line for line in lines[start:] if line.startswith("| peaking (dB)"))
+    full = float(next(line for line in text.splitlines() if line.startswith("peaking_db = ")).split("=")[1])
+    alone = float(next(line for line in text.splitlines() if line.startswith("peaking_lumped_db = ")).split("=")[1])
+    assert row.split("|")[2:4] == [f" {full:.2f} ", f" {alone:.2f} "]
+
+
+def test_table_refuses_a_run_without_lumped_figures(tmp_path):
+    text = "\n".join(line for line in (CASES / "model_tt.txt").read_text().splitlines()
+                     if not line.startswith("bw_lumped_ghz"))
+    assert model_table.main(["--sim", str(runs(tmp_path, text))]) == 1
+
+
+# lumped network
+
+def one_device_front(servo_input, servo=0.0, excess=()):
+    """pd in 50 ohm, straight to a driver of 20 mS into 50 ohm, and the servo's sense at out."""
+    chain = Chain(ports=["pd", "out", "vdd", "vss", "vsink"], stages=[], driver=("g", "out"),
+                  input_coil=Coil("lm", "pd", "g", 0.0, 1e-3), termination=[], coils=[])
+    frequencies = np.logspace(6, 11, 51)
+    flat = lambda value: frontend.Table(frequencies, np.full(51, value, dtype=complex))  # noqa: E731
+    source = frontend.Input(r_term=50.0, c_term=0.0, c_pd=0.0, servo=flat(servo),
+                            servo_input=servo_input(frequencies))
+    bias = frontend.Bias(g=1e-3, c=0.0, admittance=flat(0.5))
+    driver = frontend.Device(gm=20e-3, go=0.0, c_in=0.0, c_out=0.0, c_gd=0.0)
+    return frontend.FrontEnd(chain, source, [], driver, frontend.Load(50.0, 0.0), bias,
+                             [("out", "out", flat(excess))] if excess else [])
+
+
+def sense(frequencies):
+    """20 mS and 1 pF at 1 GHz, but ten times the conductance at 10 MHz."""
+    g = np.where(frequencies < 1e8, 0.2, 0.02)
+    return frontend.Table(frequencies, g + 2j * np.pi * frequencies * 1e-12)
+
+
+def test_lumped_figures_known_answer():
+    """out sees 1/50 ohm and the sense's 20 mS, so zt = 50 x 20 mS / 40 mS = 25 ohm with a
+    pole at 40 mS / (2 pi 1 pF) = 6.37 GHz; the servo's gain and the excess are left out."""
+    front = one_device_front(sense, servo=1.0, excess=0.02)
+    found = frontend.lumped_figures(front, 1e9, np.logspace(7, 10.6, 3601))
+    pole = 0.04 / (2 * math.pi * 1e-12)
+    assert found["zt_lumped_db"] == pytest.approx(20 * math.log10(25 / abs(1 + 1j * 100e6 / pole)), abs=1e-6)
+    # 3 dB under the 100 MHz figure, which the pole already lowers a little
+    edge = pole * math.sqrt(10 ** 0.3 * (1 + (100e6 / pole) ** 2) - 1)
+    assert found["bw_lumped_ghz"] == pytest.approx(edge / 1e9, rel=1e-4)
+    assert found["peaking_lumped_db"] == pytest.approx(0, abs=1e-6)
+    assert set(found) == set(frontend.LUMPED_NAMES.values())
+    full = 20 * np.log10(np.abs(frontend.zt(front, [100e6])[0]))
+    assert abs(full - found["zt_lumped_db"]) > 1
+
+
+def test_lumped_reads_the_table_at_its_frequency():
+    element = frontend.reading(sense(np.logspace(6, 11, 51)), 1e9)
+    assert element.g == pytest.approx(0.02, rel=1e-9)
+    assert element.c == pytest.approx(1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("table", [
+    lambda frequencies: frontend.Table(frequencies, np.full(len(frequencies), np.nan, dtype=complex)),
+    lambda frequencies: frontend.Table(frequencies[:20], np.ones(20, dtype=complex)),
+    lambda frequencies: frontend.Table(frequencies[:1], np.ones(1, dtype=complex)),
+])
+def test_lumped_refuses_a_bad_table(table):
+    with pytest.raises(ValueError):
+        frontend.lumped_figures(one_device_front(table), 1e9)
+
+
+def test_lumped_refuses_a_bias_that_is_not_finite():
+    front = one_device_front(sense)
+    front.bias.g = float("nan")
+    with pytest.raises(ValueError):
+        frontend.lumped(front, 1e9)
+
+
+# starting guesses
+
+def test_starting_guesses_keep_the_held_nodes_out():
+    lines = "xbias vdd 0 vsink vstar iservo bias\nxterm pd vdd 0 input_term\n"
+    text = bench.starting_guesses(lines, {"pd": 0.7, "out": 0.7}, {"iservo": 0.857388})
+    assert text.startswith(".nodeset ")
+    words = set(text.split()[1:])
+    assert {"v(vstar)=0.68", "v(vsink)=0.55", "v(iservo)=0.857388"} <= words
+    assert not any(word.startswith(("v(pd)", "v(out)")) for word in words)
+
+
+def test_starting_guesses_need_the_ac_bench_nodeset(tmp_path, monkeypatch):
+    deck = tmp_path / "ac.sp"
+    deck.write_text("title\nvsup vdd 0 1.2\n.end\n")
+    monkeypatch.setattr(bench, "AC_BENCH", deck)
+    with pytest.raises(bench.BenchError):
+        bench.starting_guesses("xbias vdd 0 vsink vstar iservo bias\n", {"pd": 0.7})
+
+
+def test_starting_guesses_refuse_a_garbled_value(tmp_path, monkeypatch):
+    deck = tmp_path / "ac.sp"
+    deck.write_text("title\n.nodeset v(xfe.vstar)=0.6x8\n.end\n")
+    monkeypatch.setattr(bench, "AC_BENCH", deck)
+    with pytest.raises(Exception):
+        bench.starting_guesses("xbias vdd 0 vsink vstar iservo bias\n", {"pd": 0.7})
