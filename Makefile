@@ -82,16 +82,18 @@ eye10g: netlists layout
 	rm -rf build/eye10g
 	signoff sim benches/records.toml eye10g --samples 0 -j $(JOBS) --out build/eye10g
 
-# each block's shortest bench at the crossings of the corners, outside CI
-crossings: netlists layout
+# each block's shortest bench, noise, the eye at 8 and 10 Gb/s and the model at the crossings of
+# the corners, outside CI
+crossings: netlists layout tests/cases/prbs7_8g.inc tests/cases/prbs7_10g.inc
 	$(PYTHON) scripts/crossings.py
 
 # the sequencer on Icarus, then its stock flow
 testmode: logic
 	bash flow/run.sh
 
-# the model fitted to each corner's block runs, against the front end on transistors; the table
-# is written even when a row is missed, and the target then fails with the simulator's status
+# the model fitted to each corner's block runs, against the front end on transistors, at every
+# corner of the configuration; the table is written even when a row is missed, and the target then
+# fails with the simulator's status
 model: netlists layout
 	rm -rf build/model
 	signoff sim $(CONFIG) model --samples 0 -j 4 --out build/model; \

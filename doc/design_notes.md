@@ -470,6 +470,17 @@ code over the range) is left out of the model too. At ff_cold the second pass's 
 0.5 mV at code 12, where the transistors count 9 codes and the model 10. A model of the test mode
 that agrees there needs the chain's DC transfer and out at the end of each 20 ns code.
 
+**The pd one-port found no operating point at ss_cold_hv.** In that block run out is held by a
+source, so the servo's integrator sees a fixed error and the operating point is badly conditioned.
+ngspice fell back to a transient operating point (gmin and source stepping failed), which the bench
+refuses. The ac bench's starting guesses on vstar and vsink were not enough, with or without more
+Newton steps, and in hand runs of the deck they failed where no guess at all converged with more
+steps. What converged in every hand run with more steps was the ac bench's guesses plus iservo at
+the front end's own level (0.857 V at ss_cold_hv, and 0.84 V converged as well). The pd deck now
+starts from those guesses with `.options itl1=500`. Its operating point is the same solution, so
+the figures are not moved. `signoff sim benches/crossings.toml model --corner ss_cold_hv` then gave
+model_bw 1.25% and model_bwer 1.12%.
+
 **Tool trips in the model bench.** numpy 2's `linalg.solve` takes a batched right-hand side of
 shape (F, n) as a matrix, so the vector is given as (F, n, 1). ngspice numbers its plots across
 types, so after six AC runs the first noise plot was noise6 and `setplot noise1` failed; each noise
