@@ -47,6 +47,14 @@ let out_v = v(out)
 let vsink_v = v(xfe.vsink)
 print dc_error_mv out_v pd_v vstar_v vsink_v
 
+* each gain stage's gate against V*_ref, the chain's own nets
+let g1_vstar_mv = 1e3 * (v(xfe.xchain.g1) - v(xfe.vstar))
+let g2_vstar_mv = 1e3 * (v(xfe.xchain.g2) - v(xfe.vstar))
+let g3_vstar_mv = 1e3 * (v(xfe.xchain.g3) - v(xfe.vstar))
+let g4_vstar_mv = 1e3 * (v(xfe.xchain.g4) - v(xfe.vstar))
+let g5_vstar_mv = 1e3 * (v(xfe.xchain.g5) - v(xfe.vstar))
+print g1_vstar_mv g2_vstar_mv g3_vstar_mv g4_vstar_mv g5_vstar_mv
+
 * overdrive of each gain device
 let ov1 = @n.xc1.nsg13_lv_nmos[vgs] - @n.xc1.nsg13_lv_nmos[vth]
 let ov2 = @n.xc2.nsg13_lv_nmos[vgs] - @n.xc2.nsg13_lv_nmos[vth]

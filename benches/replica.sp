@@ -27,6 +27,20 @@ xrb2 rbmid 0 0 rppd w=1u l=5u m=1 b=0
 xrb3 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
 xrb4 rbmid 0 0 rppd w=1u l=5u m=1 b=0
 
+* copy of one half of the replica stage at its own voltages: gain device, sink and one of
+* its two load strings; the cell's devices are renumbered, so their currents can't be probed
+edevgate devgate 0 vol='v(xfe.vstar)'
+esinkgate sinkgate 0 vol='v(xfe.vsink)'
+erepdrain repcopy 0 vol='v(xfe.xbias.repdrain)'
+eloadtop loadtop 0 vol='v(vdd)'
+vdev repcopy devdrain 0
+xdev devdrain devgate 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+vsinkcopy repcopy sinkdrain 0
+xsink sinkdrain sinkgate 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+vload loadtop loadin 0
+xload1 loadin loadmid 0 rppd w=1u l=5u m=1 b=0
+xload2 loadmid repcopy 0 rppd w=1u l=5u m=1 b=0
+
 .control
 set num_threads=1
 * operating point
@@ -48,6 +62,12 @@ let out_v = v(out)
 let pd_v = v(pd)
 print out_v pd_v
 print iref_ua j_ua_um vstar_v vsink_v repdrain_mv bias_offset_mv idd_ma rb_ohm
+
+* the sink's current against the gain device's, printed with the loop out of lock too; by KCL
+* at repdrain the two load strings carry both, which the copies must meet
+let sink_share_pct = 100 * i(vsinkcopy) / i(vdev)
+let replica_kcl_pct = 100 * (i(vdev) + i(vsinkcopy) - 2 * i(vload)) / i(vdev)
+print sink_share_pct replica_kcl_pct
 
 * replica loop, broken at the amplifier's input gate
 alter @v.xfe.xbias.vprobe_rep[acmag] = 1
