@@ -61,16 +61,28 @@ meas tran high_rep_mv find high_mv at=49u
 meas tran low_held_mv find low_mv at=19.9u
 meas tran high_held_mv find high_mv at=19.9u
 
-* time from release until the replica drain is within 10 mV of vstar
+* time from release until the replica drain is within 10 mV of vstar; a bias that never
+* starts has no such time, and its bias_ua must still be printed
 let low_abs = abs(low_mv)
 let high_abs = abs(high_mv)
+let low_settle = -1
+let high_settle = -1
 meas tran low_settle when low_abs=10 fall=last
 meas tran high_settle when high_abs=10 fall=last
-let low_settle_us = 1e6 * (low_settle - 20.1e-6)
-let high_settle_us = 1e6 * (high_settle - 20.1e-6)
 meas tran vsink_ramp find v(vsink1) at=49u
 meas tran vstar_ramp find v(vstar1) at=49u
-print low_settle_us high_settle_us
+if low_settle > 0
+  let low_settle_us = 1e6 * (low_settle - 20.1e-6)
+  print low_settle_us
+else
+  echo low clamp: replica drain never within 10 mV of vstar
+end
+if high_settle > 0
+  let high_settle_us = 1e6 * (high_settle - 20.1e-6)
+  print high_settle_us
+else
+  echo high clamp: replica drain never within 10 mV of vstar
+end
 .endc
 
 .end

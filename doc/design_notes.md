@@ -74,6 +74,14 @@ to 37.2 mA (replica bench). Over the 40 samples at ss_cold, Zt now spans 62.5 to
 the extracted core (mc_zt, `signoff sim --samples 40`), against 60.2 to 69.8 before, and the DC
 error of out is 25.0 mV at most.
 
+**A bias that never started voided the startup run.** Its replica drains never came within 10
+mV of V*_ref, so the settle measures found nothing and the run was void, which hid the low bias_ua
+that shows the failure. The settle times are now printed only when found (may_fail in the
+configuration). With the start-up pull-up's gate tied to vdd (the fault bias_startup_gate.patch,
+startup bench on a patched copy) the bias then read 2.3 uA at ss_hot_bcs and 1.08 V and under
+1.4 uA at both supplies at tt, ss_hot and ff_cold, although at ss_hot_bcs and 1.32 V leakage
+alone started it.
+
 ## Servo
 
 **A fixed sink under a variable source was noisy.** At +0.5 mA of trim the PMOS source carried 1
