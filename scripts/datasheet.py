@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import results_table as results
-from results_table import CORNERS, ResultsError
+from results_table import ResultsError
 from testmode import FIRST_DV_MV, LEAST_CODES, SECOND_CODES
 from model_table import FIGURES as MODEL
 from typical import figure
@@ -31,37 +31,37 @@ def source_id(patterns, root=ROOT):
     return digest.hexdigest()[:12]
 
 
-def figures_table(spec, bench, rows, heading):
-    lines = [f"| {heading} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+def figures_table(spec, bench, rows, heading, corners):
+    lines = [f"| {heading} | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name, label, digits in rows:
-        cells = [f"{figure(spec / bench / corner, name):.{digits}f}" for corner in CORNERS]
+        cells = [f"{figure(spec / bench / corner, name):.{digits}f}" for corner in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
 
-def model_table(spec, corner_values):
-    lines = ["| Figure | From | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+def model_table(spec, corner_values, corners):
+    lines = ["| Figure | From | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
     for label, model_name, transistor_name, digits in MODEL:
-        cells = [f"{figure(spec / 'model' / corner, model_name):.{digits}f}" for corner in CORNERS]
+        cells = [f"{figure(spec / 'model' / corner, model_name):.{digits}f}" for corner in corners]
         lines.append(f"| {label} | model | " + " | ".join(cells) + " |")
         if transistor_name:
-            cells = [f"{figure(spec / 'model' / corner, transistor_name):.{digits}f}" for corner in CORNERS]
+            cells = [f"{figure(spec / 'model' / corner, transistor_name):.{digits}f}" for corner in corners]
             lines.append(f"| {label} | extracted core | " + " | ".join(cells) + " |")
 
     # the transistors' test-mode error is the testmode row of make corners
     errors = {entry["where"].split()[0]: entry["value"] for entry in corner_values if entry["row"] == "testmode"}
-    missing = [corner for corner in CORNERS if corner not in errors]
+    missing = [corner for corner in corners if corner not in errors]
     if missing:
         raise ResultsError("no testmode figure at " + ", ".join(missing))
     lines.append("| test-mode error (dB) | extracted core and RTL | "
-                 + " | ".join(f"{errors[corner]:.2f}" for corner in CORNERS) + " |")
+                 + " | ".join(f"{errors[corner]:.2f}" for corner in corners) + " |")
     return lines
 
 
-def rows_table(limits, runs):
+def rows_table(limits, runs, corners):
     """Every row of the limits, worst figure at each corner, from the first run that has it."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | From | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | From | Status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, row in limits.items():
         figures = {}
         source = None
@@ -77,8 +77,8 @@ def rows_table(limits, runs):
             break
         cells = []
         missed = []
-        for corner in CORNERS:
-            if corner not in row.get("corners", CORNERS):
+        for corner in corners:
+            if corner not in row.get("corners", corners):
                 cells.append("-")
             elif corner not in figures:
                 cells.append("no figure")
@@ -117,6 +117,7 @@ def check_readme_run(doc, ident):
 
 def build(args):
     limits = results.read_limits(args.limits)
+    names = results.read_corners(args.limits)
     corners = Path(args.corners) / "spec"
     mc = Path(args.mc) / "spec"
     model = Path(args.model) / "spec"
@@ -148,10 +149,10 @@ def build(args):
 
     runs_text = "\n".join([
         "| Run | Name | What it ran |", "|---|---|---|",
-        f"| `make corners` | {ident['corners']} | ac, noise, eye, servo, replica, startup and testmode at the four corners |",
+        f"| `make corners` | {ident['corners']} | ac, noise, eye, servo, replica, startup and testmode at the corners ({', '.join(names)}) |",
         f"| `make mc` | {ident['mc']} | ac and testmode over {args.samples} mismatch samples at ss_cold |",
-        f"| `make model` | {ident['model']} | the model bench at the four corners |",
-        f"| `make eye10g` | {ident['eye10g']} | the eye at 10 Gb/s at the four corners |",
+        f"| `make model` | {ident['model']} | the model bench at the corners |",
+        f"| `make eye10g` | {ident['eye10g']} | the eye at 10 Gb/s at the corners |",
         f"| `make datasheet` (logic and flow) | {ident['logic']} | the sequencer's Icarus benches and its stock flow |",
         "",
         "A run's name is a hash of the decks and netlists that it simulated, and for the logic and flow "
@@ -161,13 +162,13 @@ def build(args):
         "generated": ("Generated by scripts/datasheet.py from doc/datasheet.in.md and the runs named below "
                       "(`make datasheet`); do not edit."),
         "runs": runs_text,
-        "rows": "\n".join(rows_table(limits, runs)),
-        "stages": "\n".join(figures_table(corners, "ac", [(name, label, 2) for name, label in results.STAGES[:-2]],
-                                            "Gain at 100 MHz (dB)")),
-        "psr": "\n".join(figures_table(corners, "ac", PSR, "Supply rejection")),
-        "eye10g": "\n".join(figures_table(eye10g, "eye10g", EYE10G, "10 Gb/s")),
+        "rows": "\n".join(rows_table(limits, runs, names)),
+        "stages": "\n".join(figures_table(corners, "ac", [(name, label, 2) for name, label in results.GAINS],
+                                            "Gain at 100 MHz (dB)", names)),
+        "psr": "\n".join(figures_table(corners, "ac", PSR, "Supply rejection", names)),
+        "eye10g": "\n".join(figures_table(eye10g, "eye10g", EYE10G, "10 Gb/s", names)),
         "mismatch": "\n".join(results.mismatch_table(mc_values, limits, mc, args.samples)),
-        "model": "\n".join(model_table(model, runs[0][0])),
+        "model": "\n".join(model_table(model, runs[0][0], names)),
         "open": "\n".join(open_items(args.pending)),
         "first_dv": str(FIRST_DV_MV),
         "second_codes": str(SECOND_CODES),

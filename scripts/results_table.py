@@ -5,28 +5,38 @@ import csv
 import hashlib
 import math
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
-CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
-STAGES = [
+GAINS = [
     ("gain_in_db", "input (pd to g1, dBohm)"),
     ("gain1_db", "stage 1"),
     ("gain2_db", "stage 2"),
     ("gain3_db", "stage 3"),
     ("gain4_db", "stage 4"),
     ("gain_drv_db", "driver"),
+]
+STAGES = GAINS + [
     ("zt_db", "zt_db"),
     ("bw_ghz", "bw_ghz"),
+    ("peaking_db", "peaking_db"),
 ]
+# bench, figure, label
 BIAS = [
-    ("gmrb", "g_m R_B of the reference device"),
-    ("j_ua_um", "J (uA/um)"),
-    ("vstar_v", "V*_ref (V)"),
-    ("vsink_v", "vsink (V)"),
+    ("replica", "gmrb", "g_m R_B of the reference device"),
+    ("replica", "j_ua_um", "J (uA/um)"),
+    ("replica", "vstar_v", "V*_ref (V)"),
+    ("replica", "vsink_v", "vsink (V)"),
+    ("replica", "sink_share_pct", "replica sink against its gain device (%)"),
+    ("ac", "g1_vstar_mv", "g1 against V*_ref (mV)"),
+    ("ac", "g2_vstar_mv", "g2 against V*_ref (mV)"),
+    ("ac", "g3_vstar_mv", "g3 against V*_ref (mV)"),
+    ("ac", "g4_vstar_mv", "g4 against V*_ref (mV)"),
+    ("ac", "g5_vstar_mv", "g5 against V*_ref (mV)"),
 ]
 
 
@@ -69,6 +79,15 @@ def read_limits(path):
     return {row["name"]: row for row in spec.get("spec", [])}
 
 
+def read_corners(path):
+    names = [corner.get("name") for corner in tomllib.loads(Path(path).read_text()).get("corner", [])]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise ResultsError(f"{path}: no named corners")
+    if len(set(names)) != len(names):
+        raise ResultsError(f"{path}: a corner is named twice")
+    return names
+
+
 def worse(row, a, b):
     # the worse of two figures against the row's bar
     return min(a, b) if "min" in row else max(a, b)
@@ -100,12 +119,12 @@ def netlist_kind(sim):
                               "layout, the others from their schematics.")
 
 
-def corners_table(values, limits, kind="schematic"):
+def corners_table(values, limits, corners, kind="schematic"):
     figures = {}
     netlists = {}
     for entry in values:
         corner = entry["where"].split()[0]
-        if corner not in CORNERS or "sample" in entry["where"]:
+        if corner not in corners or "sample" in entry["where"]:
             continue
         row = limits.get(entry["row"])
         if row is None or "samples" in row:
@@ -114,15 +133,15 @@ def corners_table(values, limits, kind="schematic"):
         figures[key] = entry["value"] if key not in figures else worse(row, figures[key], entry["value"])
         netlists.setdefault(entry["row"], set()).add(kind)
 
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Netlist | Status |",
+             "|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, row in limits.items():
         if "samples" in row or name not in netlists:
             continue
         cells = []
         missed = []
-        for corner in CORNERS:
-            if corner not in row.get("corners", CORNERS):
+        for corner in corners:
+            if corner not in row.get("corners", corners):
                 cells.append("-")
             elif (name, corner) not in figures:
                 cells.append("no figure")
@@ -152,15 +171,22 @@ def read_figures(log, names):
             figures[name] = float(match.group(1))
         except ValueError:
             raise ResultsError(f"{log}: {name} is no number") from None
+        if not math.isfinite(figures[name]):
+            raise ResultsError(f"{log}: {name} is not finite")
     return figures
 
 
-def bench_table(spec, bench, rows, heading, digits):
-    names = [name for name, _ in rows]
-    columns = {corner: read_figures(spec / bench / corner / "run.log", names) for corner in CORNERS}
-    lines = [f"| {heading} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for name, label in rows:
-        lines.append(f"| {label} | " + " | ".join(f"{columns[c][name]:.{digits}f}" for c in CORNERS) + " |")
+def bench_table(spec, rows, corners, heading, digits):
+    # rows of bench, figure and label, each read from its bench's run.log at every corner
+    columns = {}
+    for bench in dict.fromkeys(bench for bench, _, _ in rows):
+        names = [name for owner, name, _ in rows if owner == bench]
+        for corner in corners:
+            columns[(bench, corner)] = read_figures(spec / bench / corner / "run.log", names)
+    lines = [f"| {heading} | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for bench, name, label in rows:
+        cells = [f"{columns[(bench, corner)][name]:.{digits}f}" for corner in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -214,23 +240,34 @@ def mismatch_table(values, limits, spec, samples):
     return lines
 
 
-def corners_doc(sim, limits):
+def spread_table(values, limits, row_name):
+    # mean and sigma (over n - 1) of a mismatch row's figure over its samples
+    figures = [e["value"] for e in values if e["row"] == row_name and sample_number(e["where"])]
+    if len(figures) < 2:
+        raise ResultsError(f"{row_name}: fewer than two samples, so no sigma")
+    return ["| Figure | Mean | Sigma | Samples |", "|---|---|---|---|",
+            f"| {limits[row_name]['figure']} | {statistics.mean(figures):.2f} | {statistics.stdev(figures):.2f} "
+            f"| {len(figures)} |"]
+
+
+def corners_doc(sim, limits, corners):
     spec = Path(sim) / "spec"
     values = read_values(spec / "values.csv")
     ident = run_id(sim)
     kind, sentence = netlist_kind(sim)
-    lines = ["# Figures at the four corners", "",
+    lines = ["# Figures at the corners", "",
              f"Generated by scripts/results_table.py from `make corners`, run {ident} (a hash of the decks and "
              "netlists that it simulated). Each figure is the worst at its corner, supply points "
              f"included, with no mismatch. {sentence}", ""]
-    lines += corners_table(values, limits, kind)
+    lines += corners_table(values, limits, corners, kind)
     load = read_figures(spec / "eye" / "tt" / "run.log", ["load_mw"])["load_mw"]
     lines += ["", f"The power row is the front end's own supply. The receiver's 50 ohm termination draws "
               f"{load:.1f} mW more from its own supply at tt (load_mw of the eye bench of run {ident})."]
     lines += ["", f"Each stage's gain from the ac bench of run {ident}:", ""]
-    lines += bench_table(spec, "ac", STAGES, "Gain at 100 MHz (dB)", 2)
-    lines += ["", f"The bias from the replica bench of run {ident}:", ""]
-    lines += bench_table(spec, "replica", BIAS, "Bias", 3)
+    lines += bench_table(spec, [("ac", name, label) for name, label in STAGES], corners, "Gain at 100 MHz (dB)", 2)
+    lines += ["", f"The bias from the replica bench of run {ident}, with each stage's gate against V*_ref from "
+              "its ac bench:", ""]
+    lines += bench_table(spec, BIAS, corners, "Bias", 3)
     return "\n".join(lines) + "\n"
 
 
@@ -244,6 +281,8 @@ def mismatch_doc(sim, limits, samples):
              f"mismatch samples at ss_cold (slow, 1.08 V, 0 C), with the servo closed and no trim. "
              f"{netlist_kind(sim)[1]}", ""]
     lines += mismatch_table(values, limits, spec, samples)
+    lines += ["", f"The spread of the transimpedance at 100 MHz (dBohm) over the samples of run {ident}:", ""]
+    lines += spread_table(values, limits, "mc_zt")
     return "\n".join(lines) + "\n"
 
 
@@ -272,7 +311,7 @@ def main(argv=None):
     try:
         limits = read_limits(args.limits)
         if args.what == "corners":
-            text = corners_doc(args.sim, limits)
+            text = corners_doc(args.sim, limits, read_corners(args.limits))
         else:
             text = mismatch_doc(args.sim, limits, args.samples)
         Path(args.output).write_text(text)

@@ -6,9 +6,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 import results_table  # noqa: E402
 
-CORNERS = results_table.CORNERS
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_bcs"]
 
-LIMITS = """
+LIMITS = "".join(f'[[corner]]\nname = "{name}"\n\n' for name in CORNERS) + """
 [[spec]]
 name = "zt"
 figure = "ac.zt_db"
@@ -124,13 +124,16 @@ def test_datasheet_from_the_runs(tmp_path):
     assert datasheet.main(arguments(root)) == 0
     text = (root / "doc" / "datasheet.md").read_text()
     assert "{{" not in text
-    assert "| zt | >= 60 dBohm | 63.5 | 62.8 | 63.5 | 63.5 | extracted core | met |" in text
-    assert "| mc_zt | >= 58 | - | - | - | 61 | extracted core, 2 samples | met |" in text
-    assert "| flow_setup | >= 0 | 4.1 | - | - | - | routed sequencer | met |" in text
-    assert "| -3 dB bandwidth (GHz) | model | 8.30 | 8.30 | 8.30 | 8.30 |" in text
-    assert "| test-mode error (dB) | extracted core and RTL | 0.50 | 0.50 | 0.50 | 0.50 |" in text
-    assert "| eye opening (mV) | 238.6 | 238.6 | 238.6 | 238.6 |" in text
-    assert "| bit errors at the eye centre | 0 | 0 | 0 | 0 |" in text
+    assert "| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs | From | Status |" in text
+    assert "| zt | >= 60 dBohm | 63.5 | 62.8 | 63.5 | 63.5 | 63.5 | extracted core | met |" in text
+    assert "| mc_zt | >= 58 | - | - | - | 61 | - | extracted core, 2 samples | met |" in text
+    assert "| flow_setup | >= 0 | 4.1 | - | - | - | - | routed sequencer | met |" in text
+    assert "| -3 dB bandwidth (GHz) | model | 8.30 | 8.30 | 8.30 | 8.30 | 8.30 |" in text
+    assert "| test-mode error (dB) | extracted core and RTL | 0.50 | 0.50 | 0.50 | 0.50 | 0.50 |" in text
+    assert "| eye opening (mV) | 238.6 | 238.6 | 238.6 | 238.6 | 238.6 |" in text
+    assert "| bit errors at the eye centre | 0 | 0 | 0 | 0 | 0 |" in text
+    assert "| stage 1 | 6.70 | 6.70 | 6.70 | 6.70 | 6.70 |" in text
+    assert "at the corners (tt, ss_hot, ff_cold, ss_cold, ss_hot_bcs)" in text
     assert "| crossings | unmet at ss_hot_bcs, zt 59.9 dBohm |" in text
     assert results_table.run_id(root / "build" / "corners") in text
 
@@ -138,7 +141,7 @@ def test_datasheet_from_the_runs(tmp_path):
 def test_missed_row_is_shown_as_missed(tmp_path):
     root = project(tmp_path, zt_ss_hot=59.5)
     assert datasheet.main(arguments(root)) == 0
-    assert "| zt | >= 60 dBohm | 63.5 | 59.5 | 63.5 | 63.5 | extracted core | missed at ss_hot |" in (
+    assert "| zt | >= 60 dBohm | 63.5 | 59.5 | 63.5 | 63.5 | 63.5 | extracted core | missed at ss_hot |" in (
         root / "doc" / "datasheet.md").read_text()
 
 
@@ -166,3 +169,10 @@ def test_template_field_the_generator_lacks_fails(tmp_path):
     template = tmp_path / "template.md"
     template.write_text((ROOT / "doc" / "datasheet.in.md").read_text() + "\n{{unknown}}\n")
     assert datasheet.main(arguments(root, **{"--template": template})) == 1
+
+
+def test_fifth_corner_missing_from_a_run_fails(tmp_path, capsys):
+    root = project(tmp_path)
+    (root / "build" / "eye10g" / "spec" / "eye10g" / "ss_hot_bcs" / "post.log").unlink()
+    assert datasheet.main(arguments(root)) == 1
+    assert "ss_hot_bcs" in capsys.readouterr().err

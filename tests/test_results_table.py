@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,7 +6,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import results_table  # noqa: E402
 
-LIMITS = """
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_bcs"]
+CORNER_TABLE = "".join(f'[[corner]]\nname = "{name}"\n\n' for name in CORNERS)
+
+LIMITS = CORNER_TABLE + """
 [[spec]]
 name = "zt"
 figure = "ac.zt_db"
@@ -54,6 +58,7 @@ zt,tt,63.0,dBohm,schematic
 zt,ss_hot,59.5,dBohm,schematic
 zt,ff_cold,62.0,dBohm,schematic
 zt,ss_cold,65.0,dBohm,schematic
+zt,ss_hot_bcs,59.88,dBohm,schematic
 noise,ss_hot,2.8,uA,schematic
 startup,tt vdd=1.08,30,uA,schematic
 startup,tt vdd=1.32,20,uA,schematic
@@ -61,10 +66,13 @@ startup,ss_hot vdd=1.08,15,uA,schematic
 startup,ss_hot vdd=1.32,25,uA,schematic
 startup,ff_cold vdd=1.08,40,uA,schematic
 startup,ff_cold vdd=1.32,41,uA,schematic
+startup,ss_hot_bcs vdd=1.08,12,uA,schematic
+startup,ss_hot_bcs vdd=1.32,50,uA,schematic
 bw_stretch,tt,9.5,GHz,schematic
 bw_stretch,ss_hot,6.5,GHz,schematic
 bw_stretch,ff_cold,10,GHz,schematic
 bw_stretch,ss_cold,8,GHz,schematic
+bw_stretch,ss_hot_bcs,9,GHz,schematic
 """
 
 MC_VALUES = """row,where,value,unit,netlist
@@ -77,19 +85,24 @@ mc_dc,ss_cold sample 3,12,mV,schematic
 """
 
 
-def make_project(tmp_path, values=CORNER_VALUES):
-    (tmp_path / "limits.toml").write_text(LIMITS)
+def bench_figures(bench):
+    names = [name for name, _ in results_table.STAGES] if bench == "ac" else []
+    return names + [name for owner, name, _ in results_table.BIAS if owner == bench]
+
+
+def make_project(tmp_path, values=CORNER_VALUES, limits=LIMITS):
+    (tmp_path / "limits.toml").write_text(limits)
     spec = tmp_path / "sim" / "spec"
     spec.mkdir(parents=True)
     (tmp_path / "sim" / "netlists").mkdir()
     (tmp_path / "sim" / "netlists" / "driver.spice").write_text("* extracted\n")
     (tmp_path / "sim" / "netlists" / "bias.schematic.spice").write_text("* schematic\n")
     (spec / "values.csv").write_text(values)
-    for bench, rows in (("ac", results_table.STAGES), ("replica", results_table.BIAS)):
-        for number, corner in enumerate(results_table.CORNERS):
+    for bench in ("ac", "replica"):
+        for number, corner in enumerate(CORNERS):
             folder = spec / bench / corner
             folder.mkdir(parents=True)
-            lines = [f"{name} = {number + 0.25 * index:e}" for index, (name, _) in enumerate(rows)]
+            lines = [f"{name} = {number + 0.25 * index:e}" for index, name in enumerate(bench_figures(bench))]
             folder.joinpath("run.log").write_text("\n".join(lines) + "\n")
             folder.joinpath("run.sp").write_text(f"* {bench} at {corner}\n")
     eye = spec / "eye" / "tt"
@@ -137,12 +150,72 @@ def test_corner_rows(tmp_path):
     project = make_project(tmp_path)
     assert both(project)[1] == 0
     text = (project / "corners.md").read_text()
-    assert row_of(text, "zt") == "| zt | >= 60 dBohm | 63 | 59.5 | 62 | 65 | extracted core | missed at ss_hot |"
-    assert row_of(text, "noise") == "| noise | <= 5 | - | 2.8 | - | - | extracted core | met |"
+    assert "| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs | Netlist | Status |" in text
+    assert row_of(text, "zt") == ("| zt | >= 60 dBohm | 63 | 59.5 | 62 | 65 | 59.88 | extracted core "
+                                  "| missed at ss_hot, ss_hot_bcs |")
+    assert row_of(text, "noise") == "| noise | <= 5 | - | 2.8 | - | - | - | extracted core | met |"
     assert "The drawn cells (driver) are simulated from their extracted layout" in text
     assert "stretch, missed at ss_hot" in row_of(text, "bw_stretch")
-    # stage 1 is the second figure: tt 0.25, ss_hot 1.25, ff_cold 2.25, ss_cold 3.25
-    assert "| stage 1 | 0.25 | 1.25 | 2.25 | 3.25 |" in text
+    # stage 1 is the second figure: tt 0.25, ss_hot 1.25, ff_cold 2.25, ss_cold 3.25, ss_hot_bcs 4.25
+    assert "| stage 1 | 0.25 | 1.25 | 2.25 | 3.25 | 4.25 |" in text
+
+
+def test_corners_come_from_the_limits(tmp_path):
+    order = ["ss_hot_bcs", "tt", "ss_hot", "ff_cold", "ss_cold"]
+    limits = LIMITS.replace(CORNER_TABLE, "".join(f'[[corner]]\nname = "{name}"\n\n' for name in order))
+    project = make_project(tmp_path, limits=limits)
+    both(project)
+    text = (project / "corners.md").read_text()
+    assert "| Row | Limit | ss_hot_bcs | tt | ss_hot | ff_cold | ss_cold | Netlist | Status |" in text
+    assert row_of(text, "zt").startswith("| zt | >= 60 dBohm | 59.88 | 63 | 59.5 | 62 | 65 |")
+    assert "| stage 1 | 4.25 | 0.25 | 1.25 | 2.25 | 3.25 |" in text
+
+
+def test_limits_without_corners_fail(tmp_path):
+    project = make_project(tmp_path, limits=LIMITS.replace(CORNER_TABLE, ""))
+    assert both(project)[0] == 1
+    assert not (project / "corners.md").exists()
+
+
+def write_figure(project, bench, corner, name, value):
+    log = project / "sim" / "spec" / bench / corner / "run.log"
+    text, count = re.subn(rf"^{name} = .*$", f"{name} = {value}", log.read_text(), flags=re.M)
+    assert count == 1
+    log.write_text(text)
+
+
+def test_peaking_gates_and_sink_share(tmp_path):
+    project = make_project(tmp_path)
+    for corner, value in zip(CORNERS, ("0.13", "1.9", "2.6", "0.8", "5.5152")):
+        write_figure(project, "ac", corner, "peaking_db", value)
+    for corner, value in zip(CORNERS, ("6.4854", "-0.94884", "2.4184", "19.451", "-48.933")):
+        write_figure(project, "ac", corner, "g5_vstar_mv", value)
+    for corner, value in zip(CORNERS, ("77.675", "20.548", "130.24", "35.989", "0.51486")):
+        write_figure(project, "replica", corner, "sink_share_pct", value)
+    both(project)
+    text = (project / "corners.md").read_text()
+    assert "| peaking_db | 0.13 | 1.90 | 2.60 | 0.80 | 5.52 |" in text
+    assert "| g5 against V*_ref (mV) | 6.485 | -0.949 | 2.418 | 19.451 | -48.933 |" in text
+    assert "| replica sink against its gain device (%) | 77.675 | 20.548 | 130.240 | 35.989 | 0.515 |" in text
+    # g1 is the first of the ac bench's gate figures, after its nine stage figures
+    assert "| g1 against V*_ref (mV) | 2.250 | 3.250 | 4.250 | 5.250 | 6.250 |" in text
+
+
+def test_missing_gate_figure_fails(tmp_path):
+    project = make_project(tmp_path)
+    log = project / "sim" / "spec" / "ac" / "ss_hot_bcs" / "run.log"
+    log.write_text(log.read_text().replace("g3_vstar_mv = ", "g3_vstar = "))
+    assert both(project)[0] == 1
+    assert not (project / "corners.md").exists()
+
+
+def test_garbled_sink_share_fails(tmp_path):
+    for garbled in ("x", "nan"):
+        (tmp_path / garbled).mkdir()
+        project = make_project(tmp_path / garbled)
+        write_figure(project, "replica", "ss_hot_bcs", "sink_share_pct", garbled)
+        assert both(project)[0] == 1
+        assert not (project / "corners.md").exists()
 
 
 def test_worst_supply_point_either_order(tmp_path):
@@ -163,6 +236,23 @@ def test_mismatch_worst_sample(tmp_path):
     assert "| testmode (record) | <= 1.5 | 1.2 | 2 | 2 of 3 | missed in 1 samples |" in text
     assert "| | | no figure | 3 | | pass 2 ended with fail high |" in text
     assert "Every cell is simulated from its schematic." in text
+
+
+def test_mismatch_zt_spread(tmp_path):
+    project = make_project(tmp_path)
+    both(project)
+    # 63, 59 and 61 dBohm: sigma over n - 1 is 2, over n it would be 1.63
+    assert "| ac.zt_db | 61.00 | 2.00 | 3 |" in (project / "mismatch.md").read_text()
+
+
+def test_mismatch_spread_needs_two_samples(tmp_path):
+    project = make_project(tmp_path)
+    make_mc(project)
+    values = project / "mc" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if "mc_zt,ss_cold sample 2" not in line and "mc_zt,ss_cold sample 3" not in line) + "\n")
+    assert results_table.main(arguments(project, "mc", "mc", "mismatch.md")) == 1
+    assert not (project / "mismatch.md").exists()
 
 
 def test_readme_block(tmp_path):
