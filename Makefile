@@ -59,7 +59,7 @@ pex: netlists layout
 	signoff sim $(CONFIG) ac --corner ss_hot --samples 0; ac=$$?; \
 	signoff sim $(CONFIG) noise --corner ss_hot --samples 0 && exit $$ac
 
-# Figures at the four corners and under mismatch, each written to doc/ and README's table even
+# Figures at the corners and under mismatch, each written to doc/ and README's table even
 # when a row is missed; the target then fails with the simulator's status.
 corners: netlists layout
 	rm -rf build/corners
@@ -77,7 +77,7 @@ typ: netlists layout
 	signoff sim $(CONFIG) ac noise eye --corner tt --samples 0 -j 3 --out build/typ; \
 	status=$$?; $(PYTHON) scripts/typical.py --sim build/typ && exit $$status
 
-# the eye at 10 Gb/s at the four corners, a record outside CI
+# the eye at 10 Gb/s at the corners, a record outside CI
 eye10g: netlists layout
 	rm -rf build/eye10g
 	signoff sim benches/records.toml eye10g --samples 0 -j $(JOBS) --out build/eye10g

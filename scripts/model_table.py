@@ -15,7 +15,7 @@ _spec = importlib.util.spec_from_file_location("results_table", ROOT / "scripts"
 results = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(results)
 
-CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
+LIMITS = ROOT / "signoff" / "coqpip.limits.toml"
 
 # figure, model name, transistor name, digits
 FIGURES = [
@@ -73,14 +73,16 @@ def testmode_errors(corners_sim):
     return found
 
 
-def table(sim, corners_sim=None):
-    runs = {corner: read_run(sim, corner) for corner in CORNERS}
+def table(sim, corners_sim=None, corners=None):
+    if corners is None:
+        corners = read_corners(LIMITS)
+    runs = {corner: read_run(sim, corner) for corner in corners}
     measured = testmode_errors(corners_sim)
-    lines = ["| Figure | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |",
-             "|---|" + "---|---|" * len(CORNERS)]
+    lines = ["| Figure | " + " | ".join(f"{corner} model | {corner} transistors" for corner in corners) + " |",
+             "|---|" + "---|---|" * len(corners)]
     for label, model, transistor, digits in FIGURES:
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = runs[corner]
             if values is None:
                 cells += ["not run", "not run"]
@@ -91,16 +93,23 @@ def table(sim, corners_sim=None):
             else:
                 cells.append(f"{measured[corner]:.{digits}f}" if corner in measured else "not run")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    errors = ["| Row figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    errors = ["| Row figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name in ERRORS:
-        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.2f}" for corner in CORNERS]
+        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.2f}" for corner in corners]
         errors.append(f"| model.{name} | " + " | ".join(cells) + " |")
-    terms = ["| Test-mode term | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    terms = ["| Test-mode term | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for label, name, digits in TERMS:
-        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.{digits}f}" for corner in CORNERS]
+        cells = ["not run" if runs[corner] is None else f"{runs[corner][name]:.{digits}f}" for corner in corners]
         terms.append(f"| {label} | " + " | ".join(cells) + " |")
-    missing = [corner for corner in CORNERS if runs[corner] is None]
+    missing = [corner for corner in corners if runs[corner] is None]
     return "\n".join(lines) + "\n", "\n".join(errors) + "\n", "\n".join(terms) + "\n", missing, bool(measured)
+
+
+def read_corners(path):
+    try:
+        return results.read_corners(path)
+    except (results.ResultsError, OSError, ValueError) as problem:
+        raise TableError(str(problem)) from None
 
 
 def run_names(sim, corners_sim, quoted):
@@ -118,9 +127,11 @@ def main(argv=None):
     parser.add_argument("--sim", required=True, help="output folder of signoff sim ... model")
     parser.add_argument("--corners", help="output folder of make corners, for testmode.error_db")
     parser.add_argument("--output", help="Markdown file to write")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file whose corners the table shows")
     arguments = parser.parse_args(argv)
     try:
-        figures, errors, terms, missing, quoted = table(arguments.sim, arguments.corners)
+        figures, errors, terms, missing, quoted = table(arguments.sim, arguments.corners,
+                                                        read_corners(arguments.limits))
         model_run, corners_run = run_names(arguments.sim, arguments.corners, quoted)
     except TableError as problem:
         print(f"model_table: {problem}", file=sys.stderr)

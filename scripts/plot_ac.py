@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transimpedance against frequency at the four corners, from the ac runs of `make corners`."""
+"""Transimpedance against frequency at each corner, from the ac runs of `make corners`."""
 import argparse
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
+from results_table import ResultsError, read_corners  # noqa: E402
 
 
 def read_curve(path):
@@ -40,10 +40,12 @@ def main(argv=None):
     parser.add_argument("--sim", default="build/corners")
     parser.add_argument("--output", default="doc/ac_corners.png")
     parser.add_argument("--title", default="")
+    parser.add_argument("--limits", default="signoff/coqpip.limits.toml")
     args = parser.parse_args(argv)
     try:
-        curves = {c: read_curve(Path(args.sim) / "spec" / "ac" / c / "zt_curve.txt") for c in CORNERS}
-    except (OSError, ValueError) as error:
+        corners = read_corners(args.limits)
+        curves = {c: read_curve(Path(args.sim) / "spec" / "ac" / c / "zt_curve.txt") for c in corners}
+    except (OSError, ValueError, ResultsError) as error:
         print(f"plot_ac: {error}", file=sys.stderr)
         return 1
 

@@ -288,7 +288,10 @@ model_table = importlib.util.module_from_spec(_table_spec)
 _table_spec.loader.exec_module(model_table)
 
 
-def runs(tmp_path, text, corners=model_table.CORNERS):
+CORNERS = model_table.results.read_corners(model_table.LIMITS)
+
+
+def runs(tmp_path, text, corners=CORNERS):
     for corner in corners:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
@@ -356,3 +359,26 @@ def test_table_refuses_a_bad_run(tmp_path, change):
 def test_table_fails_on_a_missing_corner(tmp_path):
     text = (CASES / "model_tt.txt").read_text()
     assert model_table.main(["--sim", str(runs(tmp_path, text, ["tt", "ss_hot"]))]) == 1
+
+
+def test_table_follows_the_limits_corners(tmp_path, capsys):
+    text = (CASES / "model_tt.txt").read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_hot_bcs"\n\n[[corner]]\nname = "tt"\n')
+    sim = runs(tmp_path / "sim", text, ["tt", "ss_hot_bcs"])
+    assert model_table.main(["--sim", str(sim), "--limits", str(limits)]) == 0
+    header = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("| Figure"))
+    assert header == "| Figure | ss_hot_bcs model | ss_hot_bcs transistors | tt model | tt transistors |"
+
+
+def test_table_needs_the_fifth_corner(tmp_path):
+    text = (CASES / "model_tt.txt").read_text()
+    assert "ss_hot_bcs" in CORNERS
+    assert model_table.main(["--sim", str(runs(tmp_path, text, [c for c in CORNERS if c != "ss_hot_bcs"]))]) == 1
+
+
+def test_table_refuses_limits_without_corners(tmp_path):
+    text = (CASES / "model_tt.txt").read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "models"\n')
+    assert model_table.main(["--sim", str(runs(tmp_path / "sim", text)), "--limits", str(limits)]) == 1

@@ -108,9 +108,9 @@ every coil's inductance set to zero and its series resistance kept.
 
 ## Plots
 
-Transimpedance against frequency at the four corners:
+Transimpedance against frequency at the corners:
 
-![Transimpedance at the four corners](ac_corners.png)
+![Transimpedance at the corners](ac_corners.png)
 
 The eye at 8 Gb/s at ss_hot:
 
