@@ -21,19 +21,19 @@ cout out 0 30f
 * the extracted cells renumber their devices, so theirs can't be probed by name
 eg1 cg1 0 vol='v(xfe.xchain.g1)'
 ed1 cd1 0 vol='v(xfe.xchain.d1)'
-xc1 cd1 cg1 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xc1 cd1 cg1 0 0 sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
 eg2 cg2 0 vol='v(xfe.xchain.g2)'
 ed2 cd2 0 vol='v(xfe.xchain.d2)'
-xc2 cd2 cg2 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xc2 cd2 cg2 0 0 sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
 eg3 cg3 0 vol='v(xfe.xchain.g3)'
 ed3 cd3 0 vol='v(xfe.xchain.d3)'
-xc3 cd3 cg3 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xc3 cd3 cg3 0 0 sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
 eg4 cg4 0 vol='v(xfe.xchain.g4)'
 ed4 cd4 0 vol='v(xfe.xchain.d4)'
-xc4 cd4 cg4 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xc4 cd4 cg4 0 0 sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
 egdrv cgdrv 0 vol='v(xfe.xchain.g5)'
 eddrv cddrv 0 vol='v(out)'
-xcdrv cddrv cgdrv 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1
+xcdrv cddrv cgdrv 0 0 sg13_lv_nmos w=2.75u l=0.13u ng=1 m=1
 
 .options method=gear
 .control

@@ -19,13 +19,12 @@ edrain draincopy 0 vol='v(xfe.vstar)'
 vdrain draincopy drainac 0
 xcopy drainac gateac 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 
-* copy of a quarter of R_B (two of its eight strings), set to its voltage after the first
-* operating point, so g_m R_B is the copy's g_m times the copy's resistance
+* copy of one of R_B's eleven strings, set to its voltage after the first operating point;
+* the reference copy is a quarter of M1, so g_m R_B is its g_m times 4/11 of the string
 vrb rbcopy 0 0
 xrb1 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
-xrb2 rbmid 0 0 rppd w=1u l=5u m=1 b=0
-xrb3 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
-xrb4 rbmid 0 0 rppd w=1u l=5u m=1 b=0
+xrb2 rbmid rbmid2 0 rppd w=1u l=5u m=1 b=0
+xrb3 rbmid2 0 0 rppd w=1u l=5u m=1 b=0
 
 * copy of one half of the replica stage at its own voltages: gain device, sink and one of
 * its two load strings; the cell's devices are renumbered, so their currents can't be probed
@@ -34,9 +33,9 @@ esinkgate sinkgate 0 vol='v(xfe.vsink)'
 erepdrain repcopy 0 vol='v(xfe.xbias.repdrain)'
 eloadtop loadtop 0 vol='v(vdd)'
 vdev repcopy devdrain 0
-xdev devdrain devgate 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+xdev devdrain devgate 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1
 vsinkcopy repcopy sinkdrain 0
-xsink sinkdrain sinkgate 0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+xsink sinkdrain sinkgate 0 0 sg13_lv_nmos w=5.5u l=0.5u ng=2 m=1
 vload loadtop loadin 0
 xload1 loadin loadmid 0 rppd w=1u l=5u m=1 b=0
 xload2 loadmid repcopy 0 rppd w=1u l=5u m=1 b=0
@@ -49,15 +48,16 @@ let vsource2 = v(xfe.xbias.source2)
 alter vrb dc = $&vsource2
 op
 let rb = v(xfe.xbias.source2) / -i(vrb)
-let iref_ua = 4e6 * v(xfe.xbias.source2) / rb
+let iref_ua = 11e6 * v(xfe.xbias.source2) / rb
 let j_ua_um = 2 * iref_ua / 20
 let vstar_v = v(xfe.vstar)
 let vsink_v = v(xfe.vsink)
 let repdrain_mv = 1e3 * (v(xfe.xbias.repdrain) - v(xfe.vstar))
 let bias_offset_mv = 1e3 * (v(xfe.xbias.drain2) - v(xfe.vstar))
 let idd_ma = -1e3 * i(vsup)
-let rb_ohm = rb / 4
-set rb_value = $&rb
+let rb_ohm = rb / 11
+let rb_quarter = 4 * rb_ohm
+set rb_value = $&rb_quarter
 let out_v = v(out)
 let pd_v = v(pd)
 print out_v pd_v
