@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := first_stage gain_stage driver input_term
+DRAWN := first_stage gain_stage stage2 stage3 stage4 driver input_term
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout check test logic signoff typ corners crossings mc pex model testmode eye10g datasheet clean
@@ -16,10 +16,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs a .xschem folder in HOME, and parallel runs keep their undo in memory.
-build/cells/%.spice: cells/%.sch
+# xschem needs a .xschem folder in HOME, and parallel runs keep their undo in memory. The stage
+# cells place the slice through cells/gain_stage.sym, so cells/ joins the symbol path.
+build/cells/%.spice: cells/%.sch cells/gain_stage.sym
 	@mkdir -p build/cells $(HOME)/.xschem
-	cd build/cells && xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	cd build/cells && xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	    -n -s -q -x -o $(CURDIR)/build/cells $(CURDIR)/$< >$*.xschem.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
 	@! grep -E '^\S+ .*\bnet[0-9]+\b' $@ || { echo "$*: unconnected pin in the schematic"; exit 1; }

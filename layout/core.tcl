@@ -1,4 +1,4 @@
-# Drawn core of coqpip: first_stage, gain_stage, driver and input_term, one GDS each.
+# Drawn core of coqpip: first_stage, gain_stage, stage2 to stage4, driver and input_term, one GDS each.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes
@@ -10,6 +10,9 @@ set gap 0.8          ;# clearance between devices, resistors and the ring
 set ring 0.6         ;# substrate ring width
 set bus 0.6          ;# drain bus width on Metal1
 set driver_bus 1.5   ;# the driver's drain bus, for its 10 mA
+set rp_width 1       ;# width of each stage's RP across its R2 bus
+set track 1          ;# Metal3 buses that join a stage's slices
+set track_gap 0.5
 set out_dir build/layout
 
 drc off
@@ -109,9 +112,35 @@ proc finish {cell} {
     gds write $out_dir/$cell.gds
 }
 
-# One PIP stage: gain device, sink beside it, R1 above the drain, R2 on its own at the right.
-proc stage {cell nf rw rl} {
-    global lgain lsink gap ring bus
+# Stack up to a Metal4 pad, centred at x y, from Metal1 or from Metal2 where a resistor's
+# pad already carries Via1
+proc via_stack {x y {from metal1}} {
+    # centred on the grid, since a cut area rounded to 0.195 um holds no cut
+    set x [expr {round($x * 200) / 200.0}]
+    set y [expr {round($y * 200) / 200.0}]
+    set vias [expr {$from eq "metal1" ? {via1 via2 via3} : {via2 via3}}]
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach layer $vias {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Metal4 drop from a stack at x y to a Metal3 track between y1 and y2
+proc drop {x y y1 y2 {from metal1}} {
+    set x [expr {round($x * 200) / 200.0}]
+    via_stack $x $y $from
+    rect metal4 [expr {$x - 0.2}] [expr {min($y, $y1)}] [expr {$x + 0.2}] [expr {max($y, $y2)}]
+    set middle [expr {round(($y1 + $y2) * 100) / 200.0}]
+    rect via3 [expr {$x - 0.1}] [expr {$middle - 0.1}] [expr {$x + 0.1}] [expr {$middle + 0.1}]
+}
+
+# One PIP stage: gain device, sink beside it, R1 above the drain, R2 on its own at the right, and
+# RP across R2 when rpl is given. Its size and pins are kept in slice($cell,...) for the stages
+# that repeat it.
+proc stage {cell nf rw rl {rpl 0}} {
+    global lgain lsink gap ring bus rp_width slice
     load $cell -silent
     set floor [expr {$ring + $gap}]
     set pitch_gain [expr {$lgain + 0.38}]
@@ -137,13 +166,80 @@ proc stage {cell nf rw rl} {
 
     set xmax [expr {$xr2 + $rw / 2.0 + $gap}]
     set ymax [expr {$t2 + $gap}]
-    pin g metal1 [expr {$ring + 0.4}] $gate_lo [expr {$gl + 0.1}] $gate_hi
-    pin vsink metal1 [expr {$sr - 0.1}] $gate_lo [expr {$xmax - 0.4}] $gate_hi
-    pin d metal1 [expr {$sr - 0.1}] $bus_lo [expr {$sr + 0.5}] $bus_hi
-    pin l1 metal1 [expr {$xg - $rw / 2.0}] $t1 [expr {$xg + $rw / 2.0}] $t2
-    pin gn metal1 [expr {$xr2 - $rw / 2.0}] $c1 [expr {$xr2 + $rw / 2.0}] $c2
-    pin l2 metal1 [expr {$xr2 - $rw / 2.0}] $d1 [expr {$xr2 + $rw / 2.0}] $d2
+
+    # RP beside R2, bottoms level: gn joined on Metal1, l2 over Metal2
+    if {$rpl > 0} {
+        set xrp [expr {$xr2 + $rw / 2.0 + $gap + 0.5 + $rp_width / 2.0}]
+        lassign [resistor RP $rp_width $rpl $xrp [expr {$ry - $rl / 2.0 + $rpl / 2.0}]] e1 e2 f1 f2
+        rect metal1 [expr {$xr2 - $rw / 2.0}] $c1 [expr {$xrp + $rp_width / 2.0}] $c2
+        set top [expr {($f1 + $f2) / 2.0}]
+        rect metal2 [expr {$xr2 - 0.2}] [expr {min($top, ($d1 + $d2) / 2.0) - 0.2}] [expr {$xr2 + 0.2}] \
+            [expr {max($top, ($d1 + $d2) / 2.0) + 0.2}]
+        rect metal2 [expr {$xr2 - 0.2}] [expr {$top - 0.2}] [expr {$xrp + 0.2}] [expr {$top + 0.2}]
+        set xmax [expr {$xrp + $rp_width / 2.0 + $gap}]
+        set ymax [expr {max($t2, $f2) + $gap}]
+    }
+
+    set slice($cell,g) [list [expr {$ring + 0.4}] $gate_lo [expr {$gl + 0.1}] $gate_hi]
+    set slice($cell,vsink) [list [expr {$sr - 0.1}] $gate_lo [expr {$xmax - 0.4}] $gate_hi]
+    set slice($cell,d) [list [expr {$sr - 0.1}] $bus_lo [expr {$sr + 0.5}] $bus_hi]
+    set slice($cell,l1) [list [expr {$xg - $rw / 2.0}] $t1 [expr {$xg + $rw / 2.0}] $t2]
+    set slice($cell,gn) [list [expr {$xr2 - $rw / 2.0}] $c1 [expr {$xr2 + $rw / 2.0}] $c2]
+    set slice($cell,l2) [list [expr {$xr2 - $rw / 2.0}] $d1 [expr {$xr2 + $rw / 2.0}] $d2]
+    foreach name {g vsink d l1 gn l2} {
+        pin $name metal1 {*}$slice($cell,$name)
+    }
+    set slice($cell,size) [list [expr {$xmax + $ring}] [expr {$ymax + $ring}]]
     guard_ring 0 0 [expr {$xmax + $ring}] [expr {$ymax + $ring}]
+    finish $cell
+}
+
+# A stage of count slices in a row, their rings shared, with RP at the right. g, vsink and gn run
+# on Metal3 below the row and d, l1 and l2 above it; each slice's pins drop to them on Metal4.
+proc slices {cell slice_cell count rpl} {
+    global gap ring rp_width track track_gap slice
+    load $cell -silent
+    lassign $slice($slice_cell,size) width height
+    set pitch [expr {$width - $ring}]
+    for {set i 0} {$i < $count} {incr i} {
+        box values 0 0 0 0
+        getcell $slice_cell child 0 0 parent [um [expr {$i * $pitch}]] 0
+        identify slice$i
+    }
+
+    set xrp [expr {$count * $pitch + $ring + $gap + 0.5 + $rp_width / 2.0}]
+    lassign [resistor RP $rp_width $rpl $xrp [expr {$height / 2.0}]] b1 b2 t1 t2
+    set low [expr {min(0, $b1) - $gap}]
+    set high [expr {max($height, $t2) + $gap}]
+    set right [expr {$xrp + $rp_width / 2.0}]
+
+    # Tracks, nearest the row first
+    set step [expr {$track + $track_gap}]
+    foreach name {g vsink gn} k {0 1 2} {
+        set lane($name) [list [expr {$low - $k * $step - $track}] [expr {$low - $k * $step}]]
+    }
+    foreach name {d l1 l2} k {0 1 2} {
+        set lane($name) [list [expr {$high + $k * $step}] [expr {$high + $k * $step + $track}]]
+    }
+    foreach name {g vsink gn d l1 l2} {
+        lassign $lane($name) y1 y2
+        pin $name metal3 0 $y1 $right $y2
+    }
+
+    # g and vsink drop near their pins' left ends, clear of the sink's last drain, and the
+    # others from their middles
+    for {set i 0} {$i < $count} {incr i} {
+        set offset [expr {$i * $pitch}]
+        foreach name {g vsink d l1 gn l2} from {metal1 metal1 metal1 metal2 metal2 metal2} {
+            lassign $slice($slice_cell,$name) x1 y1 x2 y2
+            set x [expr {$name in {g vsink} ? $x1 + 0.6 : ($x1 + $x2) / 2.0}]
+            drop [expr {$offset + $x}] [expr {($y1 + $y2) / 2.0}] {*}$lane($name) $from
+        }
+    }
+    drop $xrp [expr {($b1 + $b2) / 2.0}] {*}$lane(gn) metal2
+    drop $xrp [expr {($t1 + $t2) / 2.0}] {*}$lane(l2) metal2
+
+    pin vss metal1 [expr {$ring / 4.0}] [expr {$ring / 4.0}] 3 [expr {$ring * 0.75}]
     finish $cell
 }
 
@@ -210,7 +306,12 @@ proc input_term {cell nf mtw mtl mbw mbl} {
 
 # Cells, sized as their schematics
 stage gain_stage 4 1 5
-stage first_stage 40 10 4.96
+stage first_stage 40 10 4.96 9.3
+
+# Stages 2 to 4 repeat gain_stage; the last figure is each RP's length, which follows its L2
+slices stage2 gain_stage 5 15.55
+slices stage3 gain_stage 6 10
+slices stage4 gain_stage 12 3.04
 driver driver 98 10 3.23 10 4.0
 input_term input_term 40 6 4.53 10 0.73
 quit -noprompt

@@ -1,5 +1,8 @@
 # Adds EXTBlock (111/0) over every rppd body (PolyRes, 128/0) of the GDS files given in $files.
 # Magic writes rppd without it, and the kit's LVS deck then sees no resistor.
+# Magic also leaves pSD (14/0) out of an rppd cell that it has written once before in the same
+# run, as it does for the slice's resistors in the stage cells, so pSD is put back there as the
+# resistor's poly grown by 0.18 um, which is what Magic writes the first time.
 # klayout -b -r layout/extblock.py -rd files="build/layout/a.gds build/layout/b.gds"
 import pya
 
@@ -8,9 +11,14 @@ for path in files.split():
     layout.read(path)
     polyres = layout.layer(128, 0)
     extblock = layout.layer(111, 0)
+    poly = layout.layer(5, 0)
+    psd = layout.layer(14, 0)
     for cell in layout.each_cell():
         shapes = cell.shapes(extblock)
         shapes.clear()
         for shape in cell.shapes(polyres).each():
             shapes.insert(shape.polygon)
+        if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty():
+            body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
+            cell.shapes(psd).insert(body.merged().sized(180))
     layout.write(path)

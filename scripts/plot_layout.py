@@ -5,7 +5,7 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["input_term", "first_stage", "gain_stage", "driver"]
+CELLS = ["input_term", "first_stage", "stage2", "stage3", "stage4", "driver"]
 SPACING_UM = 5.0
 
 
