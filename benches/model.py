@@ -72,6 +72,7 @@ def spice_copies(folder):
         copy.mkdir(exist_ok=True)
         (copy / "coqpip.spice").write_text((source / "coqpip.spice").read_text())
         (copy / "chain.spice").write_text((source / "chain.spice").read_text())
+        (copy / "coils.spice").write_text((source / "coils.spice").read_text())
         (copy / "inductor.spice").write_text(inductor)
         folders[name] = copy
     return folders

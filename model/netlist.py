@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-GAIN_CELLS = ("first_stage", "gain_stage")
+GAIN_CELLS = ("first_stage", "gain_stage", "stage2", "stage3", "stage4")
 
 
 class NetlistError(Exception):
@@ -103,10 +103,35 @@ def series_resistance(inductor_text):
     return lambda l: float(evaluate(expression, {"l": l}))
 
 
+def parameters(folder, text):
+    """The .param values of the files that a deck includes from its own folder."""
+    names = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0].lower() != ".include":
+            continue
+        for statement in (folder / words[1]).read_text().splitlines():
+            if not statement.lower().startswith(".param"):
+                continue
+            name, equals, value = statement[len(".param"):].partition("=")
+            if not equals or not name.strip():
+                raise NetlistError(f"{words[1]}: can't read {statement!r}")
+            names[name.strip()] = spice_number(value)
+    return names
+
+
+def value(text, names):
+    if text.startswith("{"):
+        return float(evaluate(text, names))
+    return spice_number(text)
+
+
 def read_chain(folder):
     folder = Path(folder)
     resistance = series_resistance((folder / "inductor.spice").read_text())
-    ports, lines = subcircuit((folder / "chain.spice").read_text(), "chain")
+    chain_text = (folder / "chain.spice").read_text()
+    names = parameters(folder, chain_text)
+    ports, lines = subcircuit(chain_text, "chain")
     vdd = ports[2]
 
     coils, stages, driver, others = [], {}, None, []
@@ -115,7 +140,7 @@ def read_chain(folder):
         plain = [word for word in words if "=" not in word]
         cell = plain[-1]
         if cell == "inductor":
-            l = spice_number(params["l"])
+            l = value(params["l"], names)
             coils.append(Coil(words[0], plain[1], plain[2], l, resistance(l)))
         elif cell in GAIN_CELLS:
             g, d, gn, l1, l2 = plain[1:6]

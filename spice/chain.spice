@@ -10,6 +10,7 @@
 * stage 1 sits at 0.59 to 0.62, stage 2 at 0.66 to 0.70, stage 3 at 0.63 to 0.84 and stage 4 at
 * 1.26 to 1.46, with L_M at 0.78 nH. The C1 figures below are the schematic's estimates.
 .include inductor.spice
+.include coils.spice
 
 .subckt chain pd out vdd vss vsink
 
@@ -17,51 +18,31 @@
 xterm pd vdd vss input_term
 * bond pad at pd, which the drawn termination leaves out
 cpad pd vss 30f
-xlm pd g1 inductor l=0.775n
+xlm pd g1 inductor l={l_m}
 
 * stage 1: 100 um, R = 136 ohm, C1 = 138 fF
 x1 g1 d1 g2 l1s1 l2s1 vss vsink first_stage
-xl1s1 l1s1 vdd inductor l=1.26n
-xl3s1 d1 g2 inductor l=1.33n
-xl2s1 l2s1 vdd inductor l=2.27n
+xl1s1 l1s1 vdd inductor l={l1_s1}
+xl3s1 d1 g2 inductor l={l3_s1}
+xl2s1 l2s1 vdd inductor l={l2_s1}
 
 * stage 2: 5 slices, 50 um, R = 272 ohm, C1 = 74 fF
-x2a g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-x2b g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-x2c g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-x2d g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-x2e g2 d2 g3 l1s2 l2s2 vss vsink gain_stage
-xl1s2 l1s2 vdd inductor l=3.02n
-xl3s2 d2 g3 inductor l=3.29n
-xl2s2 l2s2 vdd inductor l=5.43n
+x2 g2 d2 g3 l1s2 l2s2 vss vsink stage2
+xl1s2 l1s2 vdd inductor l={l1_s2}
+xl3s2 d2 g3 inductor l={l3_s2}
+xl2s2 l2s2 vdd inductor l={l2_s2}
 
 * stage 3: 6 slices, 60 um, R = 227 ohm, C1 = 88 fF
-x3a g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-x3b g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-x3c g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-x3d g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-x3e g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-x3f g3 d3 g4 l1s3 l2s3 vss vsink gain_stage
-xl1s3 l1s3 vdd inductor l=2.29n
-xl3s3 d3 g4 inductor l=3.28n
-xl2s3 l2s3 vdd inductor l=5.71n
+x3 g3 d3 g4 l1s3 l2s3 vss vsink stage3
+xl1s3 l1s3 vdd inductor l={l1_s3}
+xl3s3 d3 g4 inductor l={l3_s3}
+xl2s3 l2s3 vdd inductor l={l2_s3}
 
 * stage 4: 12 slices, 120 um, R = 113 ohm, C1 = 175 fF
-x4a g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4b g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4c g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4d g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4e g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4f g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4g g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4h g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4i g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4j g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4k g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-x4l g4 d4 g5 l1s4 l2s4 vss vsink gain_stage
-xl1s4 l1s4 vdd inductor l=2.61n
-xl3s4 d4 g5 inductor l=2.68n
-xl2s4 l2s4 vdd inductor l=4.24n
+x4 g4 d4 g5 l1s4 l2s4 vss vsink stage4
+xl1s4 l1s4 vdd inductor l={l1_s4}
+xl3s4 d4 g5 inductor l={l3_s4}
+xl2s4 l2s4 vdd inductor l={l2_s4}
 
 * output
 xdrv g5 out vdd vss driver
