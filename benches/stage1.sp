@@ -1,5 +1,6 @@
 coqpip stage1: first stage alone, gain from g1 to g2 and its bandwidth, stage 2 as its load
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/coils.spice
 
 vsup vdd 0 {vdd}
 * bias as the bias cell sets it: V*_ref is a corner parameter taken from a schematic run of
@@ -16,29 +17,20 @@ egate drive 0 vstar 0 1
 vin drive src dc 0 ac 1
 rsrc src pd 50
 cpd pd 0 300f
-xlm pd g1 inductor l=0.61n
+xlm pd g1 inductor l={l_m}
 
 * stage 1 with its coils, as in the chain
 x1 g1 d1 g2 l1s1 l2s1 0 vsink first_stage
-xl1s1 l1s1 vdd inductor l=1.10n
-xl3s1 d1 g2 inductor l=1.15n
-xl2s1 l2s1 vdd inductor l=2.06n
+xl1s1 l1s1 vdd inductor l={l1_s1}
+xl3s1 d1 g2 inductor l={l3_s1}
+xl2s1 l2s1 vdd inductor l={l2_s1}
 
-* load: stage 2 (5 slices and its coils), its output on the gates of stage 3
-x2a g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
-x2b g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
-x2c g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
-x2d g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
-x2e g2 d2 g3 l1s2 l2s2 0 vsink gain_stage
-xl1s2 l1s2 vdd inductor l=2.63n
-xl3s2 d2 g3 inductor l=3.13n
-xl2s2 l2s2 vdd inductor l=4.94n
-x3a g3 d3 g4 vdd vdd 0 vsink gain_stage
-x3b g3 d3 g4 vdd vdd 0 vsink gain_stage
-x3c g3 d3 g4 vdd vdd 0 vsink gain_stage
-x3d g3 d3 g4 vdd vdd 0 vsink gain_stage
-x3e g3 d3 g4 vdd vdd 0 vsink gain_stage
-x3f g3 d3 g4 vdd vdd 0 vsink gain_stage
+* load: stage 2 and its coils, its output on the gates of stage 3
+x2 g2 d2 g3 l1s2 l2s2 0 vsink stage2
+xl1s2 l1s2 vdd inductor l={l1_s2}
+xl3s2 d2 g3 inductor l={l3_s2}
+xl2s2 l2s2 vdd inductor l={l2_s2}
+x3 g3 d3 g4 vdd vdd 0 vsink stage3
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
-coqpip stage4: stage 4 alone (12 gain_stage slices), gain from g4 to g5 and its bandwidth, the driver as its load
+coqpip stage4: stage 4 alone, gain from g4 to g5 and its bandwidth, the driver as its load
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/coils.spice
 
 vsup vdd 0 {vdd}
 * bias as the bias cell sets it: V*_ref is a corner parameter taken from a schematic run of
@@ -15,24 +16,13 @@ cloop vsink 0 1
 egate drive 0 vstar 0 1
 vin drive src dc 0 ac 1
 rsrc src d3 227
-xl3s3 d3 g4 inductor l=2.59n
+xl3s3 d3 g4 inductor l={l3_s3}
 
 * stage 4 with its coils, as in the chain
-x4a g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4b g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4c g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4d g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4e g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4f g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4g g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4h g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4i g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4j g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4k g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-x4l g4 d4 g5 l1s4 l2s4 0 vsink gain_stage
-xl1s4 l1s4 vdd inductor l=2.06n
-xl3s4 d4 g5 inductor l=2.21n
-xl2s4 l2s4 vdd inductor l=3.85n
+x4 g4 d4 g5 l1s4 l2s4 0 vsink stage4
+xl1s4 l1s4 vdd inductor l={l1_s4}
+xl3s4 d4 g5 inductor l={l3_s4}
+xl2s4 l2s4 vdd inductor l={l2_s4}
 
 * load: the driver, its output into 50 ohm to vdd and the pad
 xdrv g5 out vdd 0 driver

@@ -332,6 +332,20 @@ and ss_cold on the extracted cells. At ss_hot the same coils give 8.72 GHz on th
 (signoff sim --schematic), so extraction costs 11% of the bandwidth there, within the 15% of the
 plan's budget.
 
+**The stage cells' slice resistors were missing from LVS.** stage2, stage3 and stage4 place
+gain_stage as a subcell, and Magic writes an rppd cell without its pSD (14/0) every time after the
+first in one run, so only gain_stage.gds had it and the kit's deck saw no R1 or R2 in the stages.
+layout/extblock.py now puts pSD back on an rppd cell that lacks it, as the resistor's poly grown by
+0.18 um, which is exactly what Magic writes the first time (compared layer by layer on
+gain_stage).
+
+**Via stacks onto resistor pads broke Via1 spacing (V1.b).** The rppd generator already puts Via1
+and Metal2 on its pads, so a stack that starts there begins at Via2.
+
+**A stack on stage4's RP lost its cuts.** A contact centred off the 5 nm grid was rounded to
+0.195 um, which leaves no room for a 0.19 um cut within Magic's 5 nm border, and the RP's bottom end
+floated. Stack centres are now put on the grid first.
+
 **The testmode bench timed out on the extracted core.** The extracted cells roughly doubled the
 transient's time, and with ten simulations on eight cores a corner's two passes took more than the
 bench's 20 minutes, so `make corners` lost three of the four corners. The bench now has 40
