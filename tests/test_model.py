@@ -124,6 +124,23 @@ def test_chain_is_read():
     assert coil.r == pytest.approx(2 * math.pi * 5e9 * coil.l / 10, rel=1e-6)
 
 
+def test_coils_come_from_their_parameters(tmp_path):
+    chain = read_chain(ROOT / "spice")
+    assert chain.stages[1].cell == "stage2" and chain.stages[1].slices == 1
+    assert chain.stages[1].coils["l2"].l == pytest.approx(5.43e-9)
+    assert chain.stages[3].coils["l1"].l == pytest.approx(2.61e-9)
+
+    for name in ("chain.spice", "inductor.spice"):
+        (tmp_path / name).write_text((ROOT / "spice" / name).read_text())
+    (tmp_path / "coils.spice").write_text((ROOT / "spice" / "coils.spice").read_text().replace(
+        ".param l2_s2 = 5.43n", ".param l2_s2 = 2*5.43n"))
+    with pytest.raises(Exception):
+        read_chain(tmp_path)
+    (tmp_path / "coils.spice").unlink()
+    with pytest.raises(Exception):
+        read_chain(tmp_path)
+
+
 def test_spice_numbers():
     assert spice_number("0.775n") == pytest.approx(0.775e-9)
     assert spice_number("30f") == pytest.approx(30e-15)

@@ -31,7 +31,8 @@ on the output, so a tester can estimate the transimpedance without light.
 | bias | beta multiplier with its drains held equal, start-up, V*_ref, replica loop on vsink, servo bias; reference and replica built of four repeated instances each for matching |
 | input_term | 50 ohm termination whose low side is a diode matched to the gain devices, so pd sits near V*_ref |
 | first_stage | 100 um PIP stage sized for noise |
-| gain_stage | 10 um slice of a PIP stage; stages 2, 3 and 4 are 5, 6 and 12 slices |
+| gain_stage | 10 um slice of a PIP stage |
+| stage2, stage3, stage4 | 5, 6 and 12 slices in parallel, each stage with an rppd RP across its R2 bus so that L2's series resistance does not move the next gate off V*_ref |
 | driver | 245 um output stage, back-termination split 91 ohm to vdd and 111 ohm to vss |
 | servo | two-stage Miller integrator with hold, divided sense, two-sided trim into pd |
 | test_dac | 4-bit current-steering sink at pd, 16 uA LSB mirrored from the tester's iref_test, mid-scale cancelled by an 8-LSB source |
@@ -39,7 +40,8 @@ on the output, so a tester can estimate the transimpedance without light.
 | sequencer (rtl/) | test sequence and transimpedance estimate |
 
 The inductors are lumped models with a Q of 10 at 5 GHz (spice/inductor.spice), outside the cells,
-and spice/chain.spice and spice/coqpip.spice put the cells together. Resistors that set gain or
+with their values in spice/coils.spice, which the chain and the stage testbenches both include.
+spice/chain.spice and spice/coqpip.spice put the cells together. Resistors that set gain or
 termination are rppd, the servo's trim sink has its 100 ohm drain resistor in rsil, and the bias
 and servo capacitors are cap_cmim.
 
@@ -48,7 +50,7 @@ from, the model against the transistors, supply rejection, the eye at 10 Gb/s an
 use by a tester. The model (doc/model.md) is the front end's small-signal network solved as one
 admittance matrix, fitted at each corner to AC runs of the extracted cells.
 
-The signal path's cells (input_term, first_stage, gain_stage and driver) are drawn by
+The signal path's cells (input_term, first_stage, gain_stage, stage2 to stage4 and driver) are drawn by
 layout/core.tcl, a Magic script, and every bench simulates them from their extracted netlists; the
 other cells are simulated from their schematics. signoff/core.toml judges each drawn cell alone
 (DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
