@@ -41,11 +41,11 @@ C {lab_pin.sym} 260 160 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 300 100 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 480 -90 0 0 {name=R2 w=10u l=4.96u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R2 = R1, at the next gate; DC load R_L = R1 || R2} 510 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 -90 0 0 {name=RP w=1u l=9.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -90 0 0 {name=RP w=1u l=7.94u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 480 -150 620 -150 {lab=l2}
 N 620 -150 620 -120 {lab=l2}
 N 480 -30 620 -30 {lab=gn}
 N 620 -60 620 -30 {lab=gn}
-T {RP in parallel with R2, 2.46 kohm:
-(136 || RP) + 7.1 ohm of L2 = 136 ohm, so the
+T {RP in parallel with R2, 2.11 kohm:
+(136 || RP) + 8.2 ohm of L2 = 136 ohm, so the
 next gate sits at V*_ref; w = 1 um, l follows L2} 650 -60 0 0 0.2 0.2 {}

@@ -22,12 +22,13 @@ N 40 140 100 140 {lab=nrep}
 C {iopin.sym} -160 0 2 0 {name=p1 lab=pd}
 C {iopin.sym} 100 -180 3 0 {name=p2 lab=vdd}
 C {iopin.sym} -160 260 2 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 -90 0 0 {name=RMT w=6u l=4.53u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R_MT = 208 ohm: (vdd - V*_ref) / 2.5 mA} 130 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 70 0 0 {name=RMB w=10u l=0.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R_MB = 26 ohm: with 1/g_m of MREP the leg is 66 ohm,
-and 66 || 208 = 50 ohm} 130 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 0 {name=MREP l=0.13u w=121u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 -90 0 0 {name=RMT w=6u l=5.15u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_MT = 235 ohm: (vdd - V*_ref) / 2.3 mA} 130 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 70 0 0 {name=RMB w=10u l=0.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R_MB = 29 ohm: with 1/g_m of MREP the leg is 75 ohm,
+and 75 || 235 = 57 ohm; 13% over 50 ohm buys 1.1 dB
+of Zt for ss_hot_bcs, where rppd takes it to 47 ohm} 130 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 200 0 0 {name=MREP l=0.13u w=104.5u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {121 um diode (44 fingers of 2.75 um) at about half of J, so V_GS plus the drop
 in R_MB lands on V*_ref} 130 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 260 0 0 {name=l1 lab=vss}

@@ -55,9 +55,9 @@ C {lab_pin.sym} 1380 20 0 1 {name=ln5 lab=gn}
 C {lab_pin.sym} 1260 -100 3 0 {name=la5 lab=l1}
 C {lab_pin.sym} 1320 -100 3 0 {name=lb5 lab=l2}
 C {lab_pin.sym} 1280 100 1 0 {name=ls5 lab=vss}
-C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RP w=1u l=15.55u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RP w=1u l=13.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 -30 0 0 {name=lp1 lab=l2}
 C {lab_pin.sym} 1660 30 0 0 {name=lp2 lab=gn}
-T {RP in parallel with the R2 bus, 4.07 kohm:
-(272 || RP) + 17.1 ohm of L2 = 272 ohm, so the
+T {RP in parallel with the R2 bus, 3.48 kohm:
+(272 || RP) + 19.7 ohm of L2 = 272 ohm, so the
 next gate sits at V*_ref; w = 1 um, l follows L2} 1690 -60 0 0 0.2 0.2 {}

@@ -63,9 +63,9 @@ C {lab_pin.sym} 1700 20 0 1 {name=ln6 lab=gn}
 C {lab_pin.sym} 1580 -100 3 0 {name=la6 lab=l1}
 C {lab_pin.sym} 1640 -100 3 0 {name=lb6 lab=l2}
 C {lab_pin.sym} 1600 100 1 0 {name=ls6 lab=vss}
-C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=RP w=1u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=RP w=1u l=8.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -30 0 0 {name=lp1 lab=l2}
 C {lab_pin.sym} 1980 30 0 0 {name=lp2 lab=gn}
-T {RP in parallel with the R2 bus, 2.64 kohm:
-(227 || RP) + 17.9 ohm of L2 = 227 ohm, so the
+T {RP in parallel with the R2 bus, 2.25 kohm:
+(227 || RP) + 20.7 ohm of L2 = 227 ohm, so the
 next gate sits at V*_ref; w = 1 um, l follows L2} 2010 -60 0 0 0.2 0.2 {}

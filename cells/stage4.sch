@@ -111,9 +111,9 @@ C {lab_pin.sym} 1700 380 0 1 {name=ln12 lab=gn}
 C {lab_pin.sym} 1580 260 3 0 {name=la12 lab=l1}
 C {lab_pin.sym} 1640 260 3 0 {name=lb12 lab=l2}
 C {lab_pin.sym} 1600 460 1 0 {name=ls12 lab=vss}
-C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=RP w=1u l=3.04u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1980 0 0 0 {name=RP w=1u l=2.54u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1980 -30 0 0 {name=lp1 lab=l2}
 C {lab_pin.sym} 1980 30 0 0 {name=lp2 lab=gn}
-T {RP in parallel with the R2 bus, 851 ohm:
-(113 || RP) + 13.3 ohm of L2 = 113 ohm, so the
+T {RP in parallel with the R2 bus, 722 ohm:
+(113 || RP) + 15.4 ohm of L2 = 113 ohm, so the
 next gate sits at V*_ref; w = 1 um, l follows L2} 2010 -60 0 0 0.2 0.2 {}

@@ -306,12 +306,12 @@ proc input_term {cell nf mtw mtl mbw mbl} {
 
 # Cells, sized as their schematics
 stage gain_stage 4 1 5
-stage first_stage 40 10 4.96 9.3
+stage first_stage 40 10 4.96 7.94
 
 # Stages 2 to 4 repeat gain_stage; the last figure is each RP's length, which follows its L2
-slices stage2 gain_stage 5 15.55
-slices stage3 gain_stage 6 10
-slices stage4 gain_stage 12 3.04
+slices stage2 gain_stage 5 13.28
+slices stage3 gain_stage 6 8.5
+slices stage4 gain_stage 12 2.54
 driver driver 98 10 3.23 10 4.0
-input_term input_term 44 6 4.53 10 0.73
+input_term input_term 38 6 5.15 10 0.86
 quit -noprompt

@@ -4,11 +4,13 @@
 * L1 = 0.8 R^2 C1, L2 = 1.5 R^2 C1, L3 = 0.86 R^2 C1, with R = R1 = R2 and C1 the drain node.
 * The formulas assume a next gate of about 3 C1. Stages 1 and 2 drive a gate smaller than their
 * own drain and peaked 4 to 6 dB near 10 GHz at full value, while stage 4 drives the driver's
-* gate. The coils were then set together on the ac bench at the four corners with the drawn cells
-* extracted, keeping ss_cold's dip above -2.5 dB out to 6.5 GHz and ff_cold's peaking near 2.5 dB,
-* since rppd's corners move R^2 C1 by about 20% against the fixed coils. Against the formula,
-* stage 1 sits at 0.59 to 0.62, stage 2 at 0.66 to 0.70, stage 3 at 0.63 to 0.84 and stage 4 at
-* 1.26 to 1.46, with L_M at 0.78 nH. The C1 figures below are the schematic's estimates.
+* gate. The coils are set together on the ac bench with the drawn cells extracted, at the five
+* corners and the crossings ss_cold_hv, ff_hot_lv and ff_cold_wcs. rppd's corners move R^2 C1 by
+* about 20% against the fixed coils, so the response tilts up at bcs and droops at wcs below a
+* steep edge near 7 GHz. They were searched for 5 GHz or more at every crossing first, then the
+* 7 GHz stretch at the first four corners. Peaking at ss_hot_bcs stays near 6 dB whatever the
+* coils, since it comes from R against L rather than from one coil. The values are in coils.spice
+* and the C1 figures below are the schematic's estimates.
 .include inductor.spice
 .include coils.spice
 
