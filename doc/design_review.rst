@@ -504,3 +504,72 @@ way. The model run named below is the ``make model`` run whose figures stand in 
        tester's threshold placement; the sum of the terms the model computes is kept apart as a
        bound.
      - The model's test-mode error against the testmode row in ``make model`` (run 02b1adf6f497 of ``make model``).
+
+Review of the fifth corner and the drawn blocks
+-----------------------------------------------
+
+Two reviewers new to the design read the specification, the plan's section for after the specification,
+the landed circuit and its records, worked cases by hand from the design's own numbers, and
+simulated nothing. The first read a draft (R51 to R55), the second the section as revised with the
+crossings measured on the landed design (R56 to R60). Each finding was checked against the landed
+netlists and records, and the section was revised for all ten.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R51
+     - Locking the replica loop at ss_hot_bcs adds no Zt, since the termination and the driver at rppd bcs make the miss; a lower J moves V*_ref down while pd stays, and with I_0 cut the trim rails at ff_cold_wcs.
+     - serious
+     - Lock and gain handled apart; the termination's diode and the trim's I_0 scaled with J.
+     - zt, replica_pm and testmode rows at ss_hot_bcs in ``make corners`` run 732b2065e1ce (61.53 dBohm, 96.9 degrees, 0.36 dB); the trim range swept by hand at the five corners and three crossings (doc/design_notes.md, Fifth corner).
+   * - R52
+     - A wider chain takes ss_cold to about 6.8 to 7.0 GHz and the wcs crossings lower, coils can't recover a corner that the corners share, and stage buses add capacitance that no netlist counts.
+     - serious
+     - Stages 2 to 4 drawn as placed before the coil search; every change judged at the worst crossing.
+     - bw row at five corners (6.90 GHz at ss_cold, run 732b2065e1ce); the stage2, stage3 and stage4 rows of the drawn core; ``make crossings``.
+   * - R53
+     - The coil drop counted L1 and L2 only, and per-stage R1 and R2 would make three different slices.
+     - serious
+     - Replaced by R57.
+     - As R57.
+   * - R54
+     - Without any trim noise the rest is already 2.64 uA at ss_hot, so 2.5 uA can't come from the trim alone.
+     - serious
+     - Trim degenerated with the headroom left, in the servo's drawn revision.
+     - noise row at ss_hot and ss_hot_bcs with contributions (2.64 and 4.44 uA, run 732b2065e1ce); the degeneration is not built yet.
+   * - R55
+     - The 0 V loop probes can't be drawn, and the five loop rows inject through them.
+     - serious
+     - Each loop break a pin pair of its cell, when the bias and servo are drawn.
+     - Not built yet; the loop rows still run on the schematics.
+   * - R56
+     - With the lock held pd must rise to V*_ref at ss_hot_bcs, about 1.45 mA of sourcing against 1.3 mA near triode.
+     - serious
+     - Trim-range sweep at every corner and crossing after the J change.
+     - servo rows and ac.dc_error_mv at ss_hot_bcs (run 732b2065e1ce); the sweep gave 1.69 mA of sourcing at ss_hot_bcs against the 1.18 mA the servo trims there, so MPT was left as it is.
+   * - R57
+     - R2's current crosses L3, so each next gate sits (I_L/2) r_L3 above its drain whatever the buses.
+     - serious
+     - One parallel rppd on each stage's R2 bus, (R2 || Rp) plus r_L2 equal to R2.
+     - the ac bench's g1 to g5 against V*_ref at every corner (run 732b2065e1ce: g2 within 4.4 mV).
+   * - R58
+     - The driver's current is set by out's target, not by J; widened by 1/J it adds gate capacitance that the wcs crossings can't afford.
+     - serious
+     - The J cut chosen after ac runs at ss_cold and ff_cold_wcs; targets in an order of priority.
+     - bw and eye rows at five corners (run 732b2065e1ce); the driver kept at 269.5 um, not 1/J, for the bandwidth (doc/design_notes.md, Fifth corner).
+   * - R59
+     - Loop breaks as pins of coqpip leave the delivered macro with its loops open, so an instance can't start.
+     - serious
+     - Pairs as ports of the cells and of coqpip_open, with coqpip wiring them.
+     - Not built yet (with R55).
+   * - R60
+     - ss_hot_bcs loses 2.97 dB to absolute rppd, so 1 dB more nominal gain gives no margin over 60 dBohm.
+     - serious
+     - Gain set after the coil-drop change, sized for 61.5 dBohm at ss_hot_bcs; the test mode at the highest-gain corner and mismatch sample.
+     - zt row at ss_hot_bcs (61.53 dBohm) and testmode at ss_cold, the highest-gain corner (0.95 dB), run 732b2065e1ce; the test mode at the highest mismatch sample is not run yet.

@@ -411,6 +411,59 @@ settled at every crossing, trimming -1.09 mA at ff_cold_wcs and +1.23 mA at ss_h
 Zt came to 60.15 dBohm, only 0.15 dB over the limit, and ss_cold_hv and ff_cold_wcs reach 6.35 and
 6.14 GHz, under the 7 GHz stretch goal. ss_hot_bcs still loses the replica loop (Zt 59.9 dBohm).
 
+## Fifth corner
+
+ss_hot_bcs (slow, 1.08 V, 100 C, rppd bcs) joined the corners once the specification stood. The
+figures below are ac, replica and servo runs of the extracted core at the five corners and the
+three other crossings while the sizes were chosen, and `make corners` run 732b2065e1ce for the
+result.
+
+**The replica loop had lost lock there.** R_B went from two units in eight strings to three units
+in eleven (+9%), so J fell by 16% (38.1 against 43.4 uA/um at tt). The gain devices, the sinks and
+the replica moved to 2.75 um fingers (+10%) to hold g_m, and the replica's loads stayed, so R_L x W
+is now 7480 ohm.um. vsink at ss_hot_bcs rose from 0.22 to 0.35 V and replica_pm there is 96.9
+degrees. The replica sink carries 5.5% of its device there against the 10% we aimed for. Trials
+with R_B at two units in seven strings (J -23%) reached vsink 0.44 V but gave 60.3 dBohm at
+ss_hot_bcs and 5.1 GHz at ff_cold_wcs on the schematic, so the smaller cut was kept. A share of
+10% at ss_hot_bcs means about 30% more at the wcs corners, since J goes as 1/R_B^2 and the loads
+as 1/R_L.
+
+**The driver at 1/J took the wcs crossings' bandwidth.** Scaled by 1/J to 292 um, it lowered
+ss_cold from 7.51 to 6.53 GHz and ff_cold_wcs from 6.33 to 5.56 GHz (schematic) for 0.26 dB of Zt
+at ss_hot_bcs. It is 98 fingers of 2.75 um (269.5 um). The termination's diode follows 1/J and the
+trim's I_0 is 13 times MP0's reference in place of 11, since the beta multiplier's current fell
+with J.
+
+**An odd finger count broke LVS.** The diode at 43 fingers left its last drain column off the drain
+bus, because the layout's MOS procedure takes even counts. It is an even count now.
+
+**R2's parallel rppd cost gain.** It puts g2 to g4 within 20 mV of V*_ref at every corner (g2
+within 4.4 mV), while g5 sits up to 41 mV off because each stage amplifies its gate's offset, but the R2 branch's AC load falls from R2 plus the coil's resistance to R2,
+and with the stage buses Zt fell by 0.6 to 0.9 dB (60.23 dBohm at ss_hot_bcs).
+
+**The gain was taken at the termination.** R_MT, R_MB and the diode's 1/g_m were raised together
+by 13% with the diode narrowed to keep pd, which adds about 1 dB at every corner and costs no
+bandwidth at ss_cold or ff_cold_wcs. 15% took the term row to 65.5 ohm at ss_hot against its 65
+ohm limit, so 13% was kept (64.6 ohm). Zt at ss_hot_bcs is 61.53 dBohm. S11 moved from -10.5 to
+-9.6 to -9.75 dB, so the stretch row is missed at every corner.
+
+**The coils were searched again on the drawn stages** at the five corners and the three crossings.
+The response tilts up at bcs and droops at wcs below a steep edge near 7.5 GHz, and every setting
+tried that cut ss_hot_bcs's peaking under 5.2 dB dropped ss_cold_hv or ff_cold_wcs under 5 GHz or
+onto their -3 dB dip (3.1 to 4.3 GHz). The final coils give 6.90 to 7.81 GHz at the five corners and
+6.4 GHz or more at the crossings, with 6.16 dB of peaking at ss_hot_bcs. What that cost: the 7 GHz
+stretch at ss_cold (6.90 GHz) and the 150 mV aim of the 10 Gb/s eye at ss_hot_bcs and ff_hot_lv
+(85.4 and 99.1 mV in hand runs of eye10g), while the 8 Gb/s eye is 162.8 mV at ss_hot_bcs.
+
+**The trim range was swept again** with pd held at V*_ref and the trim gate forced to each end, in
+hand runs at the five corners and three crossings. The source gives 1.69 to 5.41 mA and the sink
+1.50 to 2.24 mA, against the servo's own trim of +1.18 mA at ss_hot_bcs and -1.14 mA at ff_cold_wcs,
+so MPT and its drain resistor were left as they are. With the lock held pd needs less than the
+1.45 mA the plan expected, since V*_ref is 20 mV lower.
+
+**Noise at ss_hot_bcs stays over its aim.** It is 4.44 uA (row 5 uA), with the trim source at 1.67
+uA and the termination's devices at about 1.9 uA. ss_hot improved from 2.79 to 2.64 uA.
+
 ## Whole front end
 
 **The test blocks took ss_cold from 8.4 to 6.9 GHz.** The DAC's 10 fF at pd and the comparator's
