@@ -572,4 +572,4 @@ netlists and records, and the section was revised for all ten.
      - ss_hot_bcs loses 2.97 dB to absolute rppd, so 1 dB more nominal gain gives no margin over 60 dBohm.
      - serious
      - Gain set after the coil-drop change, sized for 61.5 dBohm at ss_hot_bcs; the test mode at the highest-gain corner and mismatch sample.
-     - zt row at ss_hot_bcs (61.53 dBohm) and testmode at ss_cold, the highest-gain corner (0.95 dB), run 732b2065e1ce; the test mode at sample 9 of the mismatch run, the highest-gain sample at 68.65 dBohm, gave 0.52 dB in a hand run of the testmode bench over samples 1 to 9.
+     - zt row at ss_hot_bcs (61.53 dBohm) and testmode at ss_cold, the highest-gain corner (0.95 dB), run 732b2065e1ce; in ``make mc`` run 3d1c8ffa77c1 the test mode gave 0.52 dB at sample 9, the highest-gain sample at 68.65 dBohm, 0.52 dB at sample 37, the one with the fewest codes (8) in its second pass, and 1.26 dB at worst (sample 8).

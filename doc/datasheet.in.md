@@ -65,6 +65,7 @@ The inductors are lumped models with a Q of 10 at 5 GHz outside the drawn core.
 | ss_hot | slow | 1.08 V | 100 C | worst case |
 | ff_cold | fast | 1.32 V | 0 C | best case |
 | ss_cold | slow | 1.08 V | 0 C | worst case |
+| ss_hot_bcs | slow | 1.08 V | 100 C | best case |
 
 Every bench drives pd through 300 fF of photodiode model and loads out with 50 ohm to the
 receiver's supply and 30 fF of pad. The mismatch run takes 40 fixed-seed samples at ss_cold with no
@@ -75,7 +76,7 @@ trim.
 {{runs}}
 
 Each figure is the worst at its corner, supply points included. "Extracted core" means that the
-drawn cells (input_term, first_stage, gain_stage and driver) are simulated from their extracted
+drawn cells (input_term, first_stage, stage2 to stage4 and driver) are simulated from their extracted
 layout and the other cells from their schematics. The model rows compare the Python model with the
 extracted core at the same corner.
 

@@ -65,6 +65,7 @@ The inductors are lumped models with a Q of 10 at 5 GHz outside the drawn core.
 | ss_hot | slow | 1.08 V | 100 C | worst case |
 | ff_cold | fast | 1.32 V | 0 C | best case |
 | ss_cold | slow | 1.08 V | 0 C | worst case |
+| ss_hot_bcs | slow | 1.08 V | 100 C | best case |
 
 Every bench drives pd through 300 fF of photodiode model and loads out with 50 ohm to the
 receiver's supply and 30 fF of pad. The mismatch run takes 40 fixed-seed samples at ss_cold with no
@@ -74,79 +75,79 @@ trim.
 
 | Run | Name | What it ran |
 |---|---|---|
-| `make corners` | 9d852beb1cf2 | ac, noise, eye, servo, replica, startup and testmode at the four corners |
-| `make mc` | 2a5998efde2d | ac and testmode over 40 mismatch samples at ss_cold |
-| `make model` | 02b1adf6f497 | the model bench at the four corners |
-| `make eye10g` | 8343b55512d9 | the eye at 10 Gb/s at the four corners |
+| `make corners` | 732b2065e1ce | ac, noise, eye, servo, replica, startup and testmode at the corners (tt, ss_hot, ff_cold, ss_cold, ss_hot_bcs) |
+| `make mc` | 3d1c8ffa77c1 | ac and testmode over 40 mismatch samples at ss_cold |
+| `make model` | 98859de4bb4b | the model bench at the corners |
+| `make eye10g` | 953d2d8a6261 | the eye at 10 Gb/s at the corners |
 | `make datasheet` (logic and flow) | 599761a6c985 | the sequencer's Icarus benches and its stock flow |
 
 A run's name is a hash of the decks and netlists that it simulated, and for the logic and flow a hash of the RTL, benches and flow files.
 
 Each figure is the worst at its corner, supply points included. "Extracted core" means that the
-drawn cells (input_term, first_stage, gain_stage and driver) are simulated from their extracted
+drawn cells (input_term, first_stage, stage2 to stage4 and driver) are simulated from their extracted
 layout and the other cells from their schematics. The model rows compare the Python model with the
 extracted core at the same corner.
 
-| Row | Limit | tt | ss_hot | ff_cold | ss_cold | From | Status |
-|---|---|---|---|---|---|---|---|
-| zt | >= 60 dBohm | 63.55 | 62.85 | 62.35 | 65.26 | extracted core | met |
-| bw | >= 5 GHz | 8.361 | 7.769 | 8.951 | 7.485 | extracted core | met |
-| bw_stretch | >= 7 GHz | 8.361 | 7.769 | 8.951 | 7.485 | extracted core | stretch, met |
-| s11 | <= -10 dB | -10.65 | -10.74 | -10.53 | -10.61 | extracted core | stretch, met |
-| eye | >= 120 mV | 274.7 | 260.9 | 222.4 | 330.1 | extracted core | met |
-| noise | <= 5 uA | - | 2.791 | - | - | extracted core | met |
-| power | <= 60 mW | 44.8 | - | - | - | extracted core | met |
-| function_typ | <= 0 | 0 | - | - | - | extracted core | met |
-| function | <= 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| mc_zt | >= 58 dBohm | - | - | - | 62.48 | extracted core, 40 samples | met |
-| mc_dc | <= 60 mV | - | - | - | 25.04 | extracted core, 40 samples | met |
-| servo_pm | >= 55 deg | 84.96 | 88.44 | 78.01 | 92.18 | extracted core | met |
-| servo_fc | <= 5 MHz | 0.833 | 0.5001 | 0.8912 | 0.6867 | extracted core | met |
-| servo_amp_pm | >= 55 deg | 66.38 | 64.84 | 70.42 | 64.65 | extracted core | met |
-| replica_pm | >= 55 deg | 79.39 | 89.13 | 72.45 | 84.43 | extracted core | met |
-| bias_pm | >= 55 deg | 97.8 | 100.3 | 94.91 | 98.81 | extracted core | met |
-| startup | >= 10 uA | 433.1 | 422.2 | 476.8 | 360.8 | extracted core | met |
-| testmode | <= 1.5 dB | 0.782 | 0.0822 | 0.2715 | 0.5512 | extracted core | met |
-| model_bw | <= 10 % | 0.0006854 | 0.1408 | 0.03884 | 0.3107 | model against extracted core | met |
-| model_bwer | <= 10 % | 0.1381 | 0.00395 | 0.1207 | 0.1918 | model against extracted core | met |
-| logic_bench | <= 0 | 0 | - | - | - | RTL in Icarus | met |
-| logic_reset | <= 0 | 0 | - | - | - | RTL in Icarus | met |
-| flow_drc | <= 0 | 0 | - | - | - | routed sequencer | met |
-| flow_setup | >= 0 ns | 4.145 | - | - | - | routed sequencer | met |
-| flow_hold | >= 0 ns | 0.1111 | - | - | - | routed sequencer | met |
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| zt | >= 60 dBohm | 65.26 | 64.18 | 64.36 | 66.81 | 61.53 | extracted core | met |
+| bw | >= 5 GHz | 7.324 | 7.034 | 7.665 | 6.897 | 7.806 | extracted core | met |
+| bw_stretch | >= 7 GHz | 7.324 | 7.034 | 7.665 | 6.897 | 7.806 | extracted core | stretch, missed at ss_cold |
+| s11 | <= -10 dB | -9.662 | -9.714 | -9.753 | -9.579 | -9.636 | extracted core | stretch, missed at tt, ss_hot, ff_cold, ss_cold, ss_hot_bcs |
+| eye | >= 120 mV | 277.5 | 284.6 | 243.2 | 372.1 | 162.8 | extracted core | met |
+| noise | <= 5 uA | - | 2.641 | - | - | 4.444 | extracted core | met |
+| power | <= 60 mW | 46.34 | - | - | - | - | extracted core | met |
+| function_typ | <= 0 | 0 | - | - | - | - | extracted core | met |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
+| mc_zt | >= 58 dBohm | - | - | - | 64.88 | - | extracted core, 40 samples | met |
+| mc_dc | <= 60 mV | - | - | - | 16.25 | - | extracted core, 40 samples | met |
+| servo_pm | >= 55 deg | 88.7 | 86.68 | 82.21 | 96.01 | 86.27 | extracted core | met |
+| servo_fc | <= 5 MHz | 1.036 | 0.6398 | 1.168 | 0.8548 | 0.6676 | extracted core | met |
+| servo_amp_pm | >= 55 deg | 62.57 | 62.02 | 66.23 | 61.01 | 64.85 | extracted core | met |
+| replica_pm | >= 55 deg | 79.4 | 87.75 | 72.18 | 84.17 | 96.92 | extracted core | met |
+| bias_pm | >= 55 deg | 97.39 | 99.73 | 94.5 | 98.35 | 103.5 | extracted core | met |
+| startup | >= 10 uA | 415.1 | 402.9 | 457 | 345.1 | 542.2 | extracted core | met |
+| testmode | <= 1.5 dB | 0.5553 | 0.5303 | 1.237 | 0.9501 | 0.3575 | extracted core | met |
+| model_bw | <= 10 % | 2.607 | 2.063 | 2.467 | 2.577 | 2.451 | model against extracted core | met |
+| model_bwer | <= 10 % | 0.8022 | 0.1567 | 1.65 | 0.1746 | 1.21 | model against extracted core | met |
+| logic_bench | <= 0 | 0 | - | - | - | - | RTL in Icarus | met |
+| logic_reset | <= 0 | 0 | - | - | - | - | RTL in Icarus | met |
+| flow_drc | <= 0 | 0 | - | - | - | - | routed sequencer | met |
+| flow_setup | >= 0 ns | 4.145 | - | - | - | - | routed sequencer | met |
+| flow_hold | >= 0 ns | 0.1111 | - | - | - | - | routed sequencer | met |
 
 Gain of each stage at 100 MHz:
 
-| Gain at 100 MHz (dB) | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| input (pd to g1, dBohm) | 33.80 | 34.41 | 33.04 | 34.42 |
-| stage 1 | 6.69 | 6.23 | 6.69 | 6.82 |
-| stage 2 | 5.50 | 5.77 | 5.09 | 5.91 |
-| stage 3 | 6.24 | 6.05 | 6.05 | 6.60 |
-| stage 4 | 5.61 | 5.89 | 5.24 | 5.81 |
-| driver | 5.70 | 4.50 | 6.24 | 5.70 |
+| Gain at 100 MHz (dB) | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| input (pd to g1, dBohm) | 34.51 | 35.14 | 33.73 | 35.14 | 33.40 |
+| stage 1 | 7.07 | 6.45 | 7.20 | 7.14 | 6.12 |
+| stage 2 | 5.54 | 5.77 | 5.14 | 5.93 | 5.95 |
+| stage 3 | 6.31 | 6.05 | 6.17 | 6.65 | 5.73 |
+| stage 4 | 5.80 | 5.90 | 5.56 | 5.91 | 6.29 |
+| driver | 6.02 | 4.85 | 6.55 | 6.05 | 4.04 |
 
 Supply rejection, out over vdd with the receiver's supply held (no row judges it):
 
-| Supply rejection | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| out over vdd at 100 MHz (dB) | -4.74 | -9.13 | -4.84 | -9.07 |
-| out over vdd at 1 GHz (dB) | -1.25 | -2.28 | -2.50 | -1.19 |
+| Supply rejection | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| out over vdd at 100 MHz (dB) | -2.03 | -6.45 | -1.42 | -5.77 | -14.87 |
+| out over vdd at 1 GHz (dB) | 0.67 | -1.18 | 0.21 | 0.12 | -3.83 |
 
 The eye at 10 Gb/s (PRBS7, 200 uApp, 100 ps bits with 20 ps edges; no row judges it):
 
-| 10 Gb/s | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|
-| eye opening (mV) | 238.9 | 234.0 | 188.1 | 305.4 |
-| bit errors at the eye centre | 0 | 0 | 0 | 0 |
+| 10 Gb/s | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| eye opening (mV) | 205.7 | 210.1 | 162.2 | 271.7 | 80.5 |
+| bit errors at the eye centre | 0 | 0 | 0 | 0 | 0 |
 
 Mismatch at ss_cold:
 
 | Row | Limit | Worst | Sample | Samples with a figure | Status |
 |---|---|---|---|---|---|
-| mc_zt | >= 58 dBohm | 62.48 | 5 | 40 of 40 | met |
-| mc_dc | <= 60 mV | 25.04 | 14 | 40 of 40 | met |
-| testmode (record) | <= 1.5 dB | 1.32 | 4 | 40 of 40 | met |
+| mc_zt | >= 58 dBohm | 64.88 | 25 | 40 of 40 | met |
+| mc_dc | <= 60 mV | 16.25 | 5 | 40 of 40 | met |
+| testmode (record) | <= 1.5 dB | 1.26 | 8 | 40 of 40 | met |
 
 ## Model against transistors
 
@@ -155,28 +156,28 @@ the driver and the pd node fitted to AC runs of the extracted cells at the front
 point. Bandwidth enhancement ratio (BWER) is the bandwidth with the coils against the bandwidth with
 every coil's inductance set to zero and its series resistance kept.
 
-| Figure | From | tt | ss_hot | ff_cold | ss_cold |
-|---|---|---|---|---|---|
-| Zt at 100 MHz (dBohm) | model | 63.55 | 62.85 | 62.35 | 65.25 |
-| Zt at 100 MHz (dBohm) | extracted core | 63.55 | 62.85 | 62.35 | 65.26 |
-| -3 dB bandwidth (GHz) | model | 8.36 | 7.78 | 8.95 | 7.51 |
-| -3 dB bandwidth (GHz) | extracted core | 8.36 | 7.77 | 8.95 | 7.48 |
-| bandwidth without coils (GHz) | model | 1.48 | 1.44 | 1.58 | 1.37 |
-| bandwidth without coils (GHz) | extracted core | 1.48 | 1.44 | 1.58 | 1.37 |
-| BWER | model | 5.65 | 5.39 | 5.67 | 5.48 |
-| BWER | extracted core | 5.66 | 5.39 | 5.68 | 5.47 |
-| peaking (dB) | model | 0.16 | 0.00 | 2.49 | 0.00 |
-| peaking (dB) | extracted core | 0.13 | 0.00 | 2.47 | 0.00 |
-| input noise to 7.5 GHz (uA) | model | 3.10 | 2.84 | 3.67 | 2.34 |
-| input noise to 7.5 GHz (uA) | extracted core | 3.05 | 2.79 | 3.62 | 2.31 |
-| test-mode error (dB) | model | 0.78 | 0.08 | 1.18 | 0.55 |
-| test-mode error (dB) | extracted core and RTL | 0.78 | 0.08 | 0.27 | 0.55 |
+| Figure | From | tt | ss_hot | ff_cold | ss_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|
+| Zt at 100 MHz (dBohm) | model | 65.10 | 64.10 | 64.16 | 66.69 | 61.49 |
+| Zt at 100 MHz (dBohm) | extracted core | 65.26 | 64.18 | 64.36 | 66.81 | 61.53 |
+| -3 dB bandwidth (GHz) | model | 7.52 | 7.18 | 7.85 | 7.07 | 8.00 |
+| -3 dB bandwidth (GHz) | extracted core | 7.32 | 7.03 | 7.66 | 6.90 | 7.81 |
+| bandwidth without coils (GHz) | model | 1.27 | 1.24 | 1.34 | 1.18 | 1.49 |
+| bandwidth without coils (GHz) | extracted core | 1.23 | 1.22 | 1.29 | 1.14 | 1.48 |
+| BWER | model | 5.93 | 5.78 | 5.85 | 6.02 | 5.35 |
+| BWER | extracted core | 5.97 | 5.78 | 5.94 | 6.03 | 5.29 |
+| peaking (dB) | model | 1.18 | 0.00 | 3.55 | 0.00 | 6.45 |
+| peaking (dB) | extracted core | 0.91 | 0.00 | 3.19 | -0.00 | 6.16 |
+| input noise to 7.5 GHz (uA) | model | 3.03 | 2.76 | 3.66 | 2.25 | 4.69 |
+| input noise to 7.5 GHz (uA) | extracted core | 2.87 | 2.64 | 3.42 | 2.15 | 4.44 |
+| test-mode error (dB) | model | 0.40 | 0.44 | 1.39 | 0.83 | 0.32 |
+| test-mode error (dB) | extracted core and RTL | 0.56 | 0.53 | 1.24 | 0.95 | 0.36 |
 
 ## Plots
 
-Transimpedance against frequency at the four corners:
+Transimpedance against frequency at the corners:
 
-![Transimpedance at the four corners](ac_corners.png)
+![Transimpedance at the corners](ac_corners.png)
 
 The eye at 8 Gb/s at ss_hot:
 
@@ -216,6 +217,11 @@ test_en or rst_n low releases hold and turns the DAC off at once, with or withou
 
 | Item | Reason |
 |---|---|
-| crossings | unmet at ss_hot_bcs (make crossings, doc/crossings.md): the replica loop loses lock, because the reference device's current rises about 35% over ss_hot with R_B at bcs while the replica's load current rises 12%, so its sink carries almost nothing, vsink sits at 0.22 V and zt falls to 59.9 dBohm with the servo trimming +1.23 mA; a bleed source at each stage drain (reviewed, R26 to R29) was tried at 20% and at 10% of the device current and locked the loop, but zt stayed at 59.2 and 59.5 dBohm there while every corner lost about 0.7 and 0.4 dB of zt and some bandwidth, so it is not built (doc/design_notes.md, Crossings); every other crossing meets its rows, ff_hot_lv's zt with 0.15 dB to spare |
+| crossings | make crossings run aa0fc2002bf5 (doc/crossings.md) meets every row at ss_cold_hv, ff_hot_lv and ff_cold_wcs except the 10 Gb/s eye at ff_hot_lv, 99.1 mV against the 120 mV that the eye row states at 8 Gb/s (aim_eye10g); the 8 Gb/s eyes are 388.5, 169.1 and 343.3 mV, bandwidths 6.74, 7.69 and 6.39 GHz and ff_hot_lv's zt 61.37 dBohm |
+| aim_lock | the replica loop holds lock at every corner and crossing (vsink 0.346 V or more, replica_pm 72 to 97 degrees, make corners run 732b2065e1ce), but its sink carries only 5.5% of its device at ss_hot_bcs against the 10% aimed for, because a 10% share there needs a lower J whose gain and bandwidth cost the rows of higher priority (doc/design_notes.md, Fifth corner) |
+| aim_noise_bcs | noise at ss_hot_bcs is 4.44 uA against the 4.0 uA aimed for (the row's 5 uA is met; make corners run 732b2065e1ce); the trim source gives 1.67 uA of it at +1.18 mA of trim and the termination about 1.9 uA, and the trim's degeneration belongs to the servo's drawn revision |
+| aim_eye10g | the 10 Gb/s eye is 80.5 mV at ss_hot_bcs (make eye10g run 953d2d8a6261, 162.2 to 271.7 mV at the other corners) and 99.1 mV at ff_hot_lv (make crossings run aa0fc2002bf5) against the 150 mV aimed for, because the response rises to 6.2 and 4.9 dB of peaking before a steep edge near 7.5 GHz; the 8 Gb/s eye is 162.8 mV at ss_hot_bcs (make corners run 732b2065e1ce) and 169.1 mV at ff_hot_lv |
+| aim_peaking | peaking is 6.16 dB at ss_hot_bcs and 3.19 dB at ff_cold (make corners run 732b2065e1ce) against the 3 dB aimed for; the coil search found no setting under 5.2 dB there that kept 5 GHz at ss_cold_hv and ff_cold_wcs, which rank higher |
+| aim_stretch | the stretch rows are missed: bw_stretch at ss_cold (6.90 GHz) and s11 at every corner (-9.58 to -9.75 dB), because the chain is 10% wider and the termination 13% higher for Zt at ss_hot_bcs (make corners run 732b2065e1ce); both were met before the fifth corner |
 | open_dac_lsb | at risk outside the rows: the test DAC's LSB mirror is +0.2 to +1.5% off over the corners with a 3-sigma spread of about 1.9% at ss_cold (30 hand-run samples), against the 2% budget of the test-mode error, because the reference switch's threshold spread acts through the units' output conductance |
 | open_hold_drift | at risk outside the rows: in the testmode bench out moves a few mV at a fixed code while hold is asserted, because each code step kicks the DAC's NMOS gate line through the units' drains and the line recovers over a few hundred ns; at ss_hot the line sat 2 mV above and below its level before hold at codes 0 and 15, about 0.7% of the units' current, a part of the LSB term the plan did not count (doc/design_notes.md, Test mode) |
