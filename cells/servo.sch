@@ -169,10 +169,15 @@ vtrim is 0 V and gives the testbench the trim current.} 1580 460 0 0 0.2 0.2 {}
 C {vsource.sym} 1750 50 0 0 {name=vtrim value=0 savecurrent=false}
 C {lab_pin.sym} 1750 20 0 0 {name=l90 sig_type=std_logic lab=trim}
 C {lab_pin.sym} 1750 80 0 0 {name=l91 sig_type=std_logic lab=pd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MPR l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MPT at 1/10, and MNB = 2x MNA} 2190 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MPR l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of MPT at 1/10 with 10x its
+degeneration, and MNB = 2x MNA} 2190 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2130 -200 0 0 {name=l92 sig_type=std_logic lab=trimg}
-C {lab_pin.sym} 2170 -230 0 0 {name=l93 sig_type=std_logic lab=vdd}
+N 2170 -260 2170 -230 {lab=srcr}
+C {lab_pin.sym} 2170 -245 2 0 {name=l200 sig_type=std_logic lab=srcr}
+C {sg13g2_pr/rppd.sym} 2170 -290 0 0 {name=RSR w=0.5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {750 ohm} 2190 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2170 -320 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2170 -200 2 0 {name=l94 sig_type=std_logic lab=vdd}
 N 2170 -170 2170 -30 {lab=ra}
 C {lab_pin.sym} 2170 -100 2 0 {name=l95 sig_type=std_logic lab=ra}
@@ -213,11 +218,17 @@ T {4 pF, since its kT/C times the trim's g_m
 lands on pd, as does the amplifier's noise above 2.6 MHz} 1620 -400 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 -330 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1800 -270 0 0 {name=l76 sig_type=std_logic lab=trimg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPT l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.3 mA at ss_hot_bcs with pd at 0.74 V;
-short, since it runs near triode there anyway} 1960 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MPT l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.7 mA at ss_hot_bcs through RST with the gate at 0 V;
+short, since it runs near triode there anyway} 1960 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1880 -200 0 0 {name=l77 sig_type=std_logic lab=trimg}
-C {lab_pin.sym} 1920 -230 0 0 {name=l78 sig_type=std_logic lab=vdd}
+N 1920 -260 1920 -230 {lab=srct}
+C {lab_pin.sym} 1920 -245 2 0 {name=l201 sig_type=std_logic lab=srct}
+C {sg13g2_pr/rppd.sym} 1920 -290 0 0 {name=RST w=5u l=1.2u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {75 ohm. g_m R_S of about 0.3 at ss_hot
+takes a quarter off MPT's noise, from the
+headroom left above 1.6 mA at ss_hot_bcs} 1940 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -320 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 -200 2 0 {name=l79 sig_type=std_logic lab=vdd}
 N 1920 -170 1920 -90 {lab=trimp}
 C {sg13g2_pr/rppd.sym} 1920 -60 0 0 {name=RIP w=6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -127,6 +127,16 @@ gave 0.8 mV of error at out there. The cost is 9 fF on pd, 0.5 mW at tt and 0.04
 at ss_hot (2.84 to 2.89 uA, noise bench). servo_amp_pm fell by 4 to 7 degrees to 64.4 at
 ff_hot_lv, because the trim's g_m is higher.
 
+**The trim source was the largest noise part at ss_hot** (0.90 of 2.64 uA, make corners run
+732b2065e1ce), since MPT carries I_0 / 3 or more at every trim. It now has 75 ohm in its source
+(RST) and MPR 750 ohm (RSR), so the 1/10 copy holds. The degeneration eats headroom at ss_hot_bcs,
+so MPT went from 24 to 48 um (4.8 um fingers, as MPR). In hand runs with pd held at 0.715 V and the
+trim gate at 0 V, MPT sources 1.70 mA at ss_hot_bcs (1.60 mA at 100 ohm, 1.47 mA at 25 ohm with the
+old 24 um). The noise bench gives 2.571 uA at ss_hot (run build/noise_hot of the servo branch),
+with MPT 0.64 and RST 0.41 uA. At ss_hot_bcs the hand run gives 4.30 uA (from 4.44), still above
+the 4.0 uA aim, because the rest of the front end alone is 4.12 uA there. The bandwidth at ss_cold
+fell from 6.90 to 6.85 GHz in a hand run of the ac bench, from MPT's larger drain.
+
 ## Sequencer
 
 **Dropping the zero-difference check is invisible.** Of the mutants tried on the logic bench, only
