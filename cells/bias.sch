@@ -39,12 +39,12 @@ T {pulls the PMOS gates down
 from the zero-current state} -1120 150 0 0 0.2 0.2 {}
 
 T {beta multiplier} -860 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=P1 l=0.3u w=220u ng=88 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=P1 l=0.3u w=880u ng=352 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -230 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -820 -200 0 0 {name=l14 lab=pgate}
 C {lab_pin.sym} -780 -170 0 1 {name=l15 lab=vstar}
 C {lab_pin.sym} -780 -200 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -550 -200 0 0 {name=P2 l=0.3u w=110u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -550 -200 0 0 {name=P2 l=0.3u w=440u ng=176 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -530 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -570 -200 0 0 {name=l18 lab=pgate}
 C {lab_pin.sym} -530 -170 0 1 {name=l19 lab=drain2}
@@ -60,7 +60,7 @@ T {reference: M1 and its copies M1B to M1D below,
 four 5 um devices of 2.5 um fingers at J. Its offset
 moves every stage at once (2.1 dB of Zt for 5 mV),
 so four draws average it} -900 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -550 100 0 0 {name=M2 l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 100 0 0 {name=M2 l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 70 0 1 {name=l25 lab=drain2}
 C {lab_pin.sym} -570 100 0 0 {name=l26 lab=vstar}
 C {lab_pin.sym} -530 130 0 1 {name=l27 lab=source2}
@@ -68,22 +68,22 @@ C {lab_pin.sym} -530 100 0 1 {name=l28 lab=vss}
 T {half of M1's current at a sixth of its density
 puts J at 43 uA/um (tt); M2 and its copies
 M2B to M2D are four 15 um devices} -660 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -560 240 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -560 240 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -560 210 0 1 {name=l500 lab=source2}
 C {lab_pin.sym} -560 270 0 1 {name=l501 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -560 330 0 0 {name=RB2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -560 330 0 0 {name=RB2 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -560 300 0 1 {name=l502 lab=rbmid}
 C {lab_pin.sym} -560 360 0 1 {name=l503 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -560 420 0 0 {name=RB3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -560 420 0 0 {name=RB3 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -560 390 0 1 {name=l504 lab=rbmid2}
 C {lab_pin.sym} -560 450 0 1 {name=l505 lab=vss}
-C {sg13g2_pr/rppd.sym} -440 240 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -440 240 0 0 {name=RB4 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -440 210 0 1 {name=l506 lab=source2}
 C {lab_pin.sym} -440 270 0 1 {name=l507 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -440 330 0 0 {name=RB5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -440 330 0 0 {name=RB5 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -440 300 0 1 {name=l508 lab=rbmid}
 C {lab_pin.sym} -440 360 0 1 {name=l509 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -440 420 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -440 420 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -440 390 0 1 {name=l510 lab=rbmid2}
 C {lab_pin.sym} -440 450 0 1 {name=l511 lab=vss}
 T {R_B: the chain's 1 x 5 um rppd unit, three in series,
@@ -337,102 +337,102 @@ C {lab_pin.sym} -820 1100 0 0 {name=l210 lab=vstar}
 C {lab_pin.sym} -780 1130 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} -780 1100 0 1 {name=l212 lab=vss}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} -550 800 0 0 {name=M2B l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 800 0 0 {name=M2B l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 770 0 1 {name=l213 lab=drain2}
 C {lab_pin.sym} -570 800 0 0 {name=l214 lab=vstar}
 C {lab_pin.sym} -530 830 0 1 {name=l215 lab=source2}
 C {lab_pin.sym} -530 800 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -550 950 0 0 {name=M2C l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 950 0 0 {name=M2C l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 920 0 1 {name=l217 lab=drain2}
 C {lab_pin.sym} -570 950 0 0 {name=l218 lab=vstar}
 C {lab_pin.sym} -530 980 0 1 {name=l219 lab=source2}
 C {lab_pin.sym} -530 950 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -550 1100 0 0 {name=M2D l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1100 0 0 {name=M2D l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 1070 0 1 {name=l221 lab=drain2}
 C {lab_pin.sym} -570 1100 0 0 {name=l222 lab=vstar}
 C {lab_pin.sym} -530 1130 0 1 {name=l223 lab=source2}
 C {lab_pin.sym} -530 1100 0 1 {name=l224 lab=vss}
 
 
-C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RB7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 800 0 0 {name=RB7 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -400 770 0 1 {name=l512 lab=source2}
 C {lab_pin.sym} -400 830 0 1 {name=l513 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -400 920 0 0 {name=RB8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 920 0 0 {name=RB8 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -400 890 0 1 {name=l514 lab=rbmid}
 C {lab_pin.sym} -400 950 0 1 {name=l515 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -400 1040 0 0 {name=RB9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 1040 0 0 {name=RB9 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -400 1010 0 1 {name=l516 lab=rbmid2}
 C {lab_pin.sym} -400 1070 0 1 {name=l517 lab=vss}
-C {sg13g2_pr/rppd.sym} -300 800 0 0 {name=RB10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 800 0 0 {name=RB10 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -300 770 0 1 {name=l518 lab=source2}
 C {lab_pin.sym} -300 830 0 1 {name=l519 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -300 920 0 0 {name=RB11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 920 0 0 {name=RB11 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -300 890 0 1 {name=l520 lab=rbmid}
 C {lab_pin.sym} -300 950 0 1 {name=l521 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -300 1040 0 0 {name=RB12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 1040 0 0 {name=RB12 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -300 1010 0 1 {name=l522 lab=rbmid2}
 C {lab_pin.sym} -300 1070 0 1 {name=l523 lab=vss}
-C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RB13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 800 0 0 {name=RB13 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -200 770 0 1 {name=l524 lab=source2}
 C {lab_pin.sym} -200 830 0 1 {name=l525 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=RB14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 920 0 0 {name=RB14 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -200 890 0 1 {name=l526 lab=rbmid}
 C {lab_pin.sym} -200 950 0 1 {name=l527 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -200 1040 0 0 {name=RB15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 1040 0 0 {name=RB15 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -200 1010 0 1 {name=l528 lab=rbmid2}
 C {lab_pin.sym} -200 1070 0 1 {name=l529 lab=vss}
-C {sg13g2_pr/rppd.sym} -100 800 0 0 {name=RB16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 800 0 0 {name=RB16 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -100 770 0 1 {name=l530 lab=source2}
 C {lab_pin.sym} -100 830 0 1 {name=l531 lab=rbmid}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RB17 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RB17 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -100 890 0 1 {name=l532 lab=rbmid}
 C {lab_pin.sym} -100 950 0 1 {name=l533 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} -100 1040 0 0 {name=RB18 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 1040 0 0 {name=RB18 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -100 1010 0 1 {name=l534 lab=rbmid2}
 C {lab_pin.sym} -100 1070 0 1 {name=l535 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB19 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RB19 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 770 0 1 {name=l536 lab=source2}
 C {lab_pin.sym} 0 830 0 1 {name=l537 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=RB20 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=RB20 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 890 0 1 {name=l538 lab=rbmid}
 C {lab_pin.sym} 0 950 0 1 {name=l539 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RB21 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=RB21 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 0 1010 0 1 {name=l540 lab=rbmid2}
 C {lab_pin.sym} 0 1070 0 1 {name=l541 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB22 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=RB22 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 100 770 0 1 {name=l542 lab=source2}
 C {lab_pin.sym} 100 830 0 1 {name=l543 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 100 920 0 0 {name=RB23 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 920 0 0 {name=RB23 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 100 890 0 1 {name=l544 lab=rbmid}
 C {lab_pin.sym} 100 950 0 1 {name=l545 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} 100 1040 0 0 {name=RB24 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 1040 0 0 {name=RB24 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 100 1010 0 1 {name=l546 lab=rbmid2}
 C {lab_pin.sym} 100 1070 0 1 {name=l547 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RB25 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RB25 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 200 770 0 1 {name=l548 lab=source2}
 C {lab_pin.sym} 200 830 0 1 {name=l549 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 200 920 0 0 {name=RB26 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 920 0 0 {name=RB26 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 200 890 0 1 {name=l550 lab=rbmid}
 C {lab_pin.sym} 200 950 0 1 {name=l551 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} 200 1040 0 0 {name=RB27 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1040 0 0 {name=RB27 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 200 1010 0 1 {name=l552 lab=rbmid2}
 C {lab_pin.sym} 200 1070 0 1 {name=l553 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB28 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RB28 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 300 770 0 1 {name=l554 lab=source2}
 C {lab_pin.sym} 300 830 0 1 {name=l555 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 300 920 0 0 {name=RB29 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 920 0 0 {name=RB29 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 300 890 0 1 {name=l556 lab=rbmid}
 C {lab_pin.sym} 300 950 0 1 {name=l557 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=RB30 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1040 0 0 {name=RB30 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 300 1010 0 1 {name=l558 lab=rbmid2}
 C {lab_pin.sym} 300 1070 0 1 {name=l559 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RB31 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RB31 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 400 770 0 1 {name=l560 lab=source2}
 C {lab_pin.sym} 400 830 0 1 {name=l561 lab=rbmid}
-C {sg13g2_pr/rppd.sym} 400 920 0 0 {name=RB32 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 920 0 0 {name=RB32 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 400 890 0 1 {name=l562 lab=rbmid}
 C {lab_pin.sym} 400 950 0 1 {name=l563 lab=rbmid2}
-C {sg13g2_pr/rppd.sym} 400 1040 0 0 {name=RB33 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 1040 0 0 {name=RB33 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 400 1010 0 1 {name=l564 lab=rbmid2}
 C {lab_pin.sym} 400 1070 0 1 {name=l565 lab=vss}
 
@@ -521,3 +521,83 @@ C {lab_pin.sym} 3000 980 0 1 {name=l306 lab=vss}
 C {capa.sym} 3100 950 0 0 {name=Cw25 value=1f m=1}
 C {lab_pin.sym} 3100 920 0 1 {name=l307 lab=rload8}
 C {lab_pin.sym} 3100 980 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1250 0 0 {name=M1E l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1220 0 1 {name=l601 lab=vstar}
+C {lab_pin.sym} -820 1250 0 0 {name=l602 lab=vstar}
+C {lab_pin.sym} -780 1280 0 1 {name=l603 lab=vss}
+C {lab_pin.sym} -780 1250 0 1 {name=l604 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1400 0 0 {name=M1F l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1370 0 1 {name=l605 lab=vstar}
+C {lab_pin.sym} -820 1400 0 0 {name=l606 lab=vstar}
+C {lab_pin.sym} -780 1430 0 1 {name=l607 lab=vss}
+C {lab_pin.sym} -780 1400 0 1 {name=l608 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1550 0 0 {name=M1G l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1520 0 1 {name=l609 lab=vstar}
+C {lab_pin.sym} -820 1550 0 0 {name=l610 lab=vstar}
+C {lab_pin.sym} -780 1580 0 1 {name=l611 lab=vss}
+C {lab_pin.sym} -780 1550 0 1 {name=l612 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1700 0 0 {name=M1H l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 1670 0 1 {name=l613 lab=vstar}
+C {lab_pin.sym} -820 1700 0 0 {name=l614 lab=vstar}
+C {lab_pin.sym} -780 1730 0 1 {name=l615 lab=vss}
+C {lab_pin.sym} -780 1700 0 1 {name=l616 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 800 0 0 {name=M1I l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 770 0 1 {name=l617 lab=vstar}
+C {lab_pin.sym} -1070 800 0 0 {name=l618 lab=vstar}
+C {lab_pin.sym} -1030 830 0 1 {name=l619 lab=vss}
+C {lab_pin.sym} -1030 800 0 1 {name=l620 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 950 0 0 {name=M1J l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 920 0 1 {name=l621 lab=vstar}
+C {lab_pin.sym} -1070 950 0 0 {name=l622 lab=vstar}
+C {lab_pin.sym} -1030 980 0 1 {name=l623 lab=vss}
+C {lab_pin.sym} -1030 950 0 1 {name=l624 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1100 0 0 {name=M1K l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1070 0 1 {name=l625 lab=vstar}
+C {lab_pin.sym} -1070 1100 0 0 {name=l626 lab=vstar}
+C {lab_pin.sym} -1030 1130 0 1 {name=l627 lab=vss}
+C {lab_pin.sym} -1030 1100 0 1 {name=l628 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1250 0 0 {name=M1L l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1220 0 1 {name=l629 lab=vstar}
+C {lab_pin.sym} -1070 1250 0 0 {name=l630 lab=vstar}
+C {lab_pin.sym} -1030 1280 0 1 {name=l631 lab=vss}
+C {lab_pin.sym} -1030 1250 0 1 {name=l632 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1400 0 0 {name=M1M l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1370 0 1 {name=l633 lab=vstar}
+C {lab_pin.sym} -1070 1400 0 0 {name=l634 lab=vstar}
+C {lab_pin.sym} -1030 1430 0 1 {name=l635 lab=vss}
+C {lab_pin.sym} -1030 1400 0 1 {name=l636 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1550 0 0 {name=M1N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1520 0 1 {name=l637 lab=vstar}
+C {lab_pin.sym} -1070 1550 0 0 {name=l638 lab=vstar}
+C {lab_pin.sym} -1030 1580 0 1 {name=l639 lab=vss}
+C {lab_pin.sym} -1030 1550 0 1 {name=l640 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1700 0 0 {name=M1O l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1670 0 1 {name=l641 lab=vstar}
+C {lab_pin.sym} -1070 1700 0 0 {name=l642 lab=vstar}
+C {lab_pin.sym} -1030 1730 0 1 {name=l643 lab=vss}
+C {lab_pin.sym} -1030 1700 0 1 {name=l644 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 1850 0 0 {name=M1P l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1030 1820 0 1 {name=l645 lab=vstar}
+C {lab_pin.sym} -1070 1850 0 0 {name=l646 lab=vstar}
+C {lab_pin.sym} -1030 1880 0 1 {name=l647 lab=vss}
+C {lab_pin.sym} -1030 1850 0 1 {name=l648 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1250 0 0 {name=M2E l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 1220 0 1 {name=l649 lab=drain2}
+C {lab_pin.sym} -570 1250 0 0 {name=l650 lab=vstar}
+C {lab_pin.sym} -530 1280 0 1 {name=l651 lab=source2}
+C {lab_pin.sym} -530 1250 0 1 {name=l652 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1400 0 0 {name=M2F l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 1370 0 1 {name=l653 lab=drain2}
+C {lab_pin.sym} -570 1400 0 0 {name=l654 lab=vstar}
+C {lab_pin.sym} -530 1430 0 1 {name=l655 lab=source2}
+C {lab_pin.sym} -530 1400 0 1 {name=l656 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1550 0 0 {name=M2G l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 1520 0 1 {name=l657 lab=drain2}
+C {lab_pin.sym} -570 1550 0 0 {name=l658 lab=vstar}
+C {lab_pin.sym} -530 1580 0 1 {name=l659 lab=source2}
+C {lab_pin.sym} -530 1550 0 1 {name=l660 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -550 1700 0 0 {name=M2H l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -530 1670 0 1 {name=l661 lab=drain2}
+C {lab_pin.sym} -570 1700 0 0 {name=l662 lab=vstar}
+C {lab_pin.sym} -530 1730 0 1 {name=l663 lab=source2}
+C {lab_pin.sym} -530 1700 0 1 {name=l664 lab=vss}
