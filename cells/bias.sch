@@ -56,10 +56,10 @@ C {lab_pin.sym} -780 70 0 1 {name=l21 lab=vstar}
 C {lab_pin.sym} -820 100 0 0 {name=l22 lab=vstar}
 C {lab_pin.sym} -780 130 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -780 100 0 1 {name=l24 lab=vss}
-T {reference: M1 and its copies M1B to M1D below,
-four 5 um devices of 2.5 um fingers at J. Its offset
-moves every stage at once (2.1 dB of Zt for 5 mV),
-so four draws average it} -900 150 0 0 0.2 0.2 {}
+T {reference: M1 and its copies M1B to M1P below,
+sixteen 5 um devices of 2.5 um fingers at J. Its offset
+moves every stage at once (0.4 dB of Zt per mV at ss_cold),
+so sixteen draws average it} -900 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -550 100 0 0 {name=M2 l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -530 70 0 1 {name=l25 lab=drain2}
 C {lab_pin.sym} -570 100 0 0 {name=l26 lab=vstar}
@@ -67,7 +67,7 @@ C {lab_pin.sym} -530 130 0 1 {name=l27 lab=source2}
 C {lab_pin.sym} -530 100 0 1 {name=l28 lab=vss}
 T {half of M1's current at a sixth of its density
 puts J at 43 uA/um (tt); M2 and its copies
-M2B to M2D are four 15 um devices} -660 -20 0 0 0.2 0.2 {}
+M2B to M2H are eight 30 um devices} -660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -560 240 0 0 {name=RB1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} -560 210 0 1 {name=l500 lab=source2}
 C {lab_pin.sym} -560 270 0 1 {name=l501 lab=rbmid}
@@ -87,7 +87,8 @@ C {sg13g2_pr/rppd.sym} -440 420 0 0 {name=RB6 w=1u l=5u model=rppd body=vss spic
 C {lab_pin.sym} -440 390 0 1 {name=l510 lab=rbmid2}
 C {lab_pin.sym} -440 450 0 1 {name=l511 lab=vss}
 T {R_B: the chain's 1 x 5 um rppd unit, three in series,
-eleven strings in parallel (nine below), about 370 ohm;
+eleven strings in parallel (nine below), each m=4 for the
+quarter that the fourfold M1 and M2 need;
 9% over two-by-eight, so J is 16% lower and the replica
 sink keeps a share at ss_hot_bcs} -700 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=P3 l=0.3u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -577,3 +577,60 @@ the constraints from a variable of its own, SEQUENCER_SDC.
 
 **A load set after the parasitics was timed wrongly.** The final timing step reads the SPEF again
 after the SDC, since a load set after parasitics are read is not applied until they are read again.
+
+## Zt spread
+
+The spread of Zt over the mismatch samples is traced with `python3 scripts/zt_trace.py`, which
+runs the ac bench once at ss_cold without mismatch and then, in the same deck, shifts one group of
+devices at a time by one kit sigma and reads Zt at 100 MHz. A group is the set of instances of one
+cell with the same terminals and size (for example M1 and its copies, or the 40 gain fingers of
+stage 1). Each instance is shifted by the kit's sigma over the root of the group's count, so the
+step equals the group's whole random share. A MOS group gets three steps through the model's own
+instance parameters: delvto (3.9 mV um NMOS, 2.2 mV um PMOS, over the root of the area), factuo
+(0.5% and 0.33% um, with the 4 nm width error added) and the length (2 nm whatever the size). A
+resistor group gets one rsh step scaled to the root sum of its rsh, width and length parts
+(r3_cmc's nsmm parameters). The test DAC and the comparator are left out, since both are off in
+the ac bench. The script prints each step and each group's sigma, then their root sum of squares
+(zt_sigma_rss_db). It takes about 10 minutes with two ngspice sessions.
+
+Every large part is in the bias cell, since M1 sets V*_ref and with it every stage's current
+density at once. At ss_cold Zt moves by about 0.4 dB per mV of M1's threshold, while the 40 gain
+fingers of a stage together give only 0.02 dB, because a stage's own offset is held by the chain's
+DC coupling and the servo. M1's length step is a large share (0.39 of its 1.05 dB), and it shrinks
+only with more instances, not with wider ones.
+
+| Group | Before (dB) | After (dB) |
+|---|---|---|
+| M1 and copies (V*_ref diode) | 1.047 | 0.529 |
+| MR and copies (replica device) | 0.345 | 0.345 |
+| M2 and copies (beta multiplier) | 0.369 | 0.213 |
+| P2 | 0.238 | 0.159 |
+| P1 | 0.192 | 0.143 |
+| RN1 (replica amplifier input) | 0.115 | 0.115 |
+| RN2 (replica amplifier input) | 0.114 | 0.114 |
+| all other groups | 0.196 | 0.193 |
+| root sum of squares | 1.229 | 0.744 |
+| 40 samples, `signoff sim ... ac --corner ss_cold --samples 40` | 0.92 | 0.742 |
+
+The before column is run build/zt_trace_before, the after column build/zt_trace_after, and the
+40-sample figure after the change is run build/mc_zt (Zt 65.51 to 68.90 dBohm). The 0.92 dB before
+is the figure the plan quotes for the current design, which was not run again here. The linear sum
+reads higher than the samples before the change (1.23 against 0.92), which is within what 40
+samples can tell apart for M1's large share together with its curvature.
+
+The change is the beta multiplier made four times wider at the same density: M1 is sixteen
+instances instead of four, M2 eight 30 um instances instead of four of 15 um, P1 and P2 four times
+as wide, and each R_B unit m=4. Every nominal figure stayed (ac bench at ss_cold: Zt 66.81 dBohm,
+bandwidth 6.90 GHz, DC error 3.0 mV, run build/ac_fix1; at ss_hot_bcs: Zt 61.53 dBohm, bandwidth
+7.81 GHz, DC error 9.6 mV, replica_pm 96.9 degrees, run build/hot_fix, the same as the previous
+bias in run build/hot_base). replica_pm at ss_cold is 84.2 degrees (run build/cold_fix). The cost
+is supply current: idd at tt rose from 38.4 to 41.8 mA (replica bench, runs build/tt_base and
+build/tt_fix), about 4.1 mW, which leaves the power row (46.3 mW at tt before) under its 60 mW.
+
+The aim of 0.5 dB is not reached. What is left is led by M1 (0.53 dB, its length part about
+half), the replica device MR (0.35 dB) and M2 (0.21 dB). The next steps, not tried here, are MR at
+four times its area with its loads a quarter (about 0.17 dB), and P1 and P2 as several instances
+so that their length draws average. Once the bias is drawn, each finger becomes its own instance
+in the extraction, so the length parts of M1, M2 and MR will fall by the root of their finger
+counts. The common-centroid layout of the reference and replica quarters should be drawn with that
+in mind.
