@@ -364,75 +364,3 @@ C {lab_pin.sym} 2820 1070 2 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 2780 1100 0 0 {name=l262 lab=mid_gate}
 C {lab_pin.sym} 2820 1130 2 0 {name=l263 lab=mid_drain}
 C {lab_pin.sym} 2820 1100 2 0 {name=l264 lab=vdd}
-
-T {wire estimates} 0 840 0 0 0.3 0.3 {}
-C {capa.sym} 0 940 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} 0 910 2 0 {name=l265 lab=dac_en_n}
-C {lab_pin.sym} 0 970 2 0 {name=l266 lab=vss}
-C {capa.sym} 100 940 0 0 {name=Cw2 value=1f m=1}
-C {lab_pin.sym} 100 910 2 0 {name=l267 lab=dump0}
-C {lab_pin.sym} 100 970 2 0 {name=l268 lab=vss}
-C {capa.sym} 200 940 0 0 {name=Cw3 value=1f m=1}
-C {lab_pin.sym} 200 910 2 0 {name=l269 lab=dump1}
-C {lab_pin.sym} 200 970 2 0 {name=l270 lab=vss}
-C {capa.sym} 300 940 0 0 {name=Cw4 value=1f m=1}
-C {lab_pin.sym} 300 910 2 0 {name=l271 lab=dump2}
-C {lab_pin.sym} 300 970 2 0 {name=l272 lab=vss}
-C {capa.sym} 400 940 0 0 {name=Cw5 value=1f m=1}
-C {lab_pin.sym} 400 910 2 0 {name=l273 lab=dump3}
-C {lab_pin.sym} 400 970 2 0 {name=l274 lab=vss}
-C {capa.sym} 500 940 0 0 {name=Cw6 value=1f m=1}
-C {lab_pin.sym} 500 910 2 0 {name=l275 lab=sink0}
-C {lab_pin.sym} 500 970 2 0 {name=l276 lab=vss}
-C {capa.sym} 600 940 0 0 {name=Cw7 value=1f m=1}
-C {lab_pin.sym} 600 910 2 0 {name=l277 lab=sink1}
-C {lab_pin.sym} 600 970 2 0 {name=l278 lab=vss}
-C {capa.sym} 700 940 0 0 {name=Cw8 value=1f m=1}
-C {lab_pin.sym} 700 910 2 0 {name=l279 lab=sink2}
-C {lab_pin.sym} 700 970 2 0 {name=l280 lab=vss}
-C {capa.sym} 800 940 0 0 {name=Cw9 value=1f m=1}
-C {lab_pin.sym} 800 910 2 0 {name=l281 lab=sink3}
-C {lab_pin.sym} 800 970 2 0 {name=l282 lab=vss}
-C {capa.sym} 900 940 0 0 {name=Cw10 value=0.5f m=1}
-C {lab_pin.sym} 900 910 2 0 {name=l283 lab=stack0}
-C {lab_pin.sym} 900 970 2 0 {name=l284 lab=vss}
-C {capa.sym} 1000 940 0 0 {name=Cw11 value=0.5f m=1}
-C {lab_pin.sym} 1000 910 2 0 {name=l285 lab=stack1}
-C {lab_pin.sym} 1000 970 2 0 {name=l286 lab=vss}
-C {capa.sym} 1100 940 0 0 {name=Cw12 value=0.5f m=1}
-C {lab_pin.sym} 1100 910 2 0 {name=l287 lab=stack2}
-C {lab_pin.sym} 1100 970 2 0 {name=l288 lab=vss}
-C {capa.sym} 1200 940 0 0 {name=Cw13 value=0.5f m=1}
-C {lab_pin.sym} 1200 910 2 0 {name=l289 lab=stack3}
-C {lab_pin.sym} 1200 970 2 0 {name=l290 lab=vss}
-C {capa.sym} 0 1100 0 0 {name=Cw14 value=1f m=1}
-C {lab_pin.sym} 0 1070 2 0 {name=l291 lab=ref_drain}
-C {lab_pin.sym} 0 1130 2 0 {name=l292 lab=vss}
-C {capa.sym} 100 1100 0 0 {name=Cw15 value=1f m=1}
-C {lab_pin.sym} 100 1070 2 0 {name=l293 lab=bit0}
-C {lab_pin.sym} 100 1130 2 0 {name=l294 lab=vss}
-C {capa.sym} 200 1100 0 0 {name=Cw16 value=2f m=1}
-C {lab_pin.sym} 200 1070 2 0 {name=l295 lab=bit1}
-C {lab_pin.sym} 200 1130 2 0 {name=l296 lab=vss}
-C {capa.sym} 300 1100 0 0 {name=Cw17 value=3f m=1}
-C {lab_pin.sym} 300 1070 2 0 {name=l297 lab=bit2}
-C {lab_pin.sym} 300 1130 2 0 {name=l298 lab=vss}
-C {capa.sym} 400 1100 0 0 {name=Cw18 value=5f m=1}
-C {lab_pin.sym} 400 1070 2 0 {name=l299 lab=bit3}
-C {lab_pin.sym} 400 1130 2 0 {name=l300 lab=vss}
-C {capa.sym} 500 1100 0 0 {name=Cw19 value=1f m=1}
-C {lab_pin.sym} 500 1070 2 0 {name=l301 lab=mid_cascode}
-C {lab_pin.sym} 500 1130 2 0 {name=l302 lab=vss}
-C {capa.sym} 600 1100 0 0 {name=Cw20 value=5f m=1}
-C {lab_pin.sym} 600 1070 2 0 {name=l303 lab=mid_gate}
-C {lab_pin.sym} 600 1130 2 0 {name=l304 lab=vss}
-C {capa.sym} 700 1100 0 0 {name=Cw21 value=1f m=1}
-C {lab_pin.sym} 700 1070 2 0 {name=l305 lab=mid_ref}
-C {lab_pin.sym} 700 1130 2 0 {name=l306 lab=vss}
-C {capa.sym} 800 1100 0 0 {name=Cw22 value=5f m=1}
-C {lab_pin.sym} 800 1070 2 0 {name=l307 lab=mid_drain}
-C {lab_pin.sym} 800 1130 2 0 {name=l308 lab=vss}
-C {capa.sym} 900 1100 0 0 {name=Cw23 value=3f m=1}
-T {pd wire, counted in the 15 fF} 920 1110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1070 2 0 {name=l309 lab=pd}
-C {lab_pin.sym} 900 1130 2 0 {name=l310 lab=vss}

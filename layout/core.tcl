@@ -304,6 +304,204 @@ proc input_term {cell nf mtw mtl mbw mbl} {
     finish $cell
 }
 
+# Test DAC in three rows inside one ring. Row 1 holds the 12/16 um units, interdigitated so that
+# every bit is centred on MREF, with a dummy at each end. Row 2 holds the NMOS switches and logic,
+# row 3 the PMOS in one n-well with tap columns. Each row's gates drop on Metal1 to Metal2 tracks
+# below it and its diffusions rise to tracks above it; a net with tracks in more than one channel,
+# and every port, joins them on a Metal3 riser right of the array's centre.
+proc test_dac {cell} {
+    global ring gap
+    load $cell -silent
+    set track_pitch 0.7
+    set riser_pitch 0.7
+
+    # Devices as name, type, fingers, finger width, length, drain, gate, source
+    set units {}
+    set unit_net {3 bit3 2 bit2 1 bit1 0 bit0 R ref_drain M mid_cascode}
+    set count(3) 0; set count(2) 0; set count(1) 0
+    foreach slot {D 3 2 3 1 3 2 3 0 R M 3 2 3 1 3 2 3 D} {
+        switch $slot {
+            D {set name MDUMMY[llength $units]; set drain vss}
+            R {set name MREF; set drain ref_drain}
+            M {set name MUM; set drain mid_cascode}
+            0 {set name MU0; set drain bit0}
+            default {
+                set name MU$slot[string index ABCDEFGH $count($slot)]
+                incr count($slot)
+                set drain bit$slot
+            }
+        }
+        set gate [expr {$slot eq "D" ? "vss" : "iref_test"}]
+        lappend units [list $name n 1 12 16 $drain $gate vss]
+    }
+    set switches {{TAP0 tap vss} {MENN n 1 0.5 0.13 dac_en_n dac_en vss}}
+    set pmos {{TAP0 tap vdd} {MENP p 1 1 0.13 dac_en_n dac_en vdd}}
+    foreach b {0 1 2 3} {
+        lappend switches [list MNAND${b}C n 1 1 0.13 dump$b code$b stack$b] \
+            [list MNAND${b}D n 1 1 0.13 stack$b dac_en vss] [list MINV${b}N n 1 0.5 0.13 sink$b dump$b vss]
+        lappend pmos [list MNAND${b}A p 1 1 0.13 dump$b code$b vdd] \
+            [list MNAND${b}B p 1 1 0.13 dump$b dac_en vdd] [list MINV${b}P p 1 1 0.13 sink$b dump$b vdd]
+        if {$b == 1} {
+            lappend switches {TAP1 tap vss}
+            lappend pmos {TAP1 tap vdd}
+        }
+    }
+    lappend switches {MMIDSW n 1 0.5 0.13 mid_gate dac_en mid_cascode} \
+        {MREFSW n 1 0.5 0.13 iref_test vdd ref_drain} {TAP2 tap vss}
+    foreach b {0 1 2 3} {
+        lappend switches [list MDUMP$b n [expr {1 << $b}] 0.5 0.13 vdd dump$b bit$b]
+    }
+    foreach b {0 1 2 3} {
+        lappend switches [list MSINK$b n [expr {1 << $b}] 0.5 0.13 pd sink$b bit$b]
+    }
+    lappend switches {TAP3 tap vss}
+    lappend pmos {TAP2 tap vdd} {MPPARK p 1 0.5 0.13 mid_gate dac_en vdd} \
+        {MPREFSW p 1 0.5 0.13 mid_gate dac_en_n mid_ref} {TAP3 tap vdd}
+    foreach name {MPUA MPUB MPUC MPUD MPREF MPUE MPUF MPUG MPUH} {
+        set drain [expr {$name eq "MPREF" ? "mid_ref" : "mid_drain"}]
+        lappend pmos [list $name p 1 16 1 $drain mid_gate vdd]
+    }
+    lappend pmos {TAP4 tap vdd} {MPSW p 8 0.5 0.13 pd dac_en_n mid_drain} {TAP5 tap vdd}
+    set rows {}
+    foreach row [list $units $switches $pmos] {
+        set sized {}
+        foreach dev $row {
+            lassign $dev name type nf w l
+            if {$type eq "tap"} {
+                lappend sized [list $name tap 1 0 0 $nf $nf $nf 1]
+            } else {
+                lappend sized [linsert $dev end [expr {$nf * ($l + 0.38) + 0.3 + ($type eq "p" ? 0.62 : 0)}]]
+            }
+        }
+        lappend rows $sized
+    }
+
+    # Channel c lies below row c: its lower tracks take row c-1's diffusions, its upper tracks
+    # row c's gates. The bit drains sit lowest, so vss parts them from ref_drain.
+    set lower(0) {}
+    for {set r 0} {$r < 3} {incr r} {
+        set upper($r) {}
+        set lower([expr {$r + 1}]) [expr {$r == 0 ? {bit3 bit2 bit1 bit0 vss} : {}}]
+        foreach dev [lindex $rows $r] {
+            lassign $dev name type nf w l drain gate source
+            set nets [expr {$type eq "tap" ? $drain : [list $drain $source]}]
+            foreach net $nets {
+                if {$net ni $lower([expr {$r + 1}])} {lappend lower([expr {$r + 1}]) $net}
+            }
+            if {$type ne "tap" && $gate ni $upper($r)} {lappend upper($r) $gate}
+        }
+    }
+    set upper(3) {}
+
+    # Heights: each row's diffusions start 1 um above its last track
+    set y [expr {$ring + $gap + 0.15}]
+    for {set c 0} {$c < 4} {incr c} {
+        foreach net [concat $lower($c) $upper($c)] group [concat [lmap net $lower($c) {string cat lo}] \
+                                                                 [lmap net $upper($c) {string cat up}]] {
+            set track($c,$group,$net) $y
+            lappend tracks($net) $c,$group,$net
+            set y [expr {$y + $track_pitch}]
+        }
+        if {$c == 3} break
+        set bottom($c) [expr {$y - $track_pitch + 1.15}]
+        set tallest 0
+        foreach dev [lindex $rows $c] {
+            if {[lindex $dev 1] ne "tap"} {set tallest [expr {max($tallest, [lindex $dev 3])}]}
+        }
+        set top($c) [expr {$bottom($c) + $tallest}]
+        set y [expr {$top($c) + 0.7}]
+    }
+    set ymax [expr {$y - $track_pitch + 0.15}]
+
+    # Rows: units from the left, switches and PMOS ending left of MREF
+    set x [expr {$ring + $gap + 0.6}]
+    for {set r 0} {$r < 3} {incr r} {
+        if {$r > 0} {
+            set x [expr {$centre - 1.5}]
+            foreach dev [lindex $rows $r] {set x [expr {$x - [lindex $dev 8] - 0.8}]}
+            if {$r == 2} {set well_left [expr {$x - 0.3}]}
+        }
+        foreach dev [lindex $rows $r] {
+            lassign $dev name type nf w l drain gate source size
+            set x [expr {$x + $size / 2.0}]
+            if {$type eq "tap"} {
+                set above [expr {$r + 1}]
+                lassign [expr {$drain eq "vdd" ? {nsd nsc} : {psd psc}}] diffusion contact
+                rect $diffusion [expr {$x - 0.5}] $bottom($r) [expr {$x + 0.5}] $top($r)
+                rect $contact [expr {$x - 0.35}] [expr {$bottom($r) + 0.15}] [expr {$x + 0.35}] [expr {$top($r) - 0.15}]
+                lappend joins($above,lo,$drain) $x
+                rect metal1 [expr {$x - 0.13}] [expr {$top($r) - 0.5}] [expr {$x + 0.13}] [expr {$track($above,lo,$drain) + 0.15}]
+                set x [expr {$x + $size / 2.0 + 0.8}]
+                continue
+            }
+            set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            device $kind $name $x [expr {$bottom($r) + $w / 2.0 - 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
+                diffcov 50 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+            if {$name eq "MREF"} {set centre $x}
+
+            # gates strapped below, diffusions up
+            set pitch [expr {$l + 0.38}]
+            set x0 [expr {$x - $nf * $pitch / 2.0}]
+            set b $bottom($r)
+            rect metal1 [expr {$x0 - 0.2}] [expr {$b - 0.52}] [expr {$x0 + $nf * $pitch + 0.2}] [expr {$b - 0.14}]
+            set floor [expr {$gate eq "vss" ? $ring / 2.0 : $track($r,up,$gate) - 0.15}]
+            rect metal1 [expr {$x - 0.13}] $floor [expr {$x + 0.13}] [expr {$b - 0.14}]
+            lappend joins($r,up,$gate) $x
+            for {set i 0} {$i <= $nf} {incr i} {
+                set net [expr {$i % 2 ? $drain : $source}]
+                set xc [expr {$x0 + $i * $pitch}]
+                rect metal1 [expr {$xc - 0.13}] [expr {$b + $w / 2.0}] [expr {$xc + 0.13}] \
+                    [expr {$track([expr {$r + 1}],lo,$net) + 0.15}]
+                lappend joins([expr {$r + 1}],lo,$net) $xc
+            }
+            set x [expr {$x + $size / 2.0 + ($type eq "n" && $l > 1 ? 0.6 : 0.8)}]
+        }
+        set right($r) $x
+    }
+    rect nwell $well_left [expr {$bottom(2) - 0.6}] [expr {$right(2) - 0.5}] [expr {$top(2) + 0.6}]
+
+    # Risers, iref_test at MREF so that the gate line is fed from its middle
+    set ports {iref_test pd vdd dac_en code3 code2 code1 code0}
+    set risers $ports
+    foreach net [lsort [array names tracks]] {
+        if {[llength $tracks($net)] > 1 && $net ni $risers} {lappend risers $net}
+    }
+    set k 0
+    foreach net $risers {
+        set riser($net) [expr {$centre + $k * $riser_pitch}]
+        incr k
+    }
+
+    # Tracks with their vias
+    foreach key [array names track] {
+        set net [lindex [split $key ,] 2]
+        set y $track($key)
+        set xs [expr {[info exists joins($key)] ? $joins($key) : {}}]
+        foreach xc $xs {
+            rect via1 [expr {$xc - 0.1}] [expr {$y - 0.1}] [expr {$xc + 0.1}] [expr {$y + 0.1}]
+        }
+        if {[info exists riser($net)]} {
+            lappend xs $riser($net)
+            rect via2 [expr {$riser($net) - 0.1}] [expr {$y - 0.1}] [expr {$riser($net) + 0.1}] [expr {$y + 0.1}]
+        }
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        rect metal2 $x1 [expr {$y - 0.15}] [expr {max([lindex $xs end] + 0.2, $x1 + 1)}] [expr {$y + 0.15}]
+    }
+    foreach net $risers {
+        set ys {}
+        foreach key $tracks($net) {lappend ys $track($key)}
+        set ys [lsort -real $ys]
+        set area [list [expr {$riser($net) - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
+            [expr {$riser($net) + 0.15}] [expr {[lindex $ys end] + 0.15}]]
+        if {$net in $ports} {pin $net metal3 {*}$area} else {rect metal3 {*}$area}
+    }
+
+    set xmax [expr {max($right(0), $riser([lindex $risers end]) + 0.5) + $gap}]
+    guard_ring 0 0 [expr {$xmax + $ring}] [expr {$ymax + $gap + $ring}]
+    finish $cell
+}
+
 # Cells, sized as their schematics
 stage gain_stage 4 1 5
 stage first_stage 40 10 4.96 7.94
@@ -314,4 +512,5 @@ slices stage3 gain_stage 6 8.5
 slices stage4 gain_stage 12 2.54
 driver driver 98 10 3.23 10 4.0
 input_term input_term 38 6 5.15 10 0.86
+test_dac test_dac
 quit -noprompt
