@@ -377,11 +377,12 @@ proc test_dac {cell} {
     }
 
     # Channel c lies below row c: its lower tracks take row c-1's diffusions, its upper tracks
-    # row c's gates. The bit drains sit lowest, so vss parts them from ref_drain.
+    # row c's gates. pd and the nets beside it come first, so that their finger strips are short,
+    # and vss parts the bit drains from ref_drain.
     set lower(0) {}
     for {set r 0} {$r < 3} {incr r} {
         set upper($r) {}
-        set lower([expr {$r + 1}]) [expr {$r == 0 ? {bit3 bit2 bit1 bit0 vss} : {}}]
+        set lower([expr {$r + 1}]) {}
         foreach dev [lindex $rows $r] {
             lassign $dev name type nf w l drain gate source
             set nets [expr {$type eq "tap" ? $drain : [list $drain $source]}]
@@ -392,8 +393,14 @@ proc test_dac {cell} {
         }
     }
     set upper(3) {}
+    set first {pd mid_drain bit3 bit2 bit1 bit0 vss}
+    foreach c {1 2 3} {
+        set lower($c) [concat [lmap net $first {expr {$net in $lower($c) ? $net : [continue]}}] \
+            [lmap net $lower($c) {expr {$net in $first ? [continue] : $net}}]]
+    }
 
-    # Heights: each row's diffusions start 1 um above its last track
+    # Heights: each row's diffusions start 1 um above its last track, and its devices are
+    # top-aligned so that a short device's finger strips stay short
     set y [expr {$ring + $gap + 0.15}]
     for {set c 0} {$c < 4} {incr c} {
         foreach net [concat $lower($c) $upper($c)] group [concat [lmap net $lower($c) {string cat lo}] \
@@ -435,14 +442,14 @@ proc test_dac {cell} {
                 continue
             }
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-            device $kind $name $x [expr {$bottom($r) + $w / 2.0 - 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
+            device $kind $name $x [expr {$top($r) - $w / 2.0 - 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
                 diffcov 50 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
             if {$name eq "MREF"} {set centre $x}
 
             # gates strapped below, diffusions up
             set pitch [expr {$l + 0.38}]
             set x0 [expr {$x - $nf * $pitch / 2.0}]
-            set b $bottom($r)
+            set b [expr {$top($r) - $w}]
             rect metal1 [expr {$x0 - 0.2}] [expr {$b - 0.52}] [expr {$x0 + $nf * $pitch + 0.2}] [expr {$b - 0.14}]
             set floor [expr {$gate eq "vss" ? $ring / 2.0 : $track($r,up,$gate) - 0.15}]
             rect metal1 [expr {$x - 0.13}] $floor [expr {$x + 0.13}] [expr {$b - 0.14}]
