@@ -467,16 +467,17 @@ proc test_dac {cell} {
     }
     rect nwell $well_left [expr {$bottom(2) - 0.6}] [expr {$right(2) - 0.5}] [expr {$top(2) + 0.6}]
 
-    # Risers, iref_test at MREF so that the gate line is fed from its middle
+    # Risers, iref_test at MREF so that the gate line is fed from its middle. pd keeps 1.5 um to
+    # its neighbours and vss lies between it and the gate line.
     set ports {iref_test pd vdd dac_en code3 code2 code1 code0}
-    set risers $ports
-    foreach net [lsort [array names tracks]] {
-        if {[llength $tracks($net)] > 1 && $net ni $risers} {lappend risers $net}
+    set risers {iref_test vss pd}
+    foreach net [concat $ports [lsort [array names tracks]]] {
+        if {($net in $ports || [llength $tracks($net)] > 1) && $net ni $risers} {lappend risers $net}
     }
-    set k 0
+    set x $centre
     foreach net $risers {
-        set riser($net) [expr {$centre + $k * $riser_pitch}]
-        incr k
+        set riser($net) $x
+        set x [expr {$x + ($net in {vss pd} ? 1.5 : $riser_pitch)}]
     }
 
     # Tracks with their vias
