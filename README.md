@@ -50,10 +50,10 @@ from, the model against the transistors, supply rejection, the eye at 10 Gb/s an
 use by a tester. The model (doc/model.md) is the front end's small-signal network solved as one
 admittance matrix, fitted at each corner to AC runs of the extracted cells.
 
-The signal path's cells (input_term, first_stage, gain_stage, stage2 to stage4 and driver) are drawn by
-layout/core.tcl, a Magic script, and every bench simulates them from their extracted netlists; the
-other cells are simulated from their schematics. signoff/core.toml judges each drawn cell alone
-(DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
+The signal path's cells (input_term, first_stage, gain_stage, stage2 to stage4 and driver) and the
+test DAC are drawn by layout/core.tcl, a Magic script, and every bench simulates them from their
+extracted netlists; the other cells are simulated from their schematics. signoff/core.toml judges
+each drawn cell alone (DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
 `make layout` builds, in signal order from the termination to the driver.
 
 ![Drawn core](doc/core_layout.png)

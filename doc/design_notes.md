@@ -577,3 +577,26 @@ the constraints from a variable of its own, SEQUENCER_SDC.
 
 **A load set after the parasitics was timed wrongly.** The final timing step reads the SPEF again
 after the SDC, since a load set after parasitics are read is not applied until they are read again.
+
+## Test DAC layout
+
+The units, MREF and MUM share one row in the order 3 2 3 1 3 2 3 0 R M 3 2 3 1 3 2 3, so each bit's
+units are centred on MREF, with a shorted dummy at each end that LVS drops. The gate line runs
+under the row and is fed at MREF, and the drain tracks sit above the row, away from it. With the
+Cw estimates removed, the dac bench gives the same lsb, dnl, inl and midscale on the extracted cell
+as on the schematic to four digits at all five corners (runs build/dac_corners and
+build/dac_sch_corners).
+
+**The switch row broke the latch-up rule.** The NMOS switches and logic sat about 31 um above the
+ring, past the 20 um that LU.b allows between N+ active and a substrate tie. p+ tap columns tied to
+vss in that row fixed it, as n+ columns tied to vdd do in the PMOS row for LU.a.
+
+**A shared track failed Metal1 spacing.** mid_gate is a diffusion of the switch row and a gate of
+the PMOS row, and both strips landed on one track 0.05 um apart. Diffusions and gates now take
+separate tracks in each channel, and the net's riser joins them.
+
+**pd carried 83 fF.** MPSW's finger strips rose past the 16 um PMOS mirror units, and MSINK3's
+strips crossed the whole channel with pd and bit3 fingers side by side. The rows are now aligned at
+the top, pd and its neighbours take the lowest tracks, and the pd riser keeps 1.5 um to its
+neighbours. That gives 19.8 fF at tt (run build/dac) against 6.8 fF on the schematic without its
+wire estimates and 9.8 fF with them, so about 10 fF more than the front end was simulated with.
