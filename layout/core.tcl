@@ -354,14 +354,14 @@ proc test_dac {cell} {
     foreach b {0 1 2 3} {
         lappend switches [list MSINK$b n [expr {1 << $b}] 0.5 0.13 pd sink$b bit$b]
     }
-    lappend switches {TAP3 tap vss}
+    lappend switches {TAP3 tap vss} {TAP4 tap vdd} {MPSW p 8 0.5 0.13 pd dac_en_n mid_drain}
     lappend pmos {TAP2 tap vdd} {MPPARK p 1 0.5 0.13 mid_gate dac_en vdd} \
         {MPREFSW p 1 0.5 0.13 mid_gate dac_en_n mid_ref} {TAP3 tap vdd}
     foreach name {MPUA MPUB MPUC MPUD MPREF MPUE MPUF MPUG MPUH} {
         set drain [expr {$name eq "MPREF" ? "mid_ref" : "mid_drain"}]
         lappend pmos [list $name p 1 16 1 $drain mid_gate vdd]
     }
-    lappend pmos {TAP4 tap vdd} {MPSW p 8 0.5 0.13 pd dac_en_n mid_drain} {TAP5 tap vdd}
+    lappend pmos {TAP4 tap vdd}
     set rows {}
     foreach row [list $units $switches $pmos] {
         set sized {}
@@ -435,6 +435,9 @@ proc test_dac {cell} {
                 set above [expr {$r + 1}]
                 lassign [expr {$drain eq "vdd" ? {nsd nsc} : {psd psc}}] diffusion contact
                 rect $diffusion [expr {$x - 0.5}] $bottom($r) [expr {$x + 0.5}] $top($r)
+                if {$drain eq "vdd"} {
+                    rect nwell [expr {$x - 0.8}] [expr {$bottom($r) - 0.6}] [expr {$x + 0.8}] [expr {$top($r) + 0.6}]
+                }
                 rect $contact [expr {$x - 0.35}] [expr {$bottom($r) + 0.15}] [expr {$x + 0.35}] [expr {$top($r) - 0.15}]
                 lappend joins($above,lo,$drain) $x
                 rect metal1 [expr {$x - 0.13}] [expr {$top($r) - 0.5}] [expr {$x + 0.13}] [expr {$track($above,lo,$drain) + 0.15}]
@@ -445,6 +448,10 @@ proc test_dac {cell} {
             device $kind $name $x [expr {$top($r) - $w / 2.0 - 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
                 diffcov 50 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
             if {$name eq "MREF"} {set centre $x}
+            if {$type eq "p"} {
+                rect nwell [expr {$x - $size / 2.0 - 0.9}] [expr {$top($r) - $w - 0.8}] [expr {$x + $size / 2.0}] \
+                    [expr {$top($r) + 0.6}]
+            }
 
             # gates strapped below, diffusions up
             set pitch [expr {$l + 0.38}]
@@ -467,17 +474,17 @@ proc test_dac {cell} {
     }
     rect nwell $well_left [expr {$bottom(2) - 0.6}] [expr {$right(2) - 0.5}] [expr {$top(2) + 0.6}]
 
-    # Risers, iref_test at MREF so that the gate line is fed from its middle. pd keeps 1.5 um to
-    # its neighbours and vss lies between it and the gate line.
+    # Risers, iref_test at MREF so that the gate line is fed from its middle, and vss 1.5 um from
+    # it. pd has one track in the switch row, so it needs none.
     set ports {iref_test pd vdd dac_en code3 code2 code1 code0}
-    set risers {iref_test vss pd}
+    set risers {iref_test vss}
     foreach net [concat $ports [lsort [array names tracks]]] {
-        if {($net in $ports || [llength $tracks($net)] > 1) && $net ni $risers} {lappend risers $net}
+        if {[llength $tracks($net)] > 1 && $net ni $risers} {lappend risers $net}
     }
     set x $centre
     foreach net $risers {
         set riser($net) $x
-        set x [expr {$x + ($net in {vss pd} ? 1.5 : $riser_pitch)}]
+        set x [expr {$x + ($net in {iref_test vss} ? 1.5 : $riser_pitch)}]
     }
 
     # Tracks with their vias
@@ -494,7 +501,8 @@ proc test_dac {cell} {
         }
         set xs [lsort -real $xs]
         set x1 [expr {[lindex $xs 0] - 0.2}]
-        rect metal2 $x1 [expr {$y - 0.15}] [expr {max([lindex $xs end] + 0.2, $x1 + 1)}] [expr {$y + 0.15}]
+        set area [list $x1 [expr {$y - 0.15}] [expr {max([lindex $xs end] + 0.2, $x1 + 1)}] [expr {$y + 0.15}]]
+        if {$net in $ports && ![info exists riser($net)]} {pin $net metal2 {*}$area} else {rect metal2 {*}$area}
     }
     foreach net $risers {
         set ys {}
