@@ -346,15 +346,15 @@ proc test_dac {cell} {
             lappend pmos {TAP1 tap vdd}
         }
     }
-    lappend switches {MMIDSW n 1 0.5 0.13 mid_gate dac_en mid_cascode} \
-        {MREFSW n 1 0.5 0.13 iref_test vdd ref_drain} {TAP2 tap vss}
+    lappend switches {TAP2 tap vss}
     foreach b {0 1 2 3} {
         lappend switches [list MDUMP$b n [expr {1 << $b}] 0.5 0.13 vdd dump$b bit$b]
     }
     foreach b {0 1 2 3} {
         lappend switches [list MSINK$b n [expr {1 << $b}] 0.5 0.13 pd sink$b bit$b]
     }
-    lappend switches {TAP3 tap vss} {TAP4 tap vdd} {MPSW p 8 0.5 0.13 pd dac_en_n mid_drain}
+    lappend switches {TAP3 tap vss} {TAP4 tap vdd} {MPSW p 8 0.5 0.13 pd dac_en_n mid_drain} \
+        {MMIDSW n 1 0.5 0.13 mid_gate dac_en mid_cascode} {MREFSW n 1 0.5 0.13 iref_test vdd ref_drain}
     lappend pmos {TAP2 tap vdd} {MPPARK p 1 0.5 0.13 mid_gate dac_en vdd} \
         {MPREFSW p 1 0.5 0.13 mid_gate dac_en_n mid_ref} {TAP3 tap vdd}
     foreach name {MPUA MPUB MPUC MPUD MPREF MPUE MPUF MPUG MPUH} {
@@ -393,7 +393,7 @@ proc test_dac {cell} {
         }
     }
     set upper(3) {}
-    set first {pd mid_drain bit3 bit2 bit1 bit0 vss}
+    set first {pd mid_drain vss bit0 bit1 bit2 bit3}
     foreach c {1 2 3} {
         set lower($c) [concat [lmap net $first {expr {$net in $lower($c) ? $net : [continue]}}] \
             [lmap net $lower($c) {expr {$net in $first ? [continue] : $net}}]]
@@ -416,7 +416,7 @@ proc test_dac {cell} {
             if {[lindex $dev 1] ne "tap"} {set tallest [expr {max($tallest, [lindex $dev 3])}]}
         }
         set top($c) [expr {$bottom($c) + $tallest}]
-        set y [expr {$top($c) + 0.7}]
+        set y [expr {$top($c) + ($c == 0 ? 1.5 : 0.7)}]
     }
     set ymax [expr {$y - $track_pitch + 0.15}]
 
