@@ -1,4 +1,4 @@
-# Drawn core of coqpip: first_stage, gain_stage, stage2 to stage4, driver and input_term, one GDS each.
+# Drawn core of coqpip: first_stage, gain_stage, stage2 to stage4, driver, input_term and test_dac, one GDS each.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes
@@ -6,6 +6,7 @@ set finger 2.75      ;# finger width of every gain, sink and replica device, as 
 set lgain 0.13       ;# gain, driver and replica length
 set lsink 0.5        ;# sink length, for output resistance
 set cover 50         ;# diffusion contact cover in percent; shorter strips couple less to the drains
+set unit_cover 20    ;# the test DAC's 12/16 um units, whose drain strips couple into iref_test
 set gap 0.8          ;# clearance between devices, resistors and the ring
 set ring 0.6         ;# substrate ring width
 set bus 0.6          ;# drain bus width on Metal1
@@ -310,7 +311,7 @@ proc input_term {cell nf mtw mtl mbw mbl} {
 # below it and its diffusions rise to tracks above it; a net with tracks in more than one channel,
 # and every port, joins them on a Metal3 riser right of the array's centre.
 proc test_dac {cell} {
-    global ring gap
+    global ring gap unit_cover
     load $cell -silent
     set track_pitch 0.7
     set riser_pitch 0.7
@@ -446,7 +447,7 @@ proc test_dac {cell} {
             }
             set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             device $kind $name $x [expr {$top($r) - $w / 2.0 - 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
-                diffcov 50 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
+                diffcov [expr {$l > 1 ? $unit_cover : 50}] topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 0]
             if {$name eq "MREF"} {set centre $x}
             if {$type eq "p"} {
                 rect nwell [expr {$x - $size / 2.0 - 0.9}] [expr {$top($r) - $w - 0.8}] [expr {$x + $size / 2.0}] \
