@@ -582,10 +582,12 @@ after the SDC, since a load set after parasitics are read is not applied until t
 
 The units, MREF and MUM share one row in the order 3 2 3 1 3 2 3 0 R M 3 2 3 1 3 2 3, so each bit's
 units are centred on MREF, with a shorted dummy at each end that LVS drops. The gate line runs
-under the row and is fed at MREF, and the drain tracks sit above the row, away from it. With the
-Cw estimates removed, the dac bench gives the same lsb, dnl, inl and midscale on the extracted cell
-as on the schematic to four digits at all five corners (runs build/dac_corners and
-build/dac_sch_corners).
+under the row and is fed at MREF, and the drain tracks sit above the row with a vss track nearest
+it. With the Cw estimates removed, the dac bench gives the same lsb, dnl, inl and midscale on the
+extracted cell as on the schematic to four digits at all five corners (runs build/dac_corners and
+build/dac_sch_corners). Over 100 mismatch samples at ss_cold the LSB sigma is 0.121 uA extracted
+and 0.113 uA on the schematic (runs build/dac_mc100 and build/dac_mc100_sch), which is within the
+sampling error.
 
 **The switch row broke the latch-up rule.** The NMOS switches and logic sat about 31 um above the
 ring, past the 20 um that LU.b allows between N+ active and a substrate tie. p+ tap columns tied to
@@ -595,8 +597,18 @@ vss in that row fixed it, as n+ columns tied to vdd do in the PMOS row for LU.a.
 the PMOS row, and both strips landed on one track 0.05 um apart. Diffusions and gates now take
 separate tracks in each channel, and the net's riser joins them.
 
-**pd carried 83 fF.** MPSW's finger strips rose past the 16 um PMOS mirror units, and MSINK3's
-strips crossed the whole channel with pd and bit3 fingers side by side. The rows are now aligned at
-the top, pd and its neighbours take the lowest tracks, and the pd riser keeps 1.5 um to its
-neighbours. That gives 19.8 fF at tt (run build/dac) against 6.8 fF on the schematic without its
-wire estimates and 9.8 fF with them, so about 10 fF more than the front end was simulated with.
+**pd carried 83 fF.** MPSW's finger strips rose past the 16 um PMOS mirror units, MSINK3's strips
+crossed the whole channel with pd and bit3 fingers side by side, and pd needed a riser over the
+PMOS row. The rows are now aligned at the top, pd and its neighbours take the lowest tracks, and
+MPSW sits in the switch row in an n-well of its own, so pd is one short track. That gives 13.9 fF at
+tt (run build/dac) against 6.8 fF on the schematic without its wire estimates and 9.8 fF with
+them. The ac bench at ss_cold gave 6.889 GHz and s11 -9.507 dB with the drawn DAC (run
+build/ac_ss_cold) against 6.897 GHz and -9.579 dB with the schematic and its estimates (run
+build/ac_ss_cold_sch).
+
+**The bit3 track coupled 10.7 fF into iref_test.** The lowest drain track ran the array's length
+just above the units' gates, and the reference switches sat 30 um from MREF, so their iref_test,
+ref_drain and mid_cascode tracks ran side by side. A vss track now lies nearest the row, MREFSW and
+MMIDSW sit next to the risers, and the units' contact cover is 20% in place of 50%. The drains
+then couple about 0.36 fF per unit into iref_test, against a unit's own C_gd of about 400 fF at a
+0.28 V drain and 9 fF at 0.5 V (tt, 20 uA), so the drawing adds little to the code-step kick.
