@@ -306,10 +306,10 @@ proc input_term {cell nf mtw mtl mbw mbl} {
 }
 
 # Test DAC in three rows inside one ring. Row 1 holds the 12/16 um units, interdigitated so that
-# every bit is centred on MREF, with a dummy at each end. Row 2 holds the NMOS switches and logic,
-# row 3 the PMOS in one n-well with tap columns. Each row's gates drop on Metal1 to Metal2 tracks
-# below it and its diffusions rise to tracks above it; a net with tracks in more than one channel,
-# and every port, joins them on a Metal3 riser right of the array's centre.
+# every bit is centred on MREF, with a dummy at each end. Row 2 holds the NMOS switches and logic
+# and MPSW in a well of its own, row 3 the other PMOS in one n-well with tap columns. Each row's
+# gates drop on Metal1 to Metal2 tracks below it and its diffusions rise to tracks above it. A net
+# with tracks in more than one channel joins them on a Metal3 riser right of the array's centre.
 proc test_dac {cell} {
     global ring gap unit_cover
     load $cell -silent
@@ -318,7 +318,6 @@ proc test_dac {cell} {
 
     # Devices as name, type, fingers, finger width, length, drain, gate, source
     set units {}
-    set unit_net {3 bit3 2 bit2 1 bit1 0 bit0 R ref_drain M mid_cascode}
     set count(3) 0; set count(2) 0; set count(1) 0
     foreach slot {D 3 2 3 1 3 2 3 0 R M 3 2 3 1 3 2 3 D} {
         switch $slot {
