@@ -624,7 +624,7 @@ only with more instances, not with wider ones.
 
 The before column is run build/zt_trace_before, the after column build/zt_trace_after, and the
 40-sample figure after the change is run build/mc_zt (Zt 65.51 to 68.90 dBohm). The 0.92 dB before
-is the figure the plan quotes for the current design, which was not run again here. The linear sum
+is `make mc` run 3d1c8ffa77c1 of the previous bias. The linear sum
 reads higher than the samples before the change (1.23 against 0.92), which is within what 40
 samples can tell apart for M1's large share together with its curvature.
 
@@ -640,10 +640,9 @@ build/tt_fix), about 4.1 mW, which leaves the power row (46.3 mW at tt before) u
 The aim of 0.5 dB is not reached. What is left is led by M1 (0.53 dB, its length part about
 half), the replica device MR (0.35 dB) and M2 (0.21 dB). The next steps, not tried here, are MR at
 four times its area with its loads a quarter (about 0.17 dB), and P1 and P2 as several instances
-so that their length draws average. Once the bias is drawn, each finger becomes its own instance
-in the extraction, so the length parts of M1, M2 and MR will fall by the root of their finger
-counts. The common-centroid layout of the reference and replica quarters should be drawn with that
-in mind.
+so that their length draws average. If the extracted bias gives each finger its own instance, the
+length parts of M1, M2 and MR fall by the root of their finger counts. That has not been checked
+yet, and the common-centroid layout of the reference and replica quarters should be judged by it.
 
 ## Test DAC layout
 
