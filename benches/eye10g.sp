@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
 
 * starting guesses for the operating point, which can otherwise fall back to a transient one
-.nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62
+.nodeset v(xfe.xopen.vstar)=0.68 v(xfe.xopen.vsink)=0.55 v(pd)=0.68 v(out)=0.62
 
 * photodiode: 300 fF and the PRBS7 current, which starts at its mean of 100 uA
 cpd pd 0 300f

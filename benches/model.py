@@ -42,7 +42,7 @@ DRIVER_SPAN = 0.2
 DRIVER_STEP = 1e-3
 AC_BENCH = ROOT / "benches" / "ac.sp"
 NOISE_BENCH = ROOT / "benches" / "noise.sp"
-FRONT_END = "xfe."
+FRONT_END = "xfe.xopen."
 HIERARCHY = FRONT_END + "xchain."
 
 
@@ -106,7 +106,7 @@ def bench_elements():
 
 
 def operating_nodes(chain):
-    nodes = {"pd": "pd", "out": "out", "vsink": "xfe.vsink", "iservo": "xfe.iservo"}
+    nodes = {"pd": "pd", "out": "out", "vsink": FRONT_END + "vsink", "iservo": FRONT_END + "iservo"}
     for stage in chain.stages:
         for node in (stage.g, stage.d, stage.gn, stage.l1, stage.l2):
             nodes[node] = HIERARCHY + node
@@ -339,7 +339,7 @@ def stage_run(settings, stage, voltages, vsink):
 def bias_run(settings, voltages):
     """vsink as a one-port: the bias cell with its replica loop, iservo held at its own voltage."""
     ports = {"vsink": voltages["vsink"]}
-    lines = f"xbias vdd 0 vsink vstar iservo bias\nviservo iservo 0 dc {voltages['iservo']:.9g}\n"
+    lines = f"xbias vdd 0 vsink vstar iservo pgate pgate repsense repsense bias\nviservo iservo 0 dc {voltages['iservo']:.9g}\n"
     deck = block_deck("bias at vsink", settings, lines, ports, ("vsink",), "bias", ("vsink",))
     y = admittances(testbench.run(settings, "bias", deck), ports)
     # The replica loop holds vsink far harder below its crossover than the 1 GHz figure says.
@@ -353,7 +353,7 @@ def termination_run(settings, chain, voltages, c_pd):
     in normal mode, and no chain behind L_M. out is held at its own voltage, which keeps the
     servo's integrator near its operating point."""
     ports = {"pd": voltages["pd"], "out": voltages["out"]}
-    lines = ("xbias vdd 0 vsink vstar iservo bias\nxservo vdd 0 out pd 0 iservo servo\n"
+    lines = ("xbias vdd 0 vsink vstar iservo pgate pgate repsense repsense bias\nxservo vdd 0 out pd 0 iservo gate_in gate_in amp_in amp_in servo\n"
              "xdac vdd 0 pd iref_test 0 0 0 0 0 test_dac\n")
     vss = chain.ports[3]
     for words in chain.termination:

@@ -3,7 +3,15 @@
 vsup vdd 0 {vdd}
 .include $ROOT/spice/coqpip.spice
 * test mode off: sequencer outputs low, no tester on its pins
-xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
+xfe pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q
++ bout pgate repdrain repsense integ gate_in sum amp_in trim coqpip_open
+
+* the loops joined through probes, and the trim current into pd
+vprobe_bias bout pgate 0
+vprobe_rep repdrain repsense 0
+vprobe_loop integ gate_in 0
+vprobe_amp sum amp_in 0
+vtrim trim pd 0
 
 * starting guesses for the operating point, which can otherwise fall back to a transient one
 .nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62
@@ -30,7 +38,7 @@ xrb3 rbmid2 0 0 rppd w=1u l=5u m=1 b=0
 * its two load strings; the cell's devices are renumbered, so their currents can't be probed
 edevgate devgate 0 vol='v(xfe.vstar)'
 esinkgate sinkgate 0 vol='v(xfe.vsink)'
-erepdrain repcopy 0 vol='v(xfe.xbias.repdrain)'
+erepdrain repcopy 0 vol='v(repdrain)'
 eloadtop loadtop 0 vol='v(vdd)'
 vdev repcopy devdrain 0
 xdev devdrain devgate 0 0 sg13_lv_nmos w=5.5u l=0.13u ng=2 m=1
@@ -52,7 +60,7 @@ let iref_ua = 11e6 * v(xfe.xbias.source2) / rb
 let j_ua_um = 2 * iref_ua / 20
 let vstar_v = v(xfe.vstar)
 let vsink_v = v(xfe.vsink)
-let repdrain_mv = 1e3 * (v(xfe.xbias.repdrain) - v(xfe.vstar))
+let repdrain_mv = 1e3 * (v(repdrain) - v(xfe.vstar))
 let bias_offset_mv = 1e3 * (v(xfe.xbias.drain2) - v(xfe.vstar))
 let idd_ma = -1e3 * i(vsup)
 let rb_ohm = rb / 11
@@ -70,10 +78,10 @@ let replica_kcl_pct = 100 * (i(vdev) + i(vsinkcopy) - 2 * i(vload)) / i(vdev)
 print sink_share_pct replica_kcl_pct
 
 * replica loop, broken at the amplifier's input gate
-alter @v.xfe.xbias.vprobe_rep[acmag] = 1
-alter @v.xfe.xbias.vprobe_bias[acmag] = 0
+alter @vprobe_rep[acmag] = 1
+alter @vprobe_bias[acmag] = 0
 ac dec 40 1 10g
-let loop = -v(xfe.xbias.repdrain) / v(xfe.xbias.repsense)
+let loop = -v(repdrain) / v(repsense)
 let loopdb = db(loop)
 let loopdeg = 180 / pi * cph(loop)
 let rep_dc_db = loopdb[0]
@@ -93,10 +101,10 @@ else
 end
 
 * beta-multiplier loop, broken at the PMOS gates
-alter @v.xfe.xbias.vprobe_rep[acmag] = 0
-alter @v.xfe.xbias.vprobe_bias[acmag] = 1
+alter @vprobe_rep[acmag] = 0
+alter @vprobe_bias[acmag] = 1
 ac dec 40 1 10g
-let loop = -v(xfe.xbias.bout) / v(xfe.xbias.pgate)
+let loop = -v(bout) / v(pgate)
 let loopdb = db(loop)
 let loopdeg = 180 / pi * cph(loop)
 let bias_dc_db = loopdb[0]
@@ -116,7 +124,7 @@ else
 end
 
 * g_m of the copy at 1 kHz
-alter @v.xfe.xbias.vprobe_bias[acmag] = 0
+alter @vprobe_bias[acmag] = 0
 alter @vgate[acmag] = 1
 ac lin 1 1k 1k
 let gmrb = mag(i(vdrain)) * $rb_value

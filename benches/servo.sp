@@ -3,7 +3,15 @@
 
 vsupply vdd 0 {vdd}
 * test mode off: sequencer outputs low, no tester on its pins
-xfront pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q coqpip
+xfront pd out vdd 0 iref_test 0 0 0 0 0 0 0 0 0 0 q
++ bout pgate repdrain repsense integ gate_in sum amp_in trim coqpip_open
+
+* the loops joined through probes, and the trim current into pd
+vprobe_bias bout pgate 0
+vprobe_rep repdrain repsense 0
+vprobe_loop integ gate_in 0
+vprobe_amp sum amp_in 0
+vtrim trim pd 0
 
 * starting guesses for the operating point, which can otherwise fall back to a transient one
 .nodeset v(xfront.vstar)=0.68 v(xfront.vsink)=0.55 v(pd)=0.68 v(out)=0.62
@@ -17,13 +25,13 @@ cpad out 0 30f
 set num_threads=1
 
 op
-let trim_ua = i(v.xfront.xservo.vtrim) * 1e6
+let trim_ua = i(vtrim) * 1e6
 print trim_ua
 
 * Middlebrook voltage injection at the trim gates, T = -v(integ)/v(gate_in)
-alter @v.xfront.xservo.vprobe_loop[acmag] = 1
+alter @vprobe_loop[acmag] = 1
 ac dec 40 10 1e10
-let loop = -v(xfront.xservo.integ) / v(xfront.xservo.gate_in)
+let loop = -v(integ) / v(gate_in)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 let fc = -1
@@ -47,10 +55,10 @@ else
 end
 
 * the amplifier as an integrator, injected where C_I reaches its input gate
-alter @v.xfront.xservo.vprobe_loop[acmag] = 0
-alter @v.xfront.xservo.vprobe_amp[acmag] = 1
+alter @vprobe_loop[acmag] = 0
+alter @vprobe_amp[acmag] = 1
 ac dec 40 10 1e10
-let amp = -v(xfront.xservo.sum) / v(xfront.xservo.amp_in)
+let amp = -v(sum) / v(amp_in)
 let amp_db = db(amp)
 let amp_phase = 180 / pi * cph(amp)
 let fca = -1

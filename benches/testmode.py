@@ -62,7 +62,7 @@ RESET_HIGH = ["code3"]
 # because a bridged analog pulse moves during gmin and source stepping.
 PRESET_DELAY = 1e-12
 
-NODESET = ".nodeset v(xfe.vstar)=0.68 v(xfe.vsink)=0.55 v(pd)=0.68 v(out)=0.62"
+NODESET = ".nodeset v(xfe.xopen.vstar)=0.68 v(xfe.xopen.vsink)=0.55 v(pd)=0.68 v(out)=0.62"
 
 # Starting guesses, tried in this order until the operating deck converges, and
 # then kept for both passes. Under mismatch at ss_cold the ac bench's guesses
@@ -231,13 +231,13 @@ echo "bench zt_ac_ohm = $&zt_ac"
 # ngspice cuts trtol from 7 to 1 when XSPICE devices are present, which
 # multiplies the time points. xtrtol keeps the default that the other benches use.
 PASS = """set xtrtol=7
-save v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xdac.mid_gate) {saved}
+save v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xopen.xdac.mid_gate) {saved}
 tran 100p {end:.4g} 0 {step:.4g}
 let out_op = v(out)[0]
 echo "bench out_op_v = $&out_op"
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xdac.mid_gate) {saved}
+wrdata {table} v(clk) v(q) v(out) v(pd) v(iref_test) v(xfe.xopen.xdac.mid_gate) {saved}
 echo "bench tran_done = 1"
 """
 
@@ -346,7 +346,7 @@ def one_pass(settings, image, number, out0, dv_mv, start):
     # The DAC's gate lines must have settled by hold, so their drift over the
     # search is printed.
     start = found[0][4]
-    for node, label in (("iref_test", "gate"), ("xfe.xdac.mid_gate", "mid_gate")):
+    for node, label in (("iref_test", "gate"), ("xfe.xopen.xdac.mid_gate", "mid_gate")):
         drift = level_at(names, rows, node, found[-1][4]) - level_at(names, rows, node, start - 2 * PERIOD)
         print(f"{label}_drift{number}_mv = {drift * 1e3:.3f}")
 

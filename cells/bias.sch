@@ -8,14 +8,17 @@ T {bias: beta multiplier at density J, V*_ref, and the replica loop that drives 
 T {M1 is the reference device and its diode gives V*_ref. The amplifier BAMP holds M2's drain at vstar,
 so g_m R_B of M1 does not follow the supply. The amplifier RAMP holds the replica's drain at vstar
 by driving the sinks' gate line vsink, and every stage of the chain is a scaled copy of the replica.} -1500 -570 0 0 0.25 0.25 {}
-T {Loop probes (0 V): inject with acmag = 1. vprobe_bias breaks the beta loop at the PMOS gates,
-T = -v(bout) / v(pgate). vprobe_rep breaks the replica loop at RAMP's input gate,
-T = -v(repdrain) / v(repsense).} 1000 -620 0 0 0.25 0.25 {}
+T {Each loop is broken at a pair of ports, which the front end joins: bout and pgate for the beta loop
+(T = -v(bout) / v(pgate)), repdrain and repsense for the replica loop (T = -v(repdrain) / v(repsense)).} 1000 -620 0 0 0.25 0.25 {}
 C {iopin.sym} -1460 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1460 -410 0 0 {name=p2 lab=vss}
 C {opin.sym} -1440 -380 0 0 {name=p3 lab=vsink}
 C {opin.sym} -1440 -350 0 0 {name=p4 lab=vstar}
 C {opin.sym} -1440 -320 0 0 {name=p5 lab=iservo}
+C {opin.sym} -1440 -290 0 0 {name=p6 lab=bout}
+C {ipin.sym} -1460 -260 0 0 {name=p7 lab=pgate}
+C {opin.sym} -1440 -230 0 0 {name=p8 lab=repdrain}
+C {ipin.sym} -1460 -200 0 0 {name=p9 lab=repsense}
 
 T {start-up} -1360 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -200 0 0 {name=MU1 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -164,12 +167,8 @@ C {sg13g2_pr/cap_cmim.sym} 1080 -200 0 0 {name=CC model=cap_cmim w=51.6u l=51.6u
 C {lab_pin.sym} 1080 -230 0 1 {name=l85 lab=bout}
 C {lab_pin.sym} 1080 -170 0 1 {name=l86 lab=vdd}
 T {4 pF, the beta loop's dominant pole;
-on the amplifier's side of the probe,
-so the probe sees the gates alone} 1100 -280 0 0 0.2 0.2 {}
-C {vsource.sym} 1080 40 0 0 {name=vprobe_bias value=0}
-C {lab_pin.sym} 1080 10 0 1 {name=l87 lab=bout}
-C {lab_pin.sym} 1080 70 0 1 {name=l88 lab=pgate}
-T {beta loop probe} 1100 90 0 0 0.2 0.2 {}
+on the amplifier's side of the break,
+so a probe between bout and pgate sees the gates alone} 1100 -280 0 0 0.2 0.2 {}
 
 T {replica stage: four halves of an 11 um chain slice, each half its own device, sink and loads} 1360 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1400 -380 0 0 {name=RR1 w=1u l=5u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -199,10 +198,6 @@ C {lab_pin.sym} 1630 100 0 0 {name=l102 lab=vsink}
 C {lab_pin.sym} 1670 130 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1670 100 0 1 {name=l104 lab=vss}
 T {sink, the chain's sink scaled, a half} 1590 150 0 0 0.2 0.2 {}
-C {vsource.sym} 1800 40 0 0 {name=vprobe_rep value=0}
-C {lab_pin.sym} 1800 10 0 1 {name=l105 lab=repdrain}
-C {lab_pin.sym} 1800 70 0 1 {name=l106 lab=repsense}
-T {replica loop probe} 1820 90 0 0 0.2 0.2 {}
 
 T {RAMP: symmetrical OTA, drives vsink from 0.4 to 0.7 V} 1920 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -200 0 0 {name=RP1 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -5,16 +5,20 @@ V {}
 S {}
 E {}
 T {Offset servo: out is sensed through a halving divider, integrated against vref/2 and fed back as a trim current into pd} -600 -760 0 0 0.4 0.4 {}
-T {vprobe_amp breaks the amplifier's own integrator loop where C_I reaches M1's gate,
-vprobe_loop breaks the servo loop where the integrator drives the trim gates.
-Both are 0 V and carry the AC injection of the servo testbench (T = -v(sum)/v(amp_in), -v(integ)/v(gate_in)).} -600 -700 0 0 0.3 0.3 {}
+T {Each loop is broken at a pair of ports, which the front end joins: sum and amp_in where C_I reaches M1's gate
+(T = -v(sum)/v(amp_in)), integ and gate_in where the integrator drives the trim gates (T = -v(integ)/v(gate_in)).
+The trim current leaves at its own port, trim, which the front end ties to pd.} -600 -700 0 0 0.3 0.3 {}
 
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -520 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -480 0 0 {name=p3 lab=out}
-C {iopin.sym} -600 -440 0 0 {name=p4 lab=pd}
+C {iopin.sym} -600 -440 0 0 {name=p4 lab=trim}
 C {ipin.sym} -600 -400 0 0 {name=p5 lab=hold}
 C {ipin.sym} -600 -360 0 0 {name=p6 lab=iservo}
+C {opin.sym} -580 -320 0 0 {name=p7 lab=integ}
+C {ipin.sym} -600 -280 0 0 {name=p8 lab=gate_in}
+C {opin.sym} -580 -240 0 0 {name=p9 lab=sum}
+C {ipin.sym} -600 -200 0 0 {name=p10 lab=amp_in}
 
 T {bias} -440 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=MN0 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -109,9 +113,6 @@ T {32k puts a zero near 1 MHz, which wins back
 the phase that the sink's filter takes} 820 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -110 0 0 {name=l160 sig_type=std_logic lab=cimid}
 C {lab_pin.sym} 800 -50 0 0 {name=l161 sig_type=std_logic lab=integ}
-C {vsource.sym} 800 100 0 0 {name=vprobe_amp value=0 savecurrent=false}
-C {lab_pin.sym} 800 70 0 0 {name=l41 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 800 130 0 0 {name=l42 sig_type=std_logic lab=amp_in}
 
 T {amplifier} 960 -460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=MP1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -164,11 +165,7 @@ C {lab_pin.sym} 1420 -100 2 0 {name=l70 sig_type=std_logic lab=integ}
 
 T {trim} 1580 -460 0 0 0.3 0.3 {}
 T {The sink takes I_0 - 2 I_P, with I_0 = 130 times MP0's reference (1.9 mA at tt) and I_P the source's current as MPR copies it.
-The trim is 3 I_P - I_0 until I_P = I_0 / 2, where the sink turns off, and both devices stand at I_0 / 3 when it is zero.
-vtrim is 0 V and gives the testbench the trim current.} 1580 460 0 0 0.2 0.2 {}
-C {vsource.sym} 1750 50 0 0 {name=vtrim value=0 savecurrent=false}
-C {lab_pin.sym} 1750 20 0 0 {name=l90 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1750 80 0 0 {name=l91 sig_type=std_logic lab=pd}
+The trim is 3 I_P - I_0 until I_P = I_0 / 2, where the sink turns off, and both devices stand at I_0 / 3 when it is zero.} 1580 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MPR l=0.13u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copy of MPT at 1/10 with 10x its
 degeneration, and MNB = 2x MNA} 2190 -190 0 0 0.2 0.2 {}
@@ -206,9 +203,6 @@ C {lab_pin.sym} 2570 50 2 0 {name=l150 sig_type=std_logic lab=sd}
 C {sg13g2_pr/rppd.sym} 2570 100 0 0 {name=RD2 w=0.6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {500 ohm, 10x RSN} 2590 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2570 130 0 0 {name=l151 sig_type=std_logic lab=vss}
-C {vsource.sym} 1600 -100 0 0 {name=vprobe_loop value=0 savecurrent=false}
-C {lab_pin.sym} 1600 -130 0 0 {name=l71 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 1600 -70 0 0 {name=l72 sig_type=std_logic lab=gate_in}
 C {sg13g2_pr/rppd.sym} 1700 -100 0 0 {name=RG w=0.5u l=28.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {15k with C_G, 2.6 MHz} 1710 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1700 -130 0 0 {name=l73 sig_type=std_logic lab=trimg}

@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 # one device's total, not its partial sources (flicker, igs, rdrain, ...)
-DEVICE_TOTAL = re.compile(r"^v\(onoise_total_n\.(?:xfe\.)?(.+?)\.(?:nsg13_lv_nmos|nsg13_lv_pmos|nr1)\)$")
-THERMAL_TOTAL = re.compile(r"^v\(onoise_total_r\.(?:xfe\.)?(.+?)_thermal\)$")
+DEVICE_TOTAL = re.compile(r"^v\(onoise_total_n\.(?:xfe\.(?:xopen\.)?)?(.+?)\.(?:nsg13_lv_nmos|nsg13_lv_pmos|nr1)\)$")
+THERMAL_TOTAL = re.compile(r"^v\(onoise_total_r\.(?:xfe\.(?:xopen\.)?)?(.+?)_thermal\)$")
 
 
 class NoiseError(Exception):

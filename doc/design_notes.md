@@ -135,7 +135,23 @@ trim gate at 0 V, MPT sources 1.70 mA at ss_hot_bcs (1.60 mA at 100 ohm, 1.47 mA
 old 24 um). The noise bench gives 2.571 uA at ss_hot (run build/noise_hot of the servo branch),
 with MPT 0.64 and RST 0.41 uA. At ss_hot_bcs the hand run gives 4.30 uA (from 4.44), still above
 the 4.0 uA aim, because the rest of the front end alone is 4.12 uA there. The bandwidth at ss_cold
-fell from 6.90 to 6.85 GHz in a hand run of the ac bench, from MPT's larger drain.
+fell from 6.90 to 6.85 GHz and s11 at ss_hot_bcs from -9.66 to -9.37 dB in hand runs of the ac
+bench, from MPT's larger drain behind RIP; both are stretch rows already missed.
+
+**Loop probes can't be drawn.** The five 0 V probes inside the bias and the servo became pin
+pairs of their cells (bout and pgate, repdrain and repsense, integ and gate_in, sum and amp_in)
+and the trim current a pin of its own (trim). coqpip_open brings them out, and coqpip joins each
+pair and ties trim to pd, so the delivered macro has its loops closed. The servo and replica
+testbenches instantiate coqpip_open with their own probes between the pins, and every other
+testbench uses coqpip, whose instance paths now pass through xopen. The startup testbench's first
+copy is the whole front end from a dead supply, as delivered.
+
+**The startup testbench read the reference current 9% high.** Its copy of R_B was still two
+strings of two units from before R_B became eleven strings of three, so bias_ua was 4 V/R where
+the cell carries 11/3 V/R (457 against 420 uA at tt in run 732b2065e1ce, where the replica bench
+reads 420). The copy is now one string of three units, scaled by the string count, and both
+testbenches give 369.3 uA at ss_hot (runs build/startup_hot and build/replica_hot of the servo
+branch).
 
 ## Sequencer
 
