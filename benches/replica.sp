@@ -27,8 +27,9 @@ edrain draincopy 0 vol='v(xfe.vstar)'
 vdrain draincopy drainac 0
 xcopy drainac gateac 0 0 sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 
-* copy of one of R_B's eleven strings, set to its voltage after the first operating point;
-* the reference copy is a quarter of M1, so g_m R_B is its g_m times 4/11 of the string
+* copy of one of R_B's 44 unit strings (eleven strings, each unit m=4), set to its voltage after
+* the first operating point; the reference copy is a sixteenth of M1, so g_m R_B is its g_m
+* times 16/44 of the string
 vrb rbcopy 0 0
 xrb1 rbcopy rbmid 0 rppd w=1u l=5u m=1 b=0
 xrb2 rbmid rbmid2 0 rppd w=1u l=5u m=1 b=0
@@ -56,16 +57,16 @@ let vsource2 = v(xfe.xbias.source2)
 alter vrb dc = $&vsource2
 op
 let rb = v(xfe.xbias.source2) / -i(vrb)
-let iref_ua = 11e6 * v(xfe.xbias.source2) / rb
-let j_ua_um = 2 * iref_ua / 20
+let iref_ua = 44e6 * v(xfe.xbias.source2) / rb
+let j_ua_um = 2 * iref_ua / 80
 let vstar_v = v(xfe.vstar)
 let vsink_v = v(xfe.vsink)
 let repdrain_mv = 1e3 * (v(repdrain) - v(xfe.vstar))
 let bias_offset_mv = 1e3 * (v(xfe.xbias.drain2) - v(xfe.vstar))
 let idd_ma = -1e3 * i(vsup)
-let rb_ohm = rb / 11
-let rb_quarter = 4 * rb_ohm
-set rb_value = $&rb_quarter
+let rb_ohm = rb / 44
+let rb_copy = 16 * rb_ohm
+set rb_value = $&rb_copy
 let out_v = v(out)
 let pd_v = v(pd)
 print out_v pd_v

@@ -30,7 +30,7 @@ sclamp2 vsink2 0 clamp 0 clampswitch
 sclamp3 vsink3 vdd3 clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* copy of one of R_B's eleven strings that follows the first bias's degeneration voltage
+* copy of one of R_B's 44 unit strings (eleven strings, each unit m=4) that follows the first bias's degeneration voltage
 ecopy rbcopy 0 vol='v(xfe1.xopen.xbias.source2)'
 vrb rbcopy rbtop 0
 xrb1 rbtop rbmid 0 rppd w=1u l=5u m=1 b=0
@@ -44,8 +44,8 @@ set num_threads=1
 save v(vdd1) v(xfe1.xopen.vstar) v(xfe1.xopen.vsink) v(xfe1.repsense) i(vrb) v(vstar2) v(vsink2) v(repsense2) v(vstar3) v(vsink3) v(repsense3)
 tran 10n 50u uic
 
-* reference current of the ramped copy, all eleven strings
-let iref_ua = 11e6 * i(vrb)
+* reference current of the ramped copy, all 44 unit strings
+let iref_ua = 44e6 * i(vrb)
 meas tran bias_ua find iref_ua at=49u
 meas tran bias_early_ua find iref_ua at=15u
 
