@@ -296,82 +296,6 @@ C {lab_pin.sym} 2580 1040 0 0 {name=l202 lab=state_n}
 C {lab_pin.sym} 2620 1070 2 0 {name=l203 lab=vss}
 C {lab_pin.sym} 2620 1040 2 0 {name=l204 lab=vss}
 
-T {wire estimates} 0 860 0 0 0.3 0.3 {}
-C {capa.sym} 0 960 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} 0 930 2 0 {name=l205 lab=en_n}
-C {lab_pin.sym} 0 990 2 0 {name=l206 lab=vss}
-C {capa.sym} 100 960 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 100 930 2 0 {name=l207 lab=sel_n}
-C {lab_pin.sym} 100 990 2 0 {name=l208 lab=vss}
-C {capa.sym} 200 960 0 0 {name=Cw3 value=1f m=1}
-C {lab_pin.sym} 200 930 2 0 {name=l209 lab=top_out}
-C {lab_pin.sym} 200 990 2 0 {name=l210 lab=vss}
-C {capa.sym} 300 960 0 0 {name=Cw4 value=1f m=1}
-C {lab_pin.sym} 300 930 2 0 {name=l211 lab=top_a}
-C {lab_pin.sym} 300 990 2 0 {name=l212 lab=vss}
-C {capa.sym} 400 960 0 0 {name=Cw5 value=1f m=1}
-C {lab_pin.sym} 400 930 2 0 {name=l213 lab=top_b}
-C {lab_pin.sym} 400 990 2 0 {name=l214 lab=vss}
-C {capa.sym} 500 960 0 0 {name=Cw6 value=2f m=1}
-C {lab_pin.sym} 500 930 2 0 {name=l215 lab=tap_out}
-C {lab_pin.sym} 500 990 2 0 {name=l216 lab=vss}
-C {capa.sym} 600 960 0 0 {name=Cw7 value=2f m=1}
-C {lab_pin.sym} 600 930 2 0 {name=l217 lab=tap_a}
-C {lab_pin.sym} 600 990 2 0 {name=l218 lab=vss}
-C {capa.sym} 700 960 0 0 {name=Cw8 value=2f m=1}
-C {lab_pin.sym} 700 930 2 0 {name=l219 lab=tap_b}
-C {lab_pin.sym} 700 990 2 0 {name=l220 lab=vss}
-C {capa.sym} 800 960 0 0 {name=Cw9 value=2f m=1}
-C {lab_pin.sym} 800 930 2 0 {name=l221 lab=inp}
-C {lab_pin.sym} 800 990 2 0 {name=l222 lab=vss}
-C {capa.sym} 900 960 0 0 {name=Cw10 value=2f m=1}
-C {lab_pin.sym} 900 930 2 0 {name=l223 lab=inm}
-C {lab_pin.sym} 900 990 2 0 {name=l224 lab=vss}
-C {capa.sym} 1000 960 0 0 {name=Cw11 value=2f m=1}
-C {lab_pin.sym} 1000 930 2 0 {name=l225 lab=clk_gate}
-C {lab_pin.sym} 1000 990 2 0 {name=l226 lab=vss}
-C {capa.sym} 1100 960 0 0 {name=Cw12 value=0.5f m=1}
-C {lab_pin.sym} 1100 930 2 0 {name=l227 lab=clk_stack}
-C {lab_pin.sym} 1100 990 2 0 {name=l228 lab=vss}
-C {capa.sym} 1200 960 0 0 {name=Cw13 value=3f m=1}
-C {lab_pin.sym} 1200 930 2 0 {name=l229 lab=clk_latch}
-C {lab_pin.sym} 1200 990 2 0 {name=l230 lab=vss}
-C {capa.sym} 0 1120 0 0 {name=Cw14 value=1f m=1}
-C {lab_pin.sym} 0 1090 2 0 {name=l231 lab=tail}
-C {lab_pin.sym} 0 1150 2 0 {name=l232 lab=vss}
-C {capa.sym} 100 1120 0 0 {name=Cw15 value=1f m=1}
-C {lab_pin.sym} 100 1090 2 0 {name=l233 lab=stage_p}
-C {lab_pin.sym} 100 1150 2 0 {name=l234 lab=vss}
-C {capa.sym} 200 1120 0 0 {name=Cw16 value=1f m=1}
-C {lab_pin.sym} 200 1090 2 0 {name=l235 lab=stage_m}
-C {lab_pin.sym} 200 1150 2 0 {name=l236 lab=vss}
-C {capa.sym} 300 1120 0 0 {name=Cw17 value=1f m=1}
-C {lab_pin.sym} 300 1090 2 0 {name=l237 lab=latch_p}
-C {lab_pin.sym} 300 1150 2 0 {name=l238 lab=vss}
-C {capa.sym} 400 1120 0 0 {name=Cw18 value=1f m=1}
-C {lab_pin.sym} 400 1090 2 0 {name=l239 lab=latch_m}
-C {lab_pin.sym} 400 1150 2 0 {name=l240 lab=vss}
-C {capa.sym} 500 1120 0 0 {name=Cw19 value=1f m=1}
-C {lab_pin.sym} 500 1090 2 0 {name=l241 lab=set}
-C {lab_pin.sym} 500 1150 2 0 {name=l242 lab=vss}
-C {capa.sym} 600 1120 0 0 {name=Cw20 value=1f m=1}
-C {lab_pin.sym} 600 1090 2 0 {name=l243 lab=reset}
-C {lab_pin.sym} 600 1150 2 0 {name=l244 lab=vss}
-C {capa.sym} 700 1120 0 0 {name=Cw21 value=0.5f m=1}
-C {lab_pin.sym} 700 1090 2 0 {name=l245 lab=nor3_a}
-C {lab_pin.sym} 700 1150 2 0 {name=l246 lab=vss}
-C {capa.sym} 800 1120 0 0 {name=Cw22 value=0.5f m=1}
-C {lab_pin.sym} 800 1090 2 0 {name=l247 lab=nor3_b}
-C {lab_pin.sym} 800 1150 2 0 {name=l248 lab=vss}
-C {capa.sym} 900 1120 0 0 {name=Cw23 value=1f m=1}
-C {lab_pin.sym} 900 1090 2 0 {name=l249 lab=state}
-C {lab_pin.sym} 900 1150 2 0 {name=l250 lab=vss}
-C {capa.sym} 1000 1120 0 0 {name=Cw24 value=0.5f m=1}
-C {lab_pin.sym} 1000 1090 2 0 {name=l251 lab=nor2_a}
-C {lab_pin.sym} 1000 1150 2 0 {name=l252 lab=vss}
-C {capa.sym} 1100 1120 0 0 {name=Cw25 value=1f m=1}
-C {lab_pin.sym} 1100 1090 2 0 {name=l253 lab=state_n}
-C {lab_pin.sym} 1100 1150 2 0 {name=l254 lab=vss}
 
 T {preamplifier, on only while en is high} 600 -560 0 0 0.3 0.3 {}
 T {gain 2.1 to 3.0 from the taps; its static tail keeps the taps quiet
@@ -401,15 +325,3 @@ C {lab_pin.sym} 1420 -250 2 0 {name=l315 lab=tail_switch}
 C {lab_pin.sym} 1380 -220 0 0 {name=l316 lab=en}
 C {lab_pin.sym} 1420 -190 2 0 {name=l317 lab=vss}
 C {lab_pin.sym} 1420 -220 2 0 {name=l318 lab=vss}
-C {capa.sym} 1100 1280 0 0 {name=Cw26 value=2f m=1}
-C {lab_pin.sym} 1100 1250 2 0 {name=l319 lab=pre_p}
-C {lab_pin.sym} 1100 1310 2 0 {name=l320 lab=vss}
-C {capa.sym} 1200 1280 0 0 {name=Cw27 value=2f m=1}
-C {lab_pin.sym} 1200 1250 2 0 {name=l321 lab=pre_m}
-C {lab_pin.sym} 1200 1310 2 0 {name=l322 lab=vss}
-C {capa.sym} 1300 1280 0 0 {name=Cw28 value=1f m=1}
-C {lab_pin.sym} 1300 1250 2 0 {name=l323 lab=pre_tail}
-C {lab_pin.sym} 1300 1310 2 0 {name=l324 lab=vss}
-C {capa.sym} 1400 1280 0 0 {name=Cw29 value=0.5f m=1}
-C {lab_pin.sym} 1400 1250 2 0 {name=l325 lab=tail_switch}
-C {lab_pin.sym} 1400 1310 2 0 {name=l326 lab=vss}

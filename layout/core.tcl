@@ -304,6 +304,141 @@ proc input_term {cell nf mtw mtl mbw mbl} {
     finish $cell
 }
 
+# Comparator: one row of devices under a routing channel. Every terminal that is not a supply
+# source rises on its own Metal2 column to a Metal3 track of its net; tracks share heights where
+# their spans allow. NMOS sources on vss run down on Metal1 to the ring, PMOS sources on vdd to
+# the n+ tap under their well. Each row entry is kind, name, fingers, length, finger width, gate
+# net, the nets of the diffusion columns from left to right, and where the gate column goes
+# (l, r or both). The latch core and the preamplifier are mirrored about their middles.
+proc comparator {cell row} {
+    global gap ring
+    load $cell -silent
+    set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
+    set via_y [expr {$top - 0.22}]
+    set gate_y [expr {$top + 0.22}]
+    set tap_lo [expr {$top - 4.2}]
+    set tap_hi [expr {$tap_lo + 0.6}]
+    set x [expr {$ring + 1.0}]
+    set columns {}
+    set wells {}
+    set last ""
+
+    foreach entry $row {
+        lassign $entry kind name nf l w gate nets side
+        if {$last ne "" && $kind ne $last && ($kind eq "p" || $last eq "p")} {
+            set x [expr {$x + 1.5}]
+        }
+        if {$kind eq "p" && $last ne "p"} {
+            lappend columns [list vdd $x $tap_lo]
+            set well_start $x
+            set x [expr {$x + 0.75}]
+        }
+
+        # rhigh (r) or rppd (q) upright, top pad on via_y, bottom pad joined to a column beside it
+        if {$kind in {r q}} {
+            set xr [expr {$x + 0.28}]
+            set yc [expr {$via_y - $l / 2.0 - 0.24}]
+            device [expr {$kind eq "r" ? "rhigh" : "rppd"}] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
+            set bottom [expr {$yc - $l / 2.0 - 0.24}]
+            rect metal2 [expr {$xr - 0.18}] [expr {$bottom - 0.185}] [expr {$xr + 0.74}] [expr {$bottom + 0.185}]
+            lappend columns [list [lindex $nets 0] $xr $via_y] [list [lindex $nets 1] [expr {$xr + 0.6}] $bottom]
+            set x [expr {$xr + 0.74 + 0.5}]
+            set last $kind
+            continue
+        }
+
+        # MOS with its gate contacted at the top and strapped out to a column beside it
+        set pitch [expr {$l + 0.38}]
+        set first [expr {$x + ($side eq "r" ? 0.15 : 0.7)}]
+        set center [expr {$first + $nf * $pitch / 2.0}]
+        set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        device $type $name $center [expr {$top - $w / 2.0 + 0.095}] [list w $w l $l nf $nf m 1 guard 0 \
+            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+        set gates {}
+        if {$side ne "r"} { lappend gates [expr {$first - 0.55}] }
+        if {$side ne "l"} { lappend gates [expr {$first + $nf * $pitch + 0.55}] }
+        foreach xg $gates {
+            rect metal1 [expr {min($xg, $center)}] [expr {$top + 0.14}] [expr {max($xg, $center)}] [expr {$top + 0.3}]
+            rect metal1 [expr {$xg - 0.15}] [expr {$gate_y - 0.2}] [expr {$xg + 0.15}] [expr {$gate_y + 0.2}]
+            rect via1 [expr {$xg - 0.1}] [expr {$gate_y - 0.1}] [expr {$xg + 0.1}] [expr {$gate_y + 0.1}]
+            lappend columns [list $gate $xg [expr {$gate_y - 0.2}]]
+        }
+        set i 0
+        foreach net $nets {
+            set xd [expr {$first + $i * $pitch}]
+            if {$net eq "vss"} {
+                rect metal1 [expr {$xd - 0.13}] [expr {$ring / 2.0}] [expr {$xd + 0.13}] [expr {$top - 0.1}]
+            } elseif {$net eq "vdd"} {
+                rect metal1 [expr {$xd - 0.13}] [expr {$tap_lo + 0.15}] [expr {$xd + 0.13}] [expr {$top - 0.1}]
+            } else {
+                rect via1 [expr {$xd - 0.1}] [expr {$via_y - 0.1}] [expr {$xd + 0.1}] [expr {$via_y + 0.1}]
+                lappend columns [list $net $xd [expr {$via_y - 0.15}]]
+            }
+            incr i
+        }
+        set x [expr {$first + $nf * $pitch + ($side eq "l" ? 0.15 : 0.7) + 0.45}]
+        set last $kind
+
+        # n-well and its tap, closed after the last PMOS of a run
+        set next [lindex $row [expr {[lsearch -exact $row $entry] + 1}] 0]
+        if {$kind eq "p" && $next ne "p"} {
+            set x [expr {$x + 0.3}]
+            lappend columns [list vdd $x $tap_lo]
+            rect nwell [expr {$well_start - 0.65}] [expr {$tap_lo - 0.4}] [expr {$x + 0.65}] [expr {$top + 0.75}]
+            rect nsd [expr {$well_start - 0.3}] $tap_lo [expr {$x + 0.3}] $tap_hi
+            rect nsc [expr {$well_start - 0.15}] [expr {$tap_lo + 0.15}] [expr {$x + 0.15}] [expr {$tap_hi - 0.15}]
+            foreach edge [list $well_start $x] {
+                rect via1 [expr {$edge - 0.1}] [expr {$tap_lo + 0.2}] [expr {$edge + 0.1}] [expr {$tap_lo + 0.4}]
+            }
+            set x [expr {$x + 0.15}]
+        }
+    }
+    set width [expr {$x + 1.0 + $ring}]
+
+    # vss reaches its track from the ring's left side
+    lappend columns [list vss [expr {$ring / 2.0}] -1]
+
+    # Tracks by the left-edge rule, lowest first
+    foreach column $columns {
+        lassign $column net xc
+        if {![info exists span($net)]} { set span($net) [list $xc $xc] }
+        lassign $span($net) a b
+        set span($net) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
+    }
+    set order [lsort -real -index 1 [lmap net [array names span] {list $net [lindex $span($net) 0]}]]
+    set ends {}
+    foreach item $order {
+        lassign $span([lindex $item 0]) a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $a - 0.8} { incr k }
+        if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+        set track([lindex $item 0]) [expr {$top + 1.1 + $k * 0.7}]
+    }
+    set height [expr {$top + 1.1 + [llength $ends] * 0.7 + 0.6 + $ring}]
+
+    foreach column $columns {
+        lassign $column net xc y0
+        set yt $track($net)
+        if {$y0 < 0} {
+            rect via1 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
+            set y0 [expr {$yt - 0.2}]
+        }
+        rect metal2 [expr {$xc - 0.14}] $y0 [expr {$xc + 0.14}] [expr {$yt + 0.2}]
+        rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
+    }
+    foreach net [array names span] {
+        lassign $span($net) a b
+        set y $track($net)
+        if {$net in {vdd out vth_a vth_b sel clk en q}} {
+            pin $net metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
+        } else {
+            rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
+        }
+    }
+    guard_ring 0 0 $width $height
+    finish $cell
+}
+
 # Cells, sized as their schematics
 stage gain_stage 4 1 5
 stage first_stage 40 10 4.96 7.94
@@ -314,4 +449,69 @@ slices stage3 gain_stage 6 8.5
 slices stage4 gain_stage 12 2.54
 driver driver 98 10 3.23 10 4.0
 input_term input_term 38 6 5.15 10 0.86
+
+# The comparator's row: dividers, loads and tail resistor, threshold gates and clock gate, the
+# preamplifier, the latch core and the SR latch
+comparator comparator {
+    {r RO2 1 16.8 0.5 {} {top_out tap_out}}
+    {r RO1 1 16.8 0.5 {} {tap_out out}}
+    {r RA2 1 16.8 0.5 {} {top_a tap_a}}
+    {r RA1 1 16.8 0.5 {} {tap_a vth_a}}
+    {r RB2 1 16.8 0.5 {} {top_b tap_b}}
+    {r RB1 1 16.8 0.5 {} {tap_b vth_b}}
+    {q RLP 1 19 0.5 {} {vdd pre_p}}
+    {q RLM 1 19 0.5 {} {vdd pre_m}}
+    {q RT 1 19 0.5 {} {pre_tail tail_switch}}
+    {p MTOPO 1 0.13 0.5 en_n {vdd top_out} l}
+    {p MTOPA 1 0.13 0.5 en_n {vdd top_a} l}
+    {p MTOPB 1 0.13 0.5 en_n {vdd top_b} l}
+    {p MTGOP 1 0.13 1 vss {tap_out inp} l}
+    {p MTGXP 1 0.13 1 vdd {tap_out inp} l}
+    {p MTGAP 1 0.13 1 sel {tap_a inm} l}
+    {p MTGBP 1 0.13 1 sel_n {tap_b inm} l}
+    {p MENP 1 0.13 1 en {vdd en_n} l}
+    {p MSELP 1 0.13 1 sel {vdd sel_n} l}
+    {p MCKA 1 0.13 2 clk {vdd clk_gate} l}
+    {p MCKB 1 0.13 2 en {vdd clk_gate} l}
+    {p MCKP 2 0.13 3 clk_gate {vdd clk_latch vdd} l}
+    {n MTGON 1 0.13 0.5 vdd {tap_out inp} l}
+    {n MTGXN 1 0.13 0.5 vss {tap_out inp} l}
+    {n MTGAN 1 0.13 0.5 sel_n {tap_a inm} l}
+    {n MTGBN 1 0.13 0.5 sel {tap_b inm} l}
+    {n MENN 1 0.13 0.5 en {vss en_n} l}
+    {n MSELN 1 0.13 0.5 sel {vss sel_n} l}
+    {n MCKD 1 0.13 2 en {vss clk_stack} l}
+    {n MCKC 1 0.13 2 clk {clk_stack clk_gate} l}
+    {n MCKN 2 0.13 1.5 clk_gate {vss clk_latch vss} l}
+    {n MPRESW 1 0.13 2 en {vss tail_switch} l}
+    {n MPREP 2 0.26 2 inp {pre_tail pre_m pre_tail} l}
+    {n MPREM 2 0.26 2 inm {pre_tail pre_p pre_tail} r}
+    {p MPRE3 1 0.13 1 clk_latch {vdd stage_p} l}
+    {p MPRE1 1 0.13 1 clk_latch {vdd latch_m} l}
+    {p MCPP 1 0.13 2 latch_p {vdd latch_m} l}
+    {n MCNP 1 0.13 2 latch_p {stage_p latch_m} l}
+    {n MINP 2 0.2 2 pre_p {tail stage_p tail} l}
+    {n MTAIL 2 0.13 2 clk_latch {vss tail vss} both}
+    {n MINM 2 0.2 2 pre_m {tail stage_m tail} r}
+    {n MCNM 1 0.13 2 latch_m {latch_p stage_m} r}
+    {p MCPM 1 0.13 2 latch_m {latch_p vdd} r}
+    {p MPRE2 1 0.13 1 clk_latch {latch_p vdd} r}
+    {p MPRE4 1 0.13 1 clk_latch {stage_m vdd} r}
+    {n MSETN 1 0.13 0.5 latch_m {vss set} l}
+    {n MRSTN 1 0.13 0.5 latch_p {vss reset} l}
+    {n MNOR3NA 1 0.13 0.5 reset {vss state} l}
+    {n MNOR3NB 1 0.13 0.5 en_n {vss state} l}
+    {n MNOR3NC 1 0.13 0.5 state_n {vss state} l}
+    {n MNOR2NA 1 0.13 0.5 set {vss state_n} l}
+    {n MNOR2NB 1 0.13 0.5 state {vss state_n} l}
+    {n MQN 1 0.13 1 state_n {vss q} l}
+    {p MSETP 1 0.13 1 latch_m {vdd set} l}
+    {p MRSTP 1 0.13 1 latch_p {vdd reset} l}
+    {p MNOR3PA 1 0.13 2 reset {vdd nor3_a} l}
+    {p MNOR3PB 1 0.13 2 en_n {nor3_a nor3_b} l}
+    {p MNOR3PC 1 0.13 2 state_n {nor3_b state} l}
+    {p MNOR2PA 1 0.13 2 set {vdd nor2_a} l}
+    {p MNOR2PB 1 0.13 2 state {nor2_a state_n} l}
+    {p MQP 1 0.13 2 state_n {vdd q} l}
+}
 quit -noprompt

@@ -3,6 +3,8 @@
 # Magic also leaves pSD (14/0) out of an rppd cell that it has written once before in the same
 # run, as it does for the slice's resistors in the stage cells, so pSD is put back there as the
 # resistor's poly grown by 0.18 um, which is what Magic writes the first time.
+# rhigh is rppd with nSD (7/0) as well, which Magic leaves out, so nSD is copied from pSD in every
+# rhigh cell.
 # klayout -b -r layout/extblock.py -rd files="build/layout/a.gds build/layout/b.gds"
 import pya
 
@@ -13,6 +15,7 @@ for path in files.split():
     extblock = layout.layer(111, 0)
     poly = layout.layer(5, 0)
     psd = layout.layer(14, 0)
+    nsd = layout.layer(7, 0)
     for cell in layout.each_cell():
         shapes = cell.shapes(extblock)
         shapes.clear()
@@ -21,4 +24,7 @@ for path in files.split():
         if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty():
             body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
             cell.shapes(psd).insert(body.merged().sized(180))
+        if cell.name.startswith("rhigh"):
+            cell.shapes(nsd).clear()
+            cell.shapes(nsd).insert(cell.shapes(psd))
     layout.write(path)
