@@ -421,7 +421,7 @@ proc comparator {cell row} {
         set yt $track($net)
         if {$y0 < 0} {
             rect via1 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
-            set y0 [expr {$yt - 0.2}]
+            set y0 [expr {$yt - 0.45}]
         }
         rect metal2 [expr {$xc - 0.14}] $y0 [expr {$xc + 0.14}] [expr {$yt + 0.2}]
         rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
