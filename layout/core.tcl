@@ -335,19 +335,25 @@ proc comparator {cell row} {
         }
 
         # rhigh (r) or rppd (q) upright, top pad on via_y, bottom pad joined to a column beside it
+        # and on its left where side is l, with room kept clear around it
         if {$kind in {r q}} {
-            set xr [expr {$x + 0.28}]
+            set jog [expr {$side eq "l" ? -0.6 : 0.6}]
+            set xr [expr {$x + ($side eq "l" ? 2.08 : 0.28)}]
             set yc [expr {$via_y - $l / 2.0 - 0.24}]
             device [expr {$kind eq "r" ? "rhigh" : "rppd"}] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
             set bottom [expr {$yc - $l / 2.0 - 0.24}]
-            rect metal2 [expr {$xr - 0.18}] [expr {$bottom - 0.185}] [expr {$xr + 0.74}] [expr {$bottom + 0.185}]
-            lappend columns [list [lindex $nets 0] $xr $via_y] [list [lindex $nets 1] [expr {$xr + 0.6}] $bottom]
-            set x [expr {$xr + 0.74 + 0.5}]
+            rect metal2 [expr {$xr + min($jog, 0) - 0.14}] [expr {$bottom - 0.185}] \
+                [expr {$xr + max($jog, 0) + 0.14}] [expr {$bottom + 0.185}]
+            lappend columns [list [lindex $nets 0] $xr $via_y] [list [lindex $nets 1] [expr {$xr + $jog}] $bottom]
+            set x [expr {$xr + max($jog, 0.3) + 0.64}]
             set last $kind
             continue
         }
 
         # MOS with its gate contacted at the top and strapped out to a column beside it
+        if {$kind eq "n" && $last ne "n"} {
+            set run_start $x
+        }
         set pitch [expr {$l + 0.38}]
         set first [expr {$x + ($side eq "r" ? 0.15 : 0.7)}]
         set center [expr {$first + $nf * $pitch / 2.0}]
@@ -379,8 +385,13 @@ proc comparator {cell row} {
         set x [expr {$first + $nf * $pitch + ($side eq "l" ? 0.15 : 0.7) + 0.45}]
         set last $kind
 
-        # n-well and its tap, closed after the last PMOS of a run
+        # n-well and its tap, closed after the last PMOS of a run, and a substrate tap under each
+        # NMOS run, since the ring alone is too far from the channel side of the devices
         set next [lindex $row [expr {[lsearch -exact $row $entry] + 1}] 0]
+        if {$kind eq "n" && $next ne "n"} {
+            rect psd $run_start $tap_lo $x $tap_hi
+            rect psc [expr {$run_start + 0.15}] [expr {$tap_lo + 0.15}] [expr {$x - 0.15}] [expr {$tap_hi - 0.15}]
+        }
         if {$kind eq "p" && $next ne "p"} {
             set x [expr {$x + 0.3}]
             lappend columns [list vdd $x $tap_lo]
@@ -405,9 +416,25 @@ proc comparator {cell row} {
         lassign $span($net) a b
         set span($net) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
     }
-    set order [lsort -real -index 1 [lmap net [array names span] {list $net [lindex $span($net) 0]}]]
+    # The latch's and preamplifier's pairs take the lowest tracks, each pair between vss shields
+    # and both tracks as long as the pair's union, so the two sides see the same neighbours.
     set ends {}
+    set shields {}
+    foreach {first second} {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} {
+        lassign $span($first) a b
+        lassign $span($second) c d
+        set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+        set span($second) $span($first)
+        lappend shields [llength $ends]
+        set track($first) [expr {$top + 1.1 + ([llength $ends] + 1) * 0.7}]
+        set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
+        lappend ends 1e9 1e9 1e9
+    }
+    lappend shields [llength $ends]
+    lappend ends 1e9
+    set order [lsort -real -index 1 [lmap net [array names span] {list $net [lindex $span($net) 0]}]]
     foreach item $order {
+        if {[info exists track([lindex $item 0])]} continue
         lassign $span([lindex $item 0]) a b
         set k 0
         while {$k < [llength $ends] && [lindex $ends $k] > $a - 0.8} { incr k }
@@ -435,6 +462,15 @@ proc comparator {cell row} {
             rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         }
     }
+    set reach [expr {max([lindex $span(pre_p) 1], [lindex $span(latch_p) 1]) + 0.25}]
+    foreach k $shields {
+        set y [expr {$top + 1.1 + $k * 0.7}]
+        rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
+        rect metal2 [expr {$ring / 2.0 - 0.14}] [expr {$y - 0.3}] [expr {$ring / 2.0 + 0.14}] [expr {$y + 0.3}]
+        foreach layer {via1 via2} {
+            rect $layer [expr {$ring / 2.0 - 0.1}] [expr {$y - 0.1}] [expr {$ring / 2.0 + 0.1}] [expr {$y + 0.1}]
+        }
+    }
     guard_ring 0 0 $width $height
     finish $cell
 }
@@ -459,9 +495,9 @@ comparator comparator {
     {r RA1 1 16.8 0.5 {} {tap_a vth_a}}
     {r RB2 1 16.8 0.5 {} {top_b tap_b}}
     {r RB1 1 16.8 0.5 {} {tap_b vth_b}}
-    {q RLP 1 19 0.5 {} {vdd pre_p}}
-    {q RLM 1 19 0.5 {} {vdd pre_m}}
     {q RT 1 19 0.5 {} {pre_tail tail_switch}}
+    {q RLP 1 19 0.5 {} {vdd pre_p} l}
+    {q RLM 1 19 0.5 {} {vdd pre_m}}
     {p MTOPO 1 0.13 0.5 en_n {vdd top_out} l}
     {p MTOPA 1 0.13 0.5 en_n {vdd top_a} l}
     {p MTOPB 1 0.13 0.5 en_n {vdd top_b} l}
