@@ -417,7 +417,9 @@ proc comparator {cell row} {
         set span($net) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
     }
     # The latch's and preamplifier's pairs take the lowest tracks, each pair between vss shields
-    # and both tracks as long as the pair's union, so the two sides see the same neighbours.
+    # and both tracks as long as the pair's union, so the two sides see the same neighbours. The
+    # lower net's columns run on past its track to the upper one, which keeps every column of a
+    # pair the same length.
     set ends {}
     set shields {}
     foreach {first second} {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} {
@@ -425,6 +427,7 @@ proc comparator {cell row} {
         lassign $span($second) c d
         set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
         set span($second) $span($first)
+        set partner($first) $second
         lappend shields [llength $ends]
         set track($first) [expr {$top + 1.1 + ([llength $ends] + 1) * 0.7}]
         set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
@@ -450,7 +453,8 @@ proc comparator {cell row} {
             rect via1 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
             set y0 [expr {$yt - 0.45}]
         }
-        rect metal2 [expr {$xc - 0.14}] $y0 [expr {$xc + 0.14}] [expr {$yt + 0.2}]
+        set end [expr {[info exists partner($net)] ? $track($partner($net)) : $yt}]
+        rect metal2 [expr {$xc - 0.14}] $y0 [expr {$xc + 0.14}] [expr {$end + 0.2}]
         rect via2 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
     }
     foreach net [array names span] {
