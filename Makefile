@@ -26,8 +26,9 @@ build/cells/%.spice: cells/%.sch cells/gain_stage.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
 	@! grep -E '^\S+ .*\bnet[0-9]+\b' $@ || { echo "$*: unconnected pin in the schematic"; exit 1; }
 
-# One Magic run draws every cell of the core. Magic writes rppd without EXTBlock, which the
-# kit's LVS deck needs to see the resistor, so it is added to the GDS afterwards.
+# One Magic run draws every cell of the core. Magic writes rppd and rhigh without EXTBlock, which
+# the kit's LVS deck needs to see the resistor, and rhigh without nSD, so both are added to the GDS
+# afterwards.
 layout: $(GDS)
 
 $(GDS) &: layout/core.tcl layout/extblock.py

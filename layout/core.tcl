@@ -1,4 +1,4 @@
-# Drawn core of coqpip: first_stage, gain_stage, stage2 to stage4, driver and input_term, one GDS each.
+# Drawn core of coqpip: first_stage, gain_stage, stage2 to stage4, driver, input_term and the comparator, one GDS each.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes

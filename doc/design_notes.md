@@ -577,3 +577,26 @@ the constraints from a variable of its own, SEQUENCER_SDC.
 
 **A load set after the parasitics was timed wrongly.** The final timing step reads the SPEF again
 after the SDC, since a load set after parasitics are read is not applied until they are read again.
+
+## Comparator layout
+
+**The drawn comparator decided every close call one way.** The first layout took each net to a
+track by the left-edge rule, so latch_p and latch_m, and stage_p and stage_m, had different
+neighbours and track lengths, and latch_m carried 0.6 fF more than latch_p. The latch's offset
+then passed the test sweep's 3 mV overdrive, and the bench found no decision time. The pairs of
+the latch and the preamplifier now take the lowest tracks, each pair between vss shields with
+both tracks as long as their union, and the columns of the lower net run on to the upper track so
+both sides have the same column lengths. The loads RLP and RLM are mirrored with room around
+them. The node capacitances then agree within 0.2 fF, and the typical offset is -0.91 mV
+(build/cmp).
+
+**The channel put the NMOS more than 20 um from a substrate tie (LU.b).** The ring's bottom edge
+was the nearest tie once the channel grew. Each NMOS run now has its own p+ tap strip under it,
+on vss.
+
+**The ring's vss column was under Metal2's minimum area (M2.d).** It is now 0.65 um long.
+
+**Decision time doubled.** The extracted latch nodes hold about 17 fF against the schematic's
+estimated 1 fF each, mostly from the tracks that cross the channel, so the slowest decision at tt
+went from 476 ps on the schematic to 1089 ps. A compact placement of the latch with local wiring
+would win most of that back.
