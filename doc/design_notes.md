@@ -694,3 +694,26 @@ ref_drain and mid_cascode tracks ran side by side. A vss track now lies nearest 
 MMIDSW sit next to the risers, and the units' contact cover is 20% in place of 50%. The drains
 then couple about 0.36 fF per unit into iref_test, against a unit's own C_gd of about 400 fF at a
 0.28 V drain and 9 fF at 0.5 V (tt, 20 uA), so the drawing adds little to the code-step kick.
+
+## Comparator layout
+
+**The drawn comparator decided every close call one way.** The first layout took each net to a
+track by the left-edge rule, so latch_p and latch_m, and stage_p and stage_m, had different
+neighbours and track lengths, and latch_m carried 0.6 fF more than latch_p. The latch's offset
+then passed the test sweep's 3 mV overdrive, and the bench found no decision time. The pairs of
+the latch and the preamplifier now take the lowest tracks, each pair between vss shields with
+both tracks as long as their union, and the columns of the lower net run on to the upper track so
+both sides have the same column lengths. The loads RLP and RLM are mirrored with room around
+them. The node capacitances then agree within 0.2 fF, and the typical offset is -0.91 mV
+(build/cmp).
+
+**The channel put the NMOS more than 20 um from a substrate tie (LU.b).** The ring's bottom edge
+was the nearest tie once the channel grew. Each NMOS run now has its own p+ tap strip under it,
+on vss.
+
+**The ring's vss column was under Metal2's minimum area (M2.d).** It is now 0.65 um long.
+
+**Decision time doubled.** The extracted latch nodes hold about 17 fF against the schematic's
+estimated 1 fF each, mostly from the tracks that cross the channel, so the slowest decision at tt
+went from 476 ps on the schematic to 1089 ps. A compact placement of the latch with local wiring
+would win most of that back.
