@@ -126,7 +126,7 @@ datasheet: $(DATASHEET_RUNS) layout
 	$(PYTHON) scripts/plot_eye.py build/corners/spec/eye/ss_hot/eye.txt --delay-ps "$(EYE_DELAY)" \
 	    --output doc/eye_ss_hot.png
 	$(PYTHON) scripts/plot_noise.py build/corners/spec/noise/ss_hot/noise_density.txt --output doc/noise_ss_hot.png
-	$${PYTHON_EXE:-python3} scripts/plot_layout.py --gds-dir build/layout --output doc/core_layout.png
+	$${PYTHON_EXE:-python3} scripts/plot_layout.py --gds-dir build/layout --output doc/core_layout.png --table doc/layout.md
 	$(PYTHON) scripts/datasheet.py
 
 clean:

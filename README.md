@@ -54,7 +54,9 @@ The signal path's cells (input_term, first_stage, gain_stage, stage2 to stage4 a
 test DAC and the comparator are drawn by layout/core.tcl, a Magic script, and every bench simulates them from their
 extracted netlists; the other cells are simulated from their schematics. signoff/core.toml judges
 each drawn cell alone (DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
-`make layout` builds, in signal order from the termination to the driver.
+`make layout` builds: the signal path on top in signal order from the termination to the driver, the
+other blocks below, and a 50 um scale bar. The cells' sizes and areas are in doc/layout.md, from the
+same script.
 
 ![Drawn core](doc/core_layout.png)
 

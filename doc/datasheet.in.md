@@ -121,7 +121,8 @@ Input-referred noise density at ss_hot, the output density over the 100 MHz tran
 
 ![Noise density at ss_hot](noise_ss_hot.png)
 
-The drawn core, from the termination on the left to the driver on the right:
+The drawn cells, the signal path on top from the termination on the left to the driver on the
+right and the other blocks below, with a 50 um scale bar (areas in layout.md):
 
 ![Drawn core](core_layout.png)
 
