@@ -257,64 +257,6 @@ C {lab_pin.sym} 2900 130 0 1 {name=l144 lab=vss}
 T {4 pF, the replica loop's dominant
 pole with about 1.1 pF of sink gates} 2920 150 0 0 0.2 0.2 {}
 
-T {wire estimates} -1360 460 0 0 0.3 0.3 {}
-C {capa.sym} -1300 560 0 0 {name=Cw1 value=2f m=1}
-C {lab_pin.sym} -1300 530 0 1 {name=l145 lab=kick}
-C {lab_pin.sym} -1300 590 0 1 {name=l146 lab=vss}
-C {capa.sym} -1180 560 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} -1180 530 0 1 {name=l147 lab=pgate}
-C {lab_pin.sym} -1180 590 0 1 {name=l148 lab=vss}
-C {capa.sym} -1060 560 0 0 {name=Cw3 value=3f m=1}
-C {lab_pin.sym} -1060 530 0 1 {name=l149 lab=drain2}
-C {lab_pin.sym} -1060 590 0 1 {name=l150 lab=vss}
-C {capa.sym} -940 560 0 0 {name=Cw4 value=2f m=1}
-C {lab_pin.sym} -940 530 0 1 {name=l151 lab=source2}
-C {lab_pin.sym} -940 590 0 1 {name=l152 lab=vss}
-C {capa.sym} -820 560 0 0 {name=Cw5 value=1f m=1}
-C {lab_pin.sym} -820 530 0 1 {name=l153 lab=rbmid}
-C {lab_pin.sym} -820 590 0 1 {name=l154 lab=vss}
-C {capa.sym} -700 560 0 0 {name=Cw6 value=3f m=1}
-C {lab_pin.sym} -700 530 0 1 {name=l155 lab=nbias}
-C {lab_pin.sym} -700 590 0 1 {name=l156 lab=vss}
-C {capa.sym} -580 560 0 0 {name=Cw7 value=2f m=1}
-C {lab_pin.sym} -580 530 0 1 {name=l157 lab=btail}
-C {lab_pin.sym} -580 590 0 1 {name=l158 lab=vss}
-C {capa.sym} -460 560 0 0 {name=Cw8 value=2f m=1}
-C {lab_pin.sym} -460 530 0 1 {name=l159 lab=bminus}
-C {lab_pin.sym} -460 590 0 1 {name=l160 lab=vss}
-C {capa.sym} -340 560 0 0 {name=Cw9 value=2f m=1}
-C {lab_pin.sym} -340 530 0 1 {name=l161 lab=bplus}
-C {lab_pin.sym} -340 590 0 1 {name=l162 lab=vss}
-C {capa.sym} -220 560 0 0 {name=Cw10 value=2f m=1}
-C {lab_pin.sym} -220 530 0 1 {name=l163 lab=bmirror}
-C {lab_pin.sym} -220 590 0 1 {name=l164 lab=vss}
-C {capa.sym} -100 560 0 0 {name=Cw11 value=3f m=1}
-C {lab_pin.sym} -100 530 0 1 {name=l165 lab=bout}
-C {lab_pin.sym} -100 590 0 1 {name=l166 lab=vss}
-C {capa.sym} 20 560 0 0 {name=Cw12 value=3f m=1}
-C {lab_pin.sym} 20 530 0 1 {name=l167 lab=repdrain}
-C {lab_pin.sym} 20 590 0 1 {name=l168 lab=vss}
-C {capa.sym} 140 560 0 0 {name=Cw13 value=2f m=1}
-C {lab_pin.sym} 140 530 0 1 {name=l169 lab=repsense}
-C {lab_pin.sym} 140 590 0 1 {name=l170 lab=vss}
-C {capa.sym} 260 560 0 0 {name=Cw14 value=1f m=1}
-C {lab_pin.sym} 260 530 0 1 {name=l171 lab=rload1}
-C {lab_pin.sym} 260 590 0 1 {name=l172 lab=vss}
-C {capa.sym} 380 560 0 0 {name=Cw15 value=1f m=1}
-C {lab_pin.sym} 380 530 0 1 {name=l173 lab=rload2}
-C {lab_pin.sym} 380 590 0 1 {name=l174 lab=vss}
-C {capa.sym} 500 560 0 0 {name=Cw16 value=2f m=1}
-C {lab_pin.sym} 500 530 0 1 {name=l175 lab=rtail}
-C {lab_pin.sym} 500 590 0 1 {name=l176 lab=vss}
-C {capa.sym} 620 560 0 0 {name=Cw17 value=2f m=1}
-C {lab_pin.sym} 620 530 0 1 {name=l177 lab=rminus}
-C {lab_pin.sym} 620 590 0 1 {name=l178 lab=vss}
-C {capa.sym} 740 560 0 0 {name=Cw18 value=2f m=1}
-C {lab_pin.sym} 740 530 0 1 {name=l179 lab=rplus}
-C {lab_pin.sym} 740 590 0 1 {name=l180 lab=vss}
-C {capa.sym} 860 560 0 0 {name=Cw19 value=2f m=1}
-C {lab_pin.sym} 860 530 0 1 {name=l181 lab=rmirror}
-C {lab_pin.sym} 860 590 0 1 {name=l182 lab=vss}
 
 T {matching copies: each its own instance, so each gets its own mismatch draw} -1360 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 800 0 0 {name=M1B l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -499,24 +441,6 @@ C {lab_pin.sym} 2370 1070 0 1 {name=l293 lab=repdrain}
 C {lab_pin.sym} 2330 1100 0 0 {name=l294 lab=vsink}
 C {lab_pin.sym} 2370 1130 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 2370 1100 0 1 {name=l296 lab=vss}
-C {capa.sym} 2600 950 0 0 {name=Cw20 value=1f m=1}
-C {lab_pin.sym} 2600 920 0 1 {name=l297 lab=rload3}
-C {lab_pin.sym} 2600 980 0 1 {name=l298 lab=vss}
-C {capa.sym} 2700 950 0 0 {name=Cw21 value=1f m=1}
-C {lab_pin.sym} 2700 920 0 1 {name=l299 lab=rload4}
-C {lab_pin.sym} 2700 980 0 1 {name=l300 lab=vss}
-C {capa.sym} 2800 950 0 0 {name=Cw22 value=1f m=1}
-C {lab_pin.sym} 2800 920 0 1 {name=l301 lab=rload5}
-C {lab_pin.sym} 2800 980 0 1 {name=l302 lab=vss}
-C {capa.sym} 2900 950 0 0 {name=Cw23 value=1f m=1}
-C {lab_pin.sym} 2900 920 0 1 {name=l303 lab=rload6}
-C {lab_pin.sym} 2900 980 0 1 {name=l304 lab=vss}
-C {capa.sym} 3000 950 0 0 {name=Cw24 value=1f m=1}
-C {lab_pin.sym} 3000 920 0 1 {name=l305 lab=rload7}
-C {lab_pin.sym} 3000 980 0 1 {name=l306 lab=vss}
-C {capa.sym} 3100 950 0 0 {name=Cw25 value=1f m=1}
-C {lab_pin.sym} 3100 920 0 1 {name=l307 lab=rload8}
-C {lab_pin.sym} 3100 980 0 1 {name=l308 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 1250 0 0 {name=M1E l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -780 1220 0 1 {name=l601 lab=vstar}
 C {lab_pin.sym} -820 1250 0 0 {name=l602 lab=vstar}

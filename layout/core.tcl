@@ -518,23 +518,21 @@ proc test_dac {cell} {
     finish $cell
 }
 
-# Comparator: one row of devices under a routing channel. Every terminal that is not a supply
-# source rises on its own Metal2 column to a Metal3 track of its net; tracks share heights where
-# their spans allow. NMOS sources on vss run down on Metal1 to the ring, PMOS sources on vdd to
-# the n+ tap under their well. Each row entry is kind, name, fingers, length, finger width, gate
-# net, the nets of the diffusion columns from left to right, and where the gate column goes
-# (l, r or both). The latch core and the preamplifier are mirrored about their middles.
-proc comparator {cell row} {
-    global gap ring
-    load $cell -silent
-    set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
+# A row of devices under a routing channel, as the comparator and the bias cell use it. Every
+# terminal that is not a supply source rises on its own Metal2 column to a Metal3 track of its
+# net, and tracks share heights where their spans allow. PMOS sources on vdd run down on Metal1 to
+# the n+ tap under their well, NMOS sources on vss to the ring (floor) or, with tied set, to the
+# p+ tap under their run, which then gets vss columns as a well gets vdd ones. Each row entry is
+# kind, name, fingers, length, finger width, gate net, the nets of the diffusion columns from left
+# to right, and where the gate column goes (l, r or both). The row starts at x with its diffusion
+# tops at top and its taps depth below; the columns and the row's right end are returned.
+proc row_devices {row x top depth floor {tied 0}} {
     set via_y [expr {$top - 0.22}]
     set gate_y [expr {$top + 0.22}]
-    set tap_lo [expr {$top - 4.2}]
+    set tap_lo [expr {$top - $depth}]
     set tap_hi [expr {$tap_lo + 0.6}]
-    set x [expr {$ring + 1.0}]
+    if {$tied} { set floor [expr {$tap_lo + 0.15}] }
     set columns {}
-    set wells {}
     set last ""
 
     foreach entry $row {
@@ -551,8 +549,8 @@ proc comparator {cell row} {
         # rhigh (r) or rppd (q) upright, top pad on via_y, bottom pad joined to a column beside it
         # and on its left where side is l, with room kept clear around it
         if {$kind in {r q}} {
-            set jog [expr {$side eq "l" ? -0.6 : 0.6}]
-            set xr [expr {$x + ($side eq "l" ? 2.08 : 0.28)}]
+            set jog [expr {($side eq "l" ? -1 : 1) * ($w / 2.0 + 0.35)}]
+            set xr [expr {$x + ($side eq "l" ? 1.83 : 0.03) + $w / 2.0}]
             set yc [expr {$via_y - $l / 2.0 - 0.24}]
             device [expr {$kind eq "r" ? "rhigh" : "rppd"}] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
             set bottom [expr {$yc - $l / 2.0 - 0.24}]
@@ -566,6 +564,10 @@ proc comparator {cell row} {
 
         # MOS with its gate contacted at the top and strapped out to a column beside it
         if {$kind eq "n" && $last ne "n"} {
+            if {$tied} {
+                lappend columns [list vss $x $tap_lo]
+                set x [expr {$x + 0.75}]
+            }
             set run_start $x
         }
         set pitch [expr {$l + 0.38}]
@@ -587,7 +589,7 @@ proc comparator {cell row} {
         foreach net $nets {
             set xd [expr {$first + $i * $pitch}]
             if {$net eq "vss"} {
-                rect metal1 [expr {$xd - 0.13}] [expr {$ring / 2.0}] [expr {$xd + 0.13}] [expr {$top - 0.1}]
+                rect metal1 [expr {$xd - 0.13}] $floor [expr {$xd + 0.13}] [expr {$top - 0.1}]
             } elseif {$net eq "vdd"} {
                 rect metal1 [expr {$xd - 0.13}] [expr {$tap_lo + 0.15}] [expr {$xd + 0.13}] [expr {$top - 0.1}]
             } else {
@@ -603,6 +605,15 @@ proc comparator {cell row} {
         # NMOS run, since the ring alone is too far from the channel side of the devices
         set next [lindex $row [expr {[lsearch -exact $row $entry] + 1}] 0]
         if {$kind eq "n" && $next ne "n"} {
+            if {$tied} {
+                set x [expr {$x + 0.3}]
+                lappend columns [list vss $x $tap_lo]
+                foreach edge [list [expr {$run_start - 0.75}] $x] {
+                    rect via1 [expr {$edge - 0.1}] [expr {$tap_lo + 0.2}] [expr {$edge + 0.1}] [expr {$tap_lo + 0.4}]
+                }
+                set run_start [expr {$run_start - 1.05}]
+                set x [expr {$x + 0.3}]
+            }
             rect psd $run_start $tap_lo $x $tap_hi
             rect psc [expr {$run_start + 0.15}] [expr {$tap_lo + 0.15}] [expr {$x - 0.15}] [expr {$tap_hi - 0.15}]
         }
@@ -618,25 +629,27 @@ proc comparator {cell row} {
             set x [expr {$x + 0.15}]
         }
     }
-    set width [expr {$x + 1.0 + $ring}]
+    return [list $columns $x]
+}
 
-    # vss reaches its track from the ring's left side
-    lappend columns [list vss [expr {$ring / 2.0}] -1]
-
-    # Tracks by the left-edge rule, lowest first
+# The channel over a row: tracks by the left-edge rule, lowest first, from the row's columns. A
+# column whose foot is -1 takes a via to Metal1 at its track, and one whose foot is riser only
+# reaches its net's track for a Metal4 riser. pairs are nets that take the lowest tracks two by
+# two, each pair between vss shields and both tracks as long as the pair's union, so the two
+# sides see the same neighbours; the lower net's columns run on past its track to the upper one,
+# which keeps every column of a pair the same length. ports are labelled. Returns the height
+# above the top track and each net's track.
+proc channel {columns top pairs ports} {
+    global ring
     foreach column $columns {
         lassign $column net xc
         if {![info exists span($net)]} { set span($net) [list $xc $xc] }
         lassign $span($net) a b
         set span($net) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
     }
-    # The latch's and preamplifier's pairs take the lowest tracks, each pair between vss shields
-    # and both tracks as long as the pair's union, so the two sides see the same neighbours. The
-    # lower net's columns run on past its track to the upper one, which keeps every column of a
-    # pair the same length.
     set ends {}
     set shields {}
-    foreach {first second} {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} {
+    foreach {first second} $pairs {
         lassign $span($first) a b
         lassign $span($second) c d
         set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
@@ -647,8 +660,10 @@ proc comparator {cell row} {
         set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
         lappend ends 1e9 1e9 1e9
     }
-    lappend shields [llength $ends]
-    lappend ends 1e9
+    if {[llength $pairs]} {
+        lappend shields [llength $ends]
+        lappend ends 1e9
+    }
     set order [lsort -real -index 1 [lmap net [array names span] {list $net [lindex $span($net) 0]}]]
     foreach item $order {
         if {[info exists track([lindex $item 0])]} continue
@@ -658,11 +673,14 @@ proc comparator {cell row} {
         if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
         set track([lindex $item 0]) [expr {$top + 1.1 + $k * 0.7}]
     }
-    set height [expr {$top + 1.1 + [llength $ends] * 0.7 + 0.6 + $ring}]
 
     foreach column $columns {
         lassign $column net xc y0
         set yt $track($net)
+        if {$y0 eq "riser"} {
+            rect via3 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
+            continue
+        }
         if {$y0 < 0} {
             rect via1 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
             set y0 [expr {$yt - 0.45}]
@@ -674,22 +692,122 @@ proc comparator {cell row} {
     foreach net [array names span] {
         lassign $span($net) a b
         set y $track($net)
-        if {$net in {vdd out vth_a vth_b sel clk en q}} {
+        if {$net in $ports} {
             pin $net metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         } else {
             rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         }
     }
-    set reach [expr {max([lindex $span(pre_p) 1], [lindex $span(latch_p) 1]) + 0.25}]
-    foreach k $shields {
-        set y [expr {$top + 1.1 + $k * 0.7}]
-        rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
-        rect metal2 [expr {$ring / 2.0 - 0.14}] [expr {$y - 0.3}] [expr {$ring / 2.0 + 0.14}] [expr {$y + 0.3}]
-        foreach layer {via1 via2} {
-            rect $layer [expr {$ring / 2.0 - 0.1}] [expr {$y - 0.1}] [expr {$ring / 2.0 + 0.1}] [expr {$y + 0.1}]
+    if {[llength $pairs]} {
+        set reach [expr {[tcl::mathfunc::max {*}[lmap {first second} $pairs {lindex $span($first) 1}]] + 0.25}]
+        foreach k $shields {
+            set y [expr {$top + 1.1 + $k * 0.7}]
+            rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
+            rect metal2 [expr {$ring / 2.0 - 0.14}] [expr {$y - 0.3}] [expr {$ring / 2.0 + 0.14}] [expr {$y + 0.3}]
+            foreach layer {via1 via2} {
+                rect $layer [expr {$ring / 2.0 - 0.1}] [expr {$y - 0.1}] [expr {$ring / 2.0 + 0.1}] [expr {$y + 0.1}]
+            }
         }
     }
-    guard_ring 0 0 $width $height
+    return [list [expr {$top + 1.1 + [llength $ends] * 0.7}] [array get track]]
+}
+
+# Comparator: one row under its channel, vss reaching its track from the ring's left side. The
+# latch core and the preamplifier are mirrored about their middles, and their pairs take the
+# lowest tracks.
+proc comparator {cell row} {
+    global ring
+    load $cell -silent
+    set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
+    lassign [row_devices $row [expr {$ring + 1.0}] $top 4.2 [expr {$ring / 2.0}]] columns x
+    lappend columns [list vss [expr {$ring / 2.0}] -1]
+    lassign [channel $columns $top {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} \
+        {vdd out vth_a vth_b sel clk en q}] channel_top
+    guard_ring 0 0 [expr {$x + 1.0 + $ring}] [expr {$channel_top + 0.6 + $ring}]
+    finish $cell
+}
+
+# Bias cell: rows under their own channels, stacked, with the two MIM caps at the right. A net
+# found in more than one row, or on a cap, joins its tracks on a Metal4 riser left of the rows,
+# and each cap plate reaches its riser on Metal5 (bottom plate) or TopMetal1 (top plate). NMOS
+# runs have their own p+ taps on vss, so no source strip crosses a lower row to the ring.
+proc bias {cell rows caps} {
+    global ring gap
+    load $cell -silent
+    set ports {vdd vss vsink vstar iservo bout pgate repdrain repsense}
+
+    # Risers for nets that more than one row or a cap uses
+    set index 0
+    foreach row $rows {
+        foreach entry $row {
+            lassign $entry kind name nf l w gate nets
+            foreach net [concat $nets [expr {$kind in {n p} ? $gate : ""}] [expr {$kind eq "p" ? "vdd" : ""}]] {
+                if {![info exists seen($net)] || [lindex $seen($net) end] != $index} { lappend seen($net) $index }
+            }
+        }
+        incr index
+    }
+    set x [expr {$ring + 1.0}]
+    foreach net [lsort [array names seen]] {
+        if {[llength $seen($net)] > 1 || $net in [concat {*}[lmap cap $caps {lrange $cap 1 2}]]} {
+            set riser($net) $x
+            set x [expr {$x + 0.8}]
+        }
+    }
+    set start [expr {$x + 0.7}]
+
+    # Rows, each over the last one's channel
+    set top [expr {$ring + $gap + 6.5}]
+    set right 0
+    set labelled {}
+    foreach row $rows {
+        lassign [row_devices $row $start $top 5.0 0 1] columns x
+        set right [expr {max($right, $x)}]
+        set nets [lsort -unique [lmap column $columns {lindex $column 0}]]
+        foreach net $nets {
+            if {[info exists riser($net)]} { lappend columns [list $net $riser($net) riser] }
+        }
+        if {"vss" ni $nets} { lappend columns [list vss $riser(vss) riser] }
+        lappend columns [list vss [expr {$ring / 2.0}] -1]
+        lassign [channel $columns $top {} [lmap net $ports {expr {$net in $labelled ? "" : $net}}]] \
+            channel_top tracks
+        foreach {net y} $tracks {
+            if {[info exists riser($net)]} { lappend levels($net) $y }
+            lappend labelled $net
+        }
+        set top [expr {$channel_top + 7.2}]
+    }
+    set height [expr {$top - 6.6}]
+
+    # Caps stacked at the right, bottom plate on Metal5 and top plate on TopMetal1 out to the
+    # risers; the top plate is the first net of each entry
+    set xc [expr {$right + 2.0 + 26.4}]
+    set yc [expr {$ring + $gap + 26.4}]
+    foreach cap $caps {
+        lassign $cap name top_net bottom_net
+        lassign [device cap_cmim $name $xc $yc {w 51.6 l 51.6 wmax 60 lmax 60 m 1 guard 0}] x1 y1 x2 y2
+        set yb [expr {$yc - 15}]
+        set yt [expr {$yc + 15}]
+        set xb $riser($bottom_net)
+        rect metal5 [expr {$xb - 0.3}] [expr {$yb - 0.5}] [expr {$x1 + 0.5}] [expr {$yb + 0.5}]
+        rect via4 [expr {$xb - 0.1}] [expr {$yb - 0.1}] [expr {$xb + 0.1}] [expr {$yb + 0.1}]
+        lappend levels($bottom_net) $yb
+        set xt $riser($top_net)
+        rect metal6 [expr {$xt - 1.0}] [expr {$yt - 1.0}] $xc [expr {$yt + 1.0}]
+        rect via5 [expr {$xt - 0.45}] [expr {$yt - 0.45}] [expr {$xt + 0.45}] [expr {$yt + 0.45}]
+        rect metal5 [expr {$xt - 0.65}] [expr {$yt - 0.65}] [expr {$xt + 0.65}] [expr {$yt + 0.65}]
+        rect via4 [expr {$xt - 0.1}] [expr {$yt - 0.1}] [expr {$xt + 0.1}] [expr {$yt + 0.1}]
+        lappend levels($top_net) $yt
+        set yc [expr {$yc + 54.8}]
+        set cap_right $x2
+        set cap_top $y2
+    }
+    foreach net [array names riser] {
+        set ys [lsort -real $levels($net)]
+        rect metal4 [expr {$riser($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
+            [expr {$riser($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    }
+    guard_ring 0 0 [expr {$cap_right + $gap + $ring}] [expr {max($height, $cap_top + $gap) + $ring}]
     finish $cell
 }
 
@@ -769,4 +887,86 @@ comparator comparator {
     {p MNOR2PB 1 0.13 2 state {nor2_a state_n} l}
     {p MQP 1 0.13 2 state_n {vdd q} l}
 }
+# The bias cell's rows. The reference (1), M2 (2) and replica (R) devices share one row, mirrored
+# about its middle with a dummy at each end. R_B's three units of a string (a, b, c) are
+# interleaved over two rows, each mirrored, and P1 and P2 are 44-finger pieces in two equal rows
+# of P1 P2 P1 P1 P2 P1.
+proc alternate {source drain nf} {
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend nets [expr {$i % 2 ? $drain : $source}] }
+    return $nets
+}
+set half {1 2 1 R 1 2 1 1 2 1 R 1 2 1}
+set array [list {n MDL 2 0.13 2.5 vss {vss vss vss} l}]
+set count(1) 0; set count(2) 0; set count(R) 0
+foreach slot [concat $half [lreverse $half]] {
+    set letter [string index {ABCDEFGHIJKLMNOP} $count($slot)]
+    incr count($slot)
+    switch $slot {
+        1 {lappend array [list n M1$letter 2 0.13 2.5 vstar {vss vstar vss} l]}
+        2 {lappend array [list n M2$letter 12 0.13 2.5 vstar [alternate source2 drain2 12] l]}
+        R {lappend array [list n MR$letter 2 0.13 2.75 vstar {vss repdrain vss} l]}
+    }
+}
+lappend array {n MDR 2 0.13 2.5 vss {vss vss vss} r}
+foreach letter {A B C D} {
+    lappend array [list n MS$letter 2 0.5 2.75 vsink {vss repdrain vss} l]
+}
+set amplifiers {
+    {n MB 2 1 4 nbias {vss nbias vss} l}
+    {n MU2 1 0.13 1 vstar {vss kick} l}
+    {n MU3 1 0.13 1 kick {vss pgate} l}
+    {n BN5 1 1 4 nbias {vss btail} l}
+    {n BN1 2 0.5 2.5 vstar {btail bminus btail} l}
+    {n BN2 2 0.5 2.5 drain2 {btail bplus btail} r}
+    {n BN3 1 1 2 bmirror {vss bmirror} l}
+    {n BN4 1 1 2 bmirror {bout vss} r}
+    {n RN5 4 1 4 nbias {vss rtail vss rtail vss} l}
+    {n RN1 4 0.5 2.5 vstar {rtail rminus rtail rminus rtail} l}
+    {n RN2 4 0.5 2.5 repsense {rtail rplus rtail rplus rtail} r}
+    {n RN3 4 4 2 rmirror {vss rmirror vss rmirror vss} l}
+    {n RN4 4 4 2 rmirror {vss vsink vss vsink vss} r}
+}
+
+foreach side {L R} {
+    set units($side) [list [list q RBD${side}1 1 5 1 {} {vss vss}] [list q RBD${side}2 1 5 1 {} {vss vss}]]
+    set order [concat [lrepeat 11 a b c] [lrepeat 11 c b a]]
+    set k 0
+    foreach unit $order {
+        set nets [dict get {a {source2 rbmid} b {rbmid rbmid2} c {rbmid2 vss}} $unit]
+        lappend units($side) [list q RB$side[incr k] 1 5 1 {} $nets]
+    }
+    lappend units($side) [list q RBD${side}3 1 5 1 {} {vss vss}] [list q RBD${side}4 1 5 1 {} {vss vss}]
+}
+set loads [list {q RRDL 1 5 1 {} {vss vss}}]
+for {set k 1} {$k <= 8} {incr k} {
+    lappend loads [list q RRT$k 1 5 1 {} [list vdd rload$k]] [list q RRB$k 1 5 1 {} [list rload$k repdrain]]
+}
+lappend loads {q RRDR 1 5 1 {} {vss vss}}
+
+foreach row {A B} {
+    set mirror($row) {}
+    foreach piece {1 2 1 1 2 1} side {l l l r r r} {
+        set drain [expr {$piece == 1 ? "vstar" : "drain2"}]
+        lappend mirror($row) [list p P$piece$row[llength $mirror($row)] 44 0.3 2.5 pgate [alternate vdd $drain 44] $side]
+    }
+}
+set loads_p {
+    {p MU1 1 5 0.5 vss {vdd kick} l}
+    {p P3 2 0.3 2.5 pgate {vdd iservo vdd} l}
+    {p P4 1 0.3 2.5 pgate {vdd nbias} l}
+    {p BP1 1 0.5 2 bminus {vdd bminus} l}
+    {p BP3 1 0.5 2 bminus {vdd bmirror} l}
+    {p BP4 1 0.5 2 bplus {bout vdd} r}
+    {p BP2 1 0.5 2 bplus {bplus vdd} r}
+}
+set replica_p {
+    {p RP1 4 2 2 rminus {vdd rminus vdd rminus vdd} l}
+    {p RP3 4 2 2 rminus {vdd rmirror vdd rmirror vdd} l}
+    {p RP4 4 2 2 rplus {vdd vsink vdd vsink vdd} r}
+    {p RP2 4 2 2 rplus {vdd rplus vdd rplus vdd} r}
+}
+bias bias [list [concat $array $amplifiers] [concat $units(L) $loads] $units(R) \
+    [concat $mirror(A) $loads_p] [concat $mirror(B) $replica_p]] {{CC bout vdd} {CS vsink vss}}
+
 quit -noprompt
