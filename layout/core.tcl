@@ -1,4 +1,4 @@
-# Drawn core of coqpip: the signal path's cells, input_term, test_dac and comparator, one GDS each.
+# Drawn core of coqpip: the signal path's cells, input_term, test_dac, comparator and bias, one GDS each.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes

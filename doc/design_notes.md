@@ -717,3 +717,31 @@ on vss.
 estimated 1 fF each, mostly from the tracks that cross the channel, so the slowest decision at tt
 went from 476 ps on the schematic to 1089 ps. A compact placement of the latch with local wiring
 would win most of that back.
+
+## Bias layout
+
+The bias cell is drawn as five rows, each under its own routing channel, with the row-and-channel
+router that the comparator uses. The bottom row holds the reference diode's sixteen instances, M2's
+eight and the replica's four in the order 1 2 1 R 1 2 1 1 2 1 R 1 2 1 and its mirror image, with a
+shorted dummy at each end, so that V*_ref, M2 and the replica share one centroid. The sinks, the
+start-up devices and both amplifiers follow in the same row, each input pair and load pair
+mirrored about its middle. R_B fills the next two rows, its three units per string interleaved as
+a b c eleven times and then c b a, with two dummies at each end of both rows, and the replica's
+load strings sit beside the first of them. P1 and P2 are 44-finger pieces in two equal rows of P1
+P2 P1 P1 P2 P1 with the small PMOS devices at their ends. Every NMOS run has a p+ tap on vss under
+it, each n-well an n+ tap on vdd, and a net used in more than one row joins its tracks on a Metal4
+riser left of the rows. The two 51.6 um MIM caps stand at the right and reach their risers on
+Metal5 (bottom plate) and TopMetal1 (top plate).
+
+| Figure | Value |
+|---|---|
+| Area (lvs, bias.area_um2) | 33752 um2 |
+| bias_ua at tt, schematic and drawn cell | 1525.4 uA |
+| bias_ua over the five corners, schematic | 1265.5 (ss_cold) to 1987.9 uA (ss_hot_bcs) |
+
+The bias_dc figures of the drawn cell agree with the schematic to within 0.1 uA and 0.01 mV at
+every corner (runs build/bias_dc_sch and build/bias_dc_ext), since the extraction adds only
+capacitance and the DC point does not see it.
+
+**The tied NMOS tap broke Via1 enclosure (V1.c).** The vss vias at the ends of the p+ tap under an
+NMOS run sat half outside the tap's contact strip. The strip now reaches 0.15 um past each via.
