@@ -739,6 +739,21 @@ Metal5 (bottom plate) and TopMetal1 (top plate).
 | bias_ua at tt, schematic and drawn cell | 1525.4 uA |
 | bias_ua over the five corners, schematic | 1265.5 (ss_cold) to 1987.9 uA (ss_hot_bcs) |
 
+The front end's loop benches were run with the drawn bias and with every cell on its schematic
+(runs build/replica_tt and build/replica_tt_sch, build/startup_ss_hot and build/startup_ss_hot_sch).
+
+| Figure | Schematic | Drawn bias |
+|---|---|---|
+| iref_ua, replica bench at tt | 1525.4 | 1525.4 |
+| vstar_v, vsink_v at tt | 0.65725, 0.60117 | 0.65725, 0.60117 |
+| pm_deg (replica loop) at tt | 79.03 | 76.36 |
+| bias_pm_deg (beta loop) at tt | 171.3 (crossing 1324 MHz) | 116.3 (crossing 15.5 MHz) |
+| startup bias_ua at ss_hot, 1.08 and 1.32 V | 1477.3, 1484 | 1477.3, 1484 |
+| startup settle from vss and vdd at 1.08 V | 0.326, 0.221 us | 0.333, 0.223 us |
+
+The beta loop's crossing moved from a late crossing near 1.3 GHz to 15.5 MHz, where the drawn
+pgate and bout wiring leave 116 degrees, still well above the 55 degree row.
+
 The bias_dc figures of the drawn cell agree with the schematic to within 0.1 uA and 0.01 mV at
 every corner (runs build/bias_dc_sch and build/bias_dc_ext), since the extraction adds only
 capacitance and the DC point does not see it.
