@@ -760,3 +760,13 @@ capacitance and the DC point does not see it.
 
 **The tied NMOS tap broke Via1 enclosure (V1.c).** The vss vias at the ends of the p+ tap under an
 NMOS run sat half outside the tap's contact strip. The strip now reaches 0.15 um past each via.
+
+**The extracted bias made the front-end testbenches too slow for CI.** With the bias's layout key in
+the front end's configuration, its extracted netlist holds 2140 elements (every finger of P1 and P2
+and every R_B unit its own device, and 1091 capacitors), and the eye bench ran more than 20
+minutes a corner before it was stopped, against 4 to 5 minutes with the schematic (make corners
+run 732b2065e1ce). The testmode bench, which runs two passes of the sequence, would have passed its
+40-minute limit. The bias is therefore judged drawn and extracted on its own in the core's
+configuration (DRC, LVS and the bias_current row), while the front end's benches still simulate
+its schematic. A reduced netlist with parallel fingers merged, given as the cell's own extraction,
+is the way to bring it into the front end.
