@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIG := signoff/coqpip.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := first_stage gain_stage stage2 stage3 stage4 driver input_term test_dac comparator
+DRAWN := first_stage gain_stage stage2 stage3 stage4 driver input_term test_dac comparator servo
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all netlists layout check test logic signoff typ corners crossings mc pex model testmode eye10g datasheet clean

@@ -31,9 +31,11 @@ C {lab_pin.sym} -280 250 2 0 {name=l88 sig_type=std_logic lab=s0}
 C {sg13g2_pr/rppd.sym} -280 300 0 0 {name=R0 w=0.5u l=7.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {4.1k} -260 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 330 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} -400 200 0 0 {name=RF w=0.5u l=36u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -400 140 0 0 {name=RF1 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -400 200 0 0 {name=RF2 w=0.5u l=18u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {107k with C_F, 0.37 MHz} -520 160 0 0 0.2 0.2 {}
-C {lab_pin.sym} -400 170 0 0 {name=l5 sig_type=std_logic lab=dnode}
+C {lab_pin.sym} -400 110 0 0 {name=l5 sig_type=std_logic lab=dnode}
+C {lab_pin.sym} -400 170 2 0 {name=l350 sig_type=std_logic lab=rf_1}
 N -400 230 -400 290 {lab=sinkg}
 C {sg13g2_pr/cap_cmim.sym} -400 320 0 0 {name=CF model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 T {4 pF keeps the mirror's noise off pd} -560 330 0 0 0.2 0.2 {}
@@ -54,27 +56,62 @@ C {lab_pin.sym} -80 -230 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 -200 2 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 0 2 0 {name=l14 sig_type=std_logic lab=pbias}
 
-T {sense and reference} 80 -400 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 -100 0 0 {name=RA w=0.5u l=108.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {320k, R_A || R_B is R_I} 120 -120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 -130 0 0 {name=l15 sig_type=std_logic lab=out}
-N 100 -70 100 10 {lab=sense}
-C {sg13g2_pr/rhigh.sym} 100 40 0 0 {name=RB w=0.5u l=108.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 70 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 -30 0 0 {name=l17 sig_type=std_logic lab=sense}
-C {sg13g2_pr/rhigh.sym} 250 -250 0 0 {name=RT w=0.5u l=183.0u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {vref = 0.5417 vdd} 270 -270 0 0 0.2 0.2 {}
-C {lab_pin.sym} 250 -280 0 0 {name=l18 sig_type=std_logic lab=vdd}
-N 250 -220 250 -130 {lab=vref}
-C {sg13g2_pr/rhigh.sym} 250 -100 0 0 {name=RC w=0.5u l=108.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {halves vref as R_A, R_B halve out} 270 -120 0 0 0.2 0.2 {}
-N 250 -70 250 10 {lab=vrefh}
-C {sg13g2_pr/rhigh.sym} 250 40 0 0 {name=RD w=0.5u l=108.1u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 250 70 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 250 -30 0 0 {name=l20 sig_type=std_logic lab=vrefh}
-C {lab_pin.sym} 250 -180 0 0 {name=l21 sig_type=std_logic lab=vref}
+T {sense and reference} 60 -460 0 0 0.3 0.3 {}
+T {Each rhigh is folded into series segments of one width, as drawn} 60 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 80 -350 0 0 {name=RT1 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 -290 0 0 {name=RT2 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 -230 0 0 {name=RT3 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 -170 0 0 {name=RT4 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 -110 0 0 {name=RT5 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 80 -50 0 0 {name=RT6 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 80 -380 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -320 2 0 {name=l301 sig_type=std_logic lab=rt_1}
+C {lab_pin.sym} 80 -260 2 0 {name=l302 sig_type=std_logic lab=rt_2}
+C {lab_pin.sym} 80 -200 2 0 {name=l303 sig_type=std_logic lab=rt_3}
+C {lab_pin.sym} 80 -140 2 0 {name=l304 sig_type=std_logic lab=rt_4}
+C {lab_pin.sym} 80 -80 2 0 {name=l305 sig_type=std_logic lab=rt_5}
+C {lab_pin.sym} 80 -20 0 0 {name=l306 sig_type=std_logic lab=vref}
+C {sg13g2_pr/rhigh.sym} 160 -350 0 0 {name=RC1 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 -290 0 0 {name=RC2 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 -230 0 0 {name=RC3 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 -170 0 0 {name=RC4 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -380 0 0 {name=l310 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 160 -320 2 0 {name=l311 sig_type=std_logic lab=rc_1}
+C {lab_pin.sym} 160 -260 2 0 {name=l312 sig_type=std_logic lab=rc_2}
+C {lab_pin.sym} 160 -200 2 0 {name=l313 sig_type=std_logic lab=rc_3}
+C {lab_pin.sym} 160 -140 0 0 {name=l314 sig_type=std_logic lab=vrefh}
+C {sg13g2_pr/rhigh.sym} 160 -50 0 0 {name=RD1 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 10 0 0 {name=RD2 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 70 0 0 {name=RD3 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 130 0 0 {name=RD4 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -80 0 0 {name=l320 sig_type=std_logic lab=vrefh}
+C {lab_pin.sym} 160 -20 2 0 {name=l321 sig_type=std_logic lab=rd_1}
+C {lab_pin.sym} 160 40 2 0 {name=l322 sig_type=std_logic lab=rd_2}
+C {lab_pin.sym} 160 100 2 0 {name=l323 sig_type=std_logic lab=rd_3}
+C {lab_pin.sym} 160 160 0 0 {name=l324 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 240 -350 0 0 {name=RA1 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 -290 0 0 {name=RA2 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 -230 0 0 {name=RA3 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 -170 0 0 {name=RA4 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -380 0 0 {name=l330 sig_type=std_logic lab=out}
+C {lab_pin.sym} 240 -320 2 0 {name=l331 sig_type=std_logic lab=ra_1}
+C {lab_pin.sym} 240 -260 2 0 {name=l332 sig_type=std_logic lab=ra_2}
+C {lab_pin.sym} 240 -200 2 0 {name=l333 sig_type=std_logic lab=ra_3}
+C {lab_pin.sym} 240 -140 0 0 {name=l334 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rhigh.sym} 240 -50 0 0 {name=RB1 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 10 0 0 {name=RB2 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 70 0 0 {name=RB3 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 240 130 0 0 {name=RB4 w=0.5u l=27.025u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 -80 0 0 {name=l340 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 240 -20 2 0 {name=l341 sig_type=std_logic lab=rb_1}
+C {lab_pin.sym} 240 40 2 0 {name=l342 sig_type=std_logic lab=rb_2}
+C {lab_pin.sym} 240 100 2 0 {name=l343 sig_type=std_logic lab=rb_3}
+C {lab_pin.sym} 240 160 0 0 {name=l344 sig_type=std_logic lab=vss}
+T {R_T 249k: vref = 0.5417 vdd} 40 200 0 0 0.2 0.2 {}
+T {R_C, R_D halve vref as R_A, R_B halve out} 40 220 0 0 0.2 0.2 {}
+T {R_A 147k, R_A || R_B is R_I} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 40 0 0 {name=CR model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-T {4 pF, 0.17 MHz, and its kT/C stays small} 350 30 0 0 0.2 0.2 {}
+T {4 pF, 0.17 MHz, and its kT/C stays small} 350 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 330 10 0 0 {name=l22 sig_type=std_logic lab=vrefh}
 C {lab_pin.sym} 330 70 0 0 {name=l23 sig_type=std_logic lab=vss}
 
@@ -200,7 +237,7 @@ C {lab_pin.sym} 2530 0 0 0 {name=l148 sig_type=std_logic lab=dnode}
 C {lab_pin.sym} 2570 0 2 0 {name=l149 sig_type=std_logic lab=vss}
 N 2570 30 2570 70 {lab=sd}
 C {lab_pin.sym} 2570 50 2 0 {name=l150 sig_type=std_logic lab=sd}
-C {sg13g2_pr/rppd.sym} 2570 100 0 0 {name=RD2 w=0.6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2570 100 0 0 {name=RND w=0.6u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {500 ohm, 10x RSN} 2590 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2570 130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1700 -100 0 0 {name=RG w=0.5u l=28.9u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -246,80 +283,3 @@ C {sg13g2_pr/rppd.sym} 1920 360 0 0 {name=RSN w=6u l=0.9u model=rppd body=vss sp
 T {50 ohm} 1940 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 390 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 305 2 0 {name=l87 sig_type=std_logic lab=sinks}
-
-T {estimated wire loads} -600 560 0 0 0.3 0.3 {}
-C {capa.sym} -560 640 0 0 {name=CW1 value=2f m=1}
-C {lab_pin.sym} -560 610 0 0 {name=l101 sig_type=std_logic lab=s0}
-C {lab_pin.sym} -560 670 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {capa.sym} -480 640 0 0 {name=CW2 value=2f m=1}
-C {lab_pin.sym} -480 610 0 0 {name=l103 sig_type=std_logic lab=s1}
-C {lab_pin.sym} -480 670 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {capa.sym} -400 640 0 0 {name=CW3 value=2f m=1}
-C {lab_pin.sym} -400 610 0 0 {name=l105 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} -400 670 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {capa.sym} -320 640 0 0 {name=CW4 value=2f m=1}
-C {lab_pin.sym} -320 610 0 0 {name=l107 sig_type=std_logic lab=sinkg}
-C {lab_pin.sym} -320 670 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {capa.sym} -240 640 0 0 {name=CW5 value=2f m=1}
-C {lab_pin.sym} -240 610 0 0 {name=l109 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -240 670 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {capa.sym} -160 640 0 0 {name=CW6 value=2f m=1}
-C {lab_pin.sym} -160 610 0 0 {name=l111 sig_type=std_logic lab=vref}
-C {lab_pin.sym} -160 670 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} -80 640 0 0 {name=CW7 value=2f m=1}
-C {lab_pin.sym} -80 610 0 0 {name=l113 sig_type=std_logic lab=vrefh}
-C {lab_pin.sym} -80 670 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 0 640 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} 0 610 0 0 {name=l115 sig_type=std_logic lab=hold_n}
-C {lab_pin.sym} 0 670 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 80 640 0 0 {name=CW9 value=2f m=1}
-C {lab_pin.sym} 80 610 0 0 {name=l117 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 80 670 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 160 640 0 0 {name=CW10 value=2f m=1}
-C {lab_pin.sym} 160 610 0 0 {name=l119 sig_type=std_logic lab=amp_in}
-C {lab_pin.sym} 160 670 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {capa.sym} 240 640 0 0 {name=CW11 value=2f m=1}
-C {lab_pin.sym} 240 610 0 0 {name=l121 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 240 670 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {capa.sym} 320 640 0 0 {name=CW12 value=2f m=1}
-C {lab_pin.sym} 320 610 0 0 {name=l123 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 320 670 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {capa.sym} 400 640 0 0 {name=CW13 value=2f m=1}
-C {lab_pin.sym} 400 610 0 0 {name=l125 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 400 670 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {capa.sym} 480 640 0 0 {name=CW14 value=2f m=1}
-C {lab_pin.sym} 480 610 0 0 {name=l127 sig_type=std_logic lab=comp}
-C {lab_pin.sym} 480 670 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {capa.sym} 560 640 0 0 {name=CW15 value=2f m=1}
-C {lab_pin.sym} 560 610 0 0 {name=l129 sig_type=std_logic lab=integ}
-C {lab_pin.sym} 560 670 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {capa.sym} 640 640 0 0 {name=CW16 value=2f m=1}
-C {lab_pin.sym} 640 610 0 0 {name=l131 sig_type=std_logic lab=gate_in}
-C {lab_pin.sym} 640 670 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {capa.sym} 720 640 0 0 {name=CW17 value=2f m=1}
-C {lab_pin.sym} 720 610 0 0 {name=l133 sig_type=std_logic lab=trimg}
-C {lab_pin.sym} 720 670 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {capa.sym} 800 640 0 0 {name=CW18 value=2f m=1}
-C {lab_pin.sym} 800 610 0 0 {name=l135 sig_type=std_logic lab=trimp}
-C {lab_pin.sym} 800 670 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {capa.sym} 880 640 0 0 {name=CW19 value=2f m=1}
-C {lab_pin.sym} 880 610 0 0 {name=l137 sig_type=std_logic lab=sinkd}
-C {lab_pin.sym} 880 670 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {capa.sym} 960 640 0 0 {name=CW20 value=2f m=1}
-C {lab_pin.sym} 960 610 0 0 {name=l139 sig_type=std_logic lab=sinks}
-C {lab_pin.sym} 960 670 0 0 {name=l140 sig_type=std_logic lab=vss}
-C {capa.sym} 1040 640 0 0 {name=CW21 value=2f m=1}
-C {lab_pin.sym} 1040 610 0 0 {name=l152 sig_type=std_logic lab=ra}
-C {lab_pin.sym} 1040 670 0 0 {name=l153 sig_type=std_logic lab=vss}
-C {capa.sym} 1120 640 0 0 {name=CW22 value=2f m=1}
-C {lab_pin.sym} 1120 610 0 0 {name=l154 sig_type=std_logic lab=dnode}
-C {lab_pin.sym} 1120 670 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {capa.sym} 1200 640 0 0 {name=CW23 value=2f m=1}
-C {lab_pin.sym} 1200 610 0 0 {name=l156 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 1200 670 0 0 {name=l157 sig_type=std_logic lab=vss}
-C {capa.sym} 1280 640 0 0 {name=CW24 value=2f m=1}
-C {lab_pin.sym} 1280 610 0 0 {name=l158 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 1280 670 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {capa.sym} 1360 640 0 0 {name=CW25 value=2f m=1}
-C {lab_pin.sym} 1360 610 0 0 {name=l162 sig_type=std_logic lab=cimid}
-C {lab_pin.sym} 1360 670 0 0 {name=l163 sig_type=std_logic lab=vss}

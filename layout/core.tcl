@@ -518,28 +518,41 @@ proc test_dac {cell} {
     finish $cell
 }
 
-# Comparator: one row of devices under a routing channel. Every terminal that is not a supply
-# source rises on its own Metal2 column to a Metal3 track of its net; tracks share heights where
-# their spans allow. NMOS sources on vss run down on Metal1 to the ring, PMOS sources on vdd to
-# the n+ tap under their well. Each row entry is kind, name, fingers, length, finger width, gate
-# net, the nets of the diffusion columns from left to right, and where the gate column goes
-# (l, r or both). The latch core and the preamplifier are mirrored about their middles.
-proc comparator {cell row} {
+# One row of devices under a routing channel, for the comparator and the servo. Every terminal
+# that is not a supply source rises on its own Metal2 column to a Metal3 track of its net; tracks
+# share heights where their spans allow. NMOS sources on vss run down on Metal1 to the ring, PMOS
+# sources on vdd to the n+ tap under their well. Each row entry is kind (n, p, or r, q, s for
+# rhigh, rppd, rsil), name, fingers, length, finger width, gate net, the nets of the diffusion
+# columns from left to right (a resistor's top and bottom), and where the gate column goes (l, r
+# or both). Nets in ports are labelled on their tracks. Each of pairs takes the lowest tracks
+# between vss shields. Each of caps is a cap_cmim as name, side, top plate net and bottom plate
+# net; the caps stand in a row above the channel and drop to their tracks on Metal4.
+proc channel_row {cell ports pairs row {caps {}}} {
     global gap ring
     load $cell -silent
-    set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
+
+    # diffusion tops and resistor top pads line up below the channel, low enough for the longest
+    # resistor and the widest finger
+    set longest 0
+    set widest 3
+    foreach entry $row {
+        lassign $entry kind name nf l w
+        if {$kind in {r q s}} {set longest [expr {max($longest, $l)}]} else {set widest [expr {max($widest, $w)}]}
+    }
+    set top [expr {max($longest + 2.5, $widest + 6)}]
     set via_y [expr {$top - 0.22}]
     set gate_y [expr {$top + 0.22}]
-    set tap_lo [expr {$top - 4.2}]
+    set tap_lo [expr {$top - $widest - 1.2}]
     set tap_hi [expr {$tap_lo + 0.6}]
     set x [expr {$ring + 1.0}]
     set columns {}
-    set wells {}
+    set drops {}
     set last ""
 
     foreach entry $row {
         lassign $entry kind name nf l w gate nets side
-        if {$last ne "" && $kind ne $last && ($kind eq "p" || $last eq "p")} {
+        set resistors [expr {($kind in {r q s}) + ($last in {r q s})}]
+        if {$last ne "" && $kind ne $last && ($kind eq "p" || $last eq "p" || $resistors == 1)} {
             set x [expr {$x + 1.5}]
         }
         if {$kind eq "p" && $last ne "p"} {
@@ -548,18 +561,19 @@ proc comparator {cell row} {
             set x [expr {$x + 0.75}]
         }
 
-        # rhigh (r) or rppd (q) upright, top pad on via_y, bottom pad joined to a column beside it
-        # and on its left where side is l, with room kept clear around it
-        if {$kind in {r q}} {
-            set jog [expr {$side eq "l" ? -0.6 : 0.6}]
-            set xr [expr {$x + ($side eq "l" ? 2.08 : 0.28)}]
-            set yc [expr {$via_y - $l / 2.0 - 0.24}]
-            device [expr {$kind eq "r" ? "rhigh" : "rppd"}] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
-            set bottom [expr {$yc - $l / 2.0 - 0.24}]
+        # Resistor upright, top pad on via_y, bottom pad joined to a column beside it and on its
+        # left where side is l, with room kept clear around it
+        if {$kind in {r q s}} {
+            set pad [expr {$kind eq "s" ? 0.2 : 0.24}]
+            set jog [expr {($side eq "l" ? -1 : 1) * ($w / 2.0 + 0.35)}]
+            set xr [expr {$x + $w / 2.0 + ($side eq "l" ? 1.83 : 0.03)}]
+            set yc [expr {$via_y - $l / 2.0 - $pad}]
+            device [dict get {r rhigh q rppd s rsil} $kind] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
+            set bottom [expr {$yc - $l / 2.0 - $pad}]
             rect metal2 [expr {$xr + min($jog, 0) - 0.14}] [expr {$bottom - 0.185}] \
                 [expr {$xr + max($jog, 0) + 0.14}] [expr {$bottom + 0.185}]
             lappend columns [list [lindex $nets 0] $xr $via_y] [list [lindex $nets 1] [expr {$xr + $jog}] $bottom]
-            set x [expr {$xr + max($jog, 0.3) + 0.64}]
+            set x [expr {$xr + ($side eq "l" ? $w / 2.0 + 0.69 : $jog + 0.64)}]
             set last $kind
             continue
         }
@@ -618,7 +632,16 @@ proc comparator {cell row} {
             set x [expr {$x + 0.15}]
         }
     }
-    set width [expr {$x + 1.0 + $ring}]
+    # Caps from the left, each plate dropping at a quarter of its side from the middle
+    set xc [expr {$ring + 1.0}]
+    foreach cap $caps {
+        lassign $cap name side top_net bottom_net
+        set middle($name) [expr {$xc + $side / 2.0 + 0.6}]
+        lappend columns [list $top_net [expr {$middle($name) - $side / 4.0}] -2] \
+            [list $bottom_net [expr {$middle($name) + $side / 4.0}] -2]
+        set xc [expr {$xc + $side + 3.2}]
+    }
+    set width [expr {max($x, $xc - 2.0) + 1.0 + $ring}]
 
     # vss reaches its track from the ring's left side
     lappend columns [list vss [expr {$ring / 2.0}] -1]
@@ -630,13 +653,12 @@ proc comparator {cell row} {
         lassign $span($net) a b
         set span($net) [list [expr {min($a, $xc)}] [expr {max($b, $xc)}]]
     }
-    # The latch's and preamplifier's pairs take the lowest tracks, each pair between vss shields
-    # and both tracks as long as the pair's union, so the two sides see the same neighbours. The
-    # lower net's columns run on past its track to the upper one, which keeps every column of a
-    # pair the same length.
+    # Pairs take the lowest tracks, each pair between vss shields and both tracks as long as the
+    # pair's union, so the two sides see the same neighbours. The lower net's columns run on past
+    # its track to the upper one, which keeps every column of a pair the same length.
     set ends {}
     set shields {}
-    foreach {first second} {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} {
+    foreach {first second} $pairs {
         lassign $span($first) a b
         lassign $span($second) c d
         set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
@@ -647,8 +669,10 @@ proc comparator {cell row} {
         set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
         lappend ends 1e9 1e9 1e9
     }
-    lappend shields [llength $ends]
-    lappend ends 1e9
+    if {[llength $pairs]} {
+        lappend shields [llength $ends]
+        lappend ends 1e9
+    }
     set order [lsort -real -index 1 [lmap net [array names span] {list $net [lindex $span($net) 0]}]]
     foreach item $order {
         if {[info exists track([lindex $item 0])]} continue
@@ -663,6 +687,11 @@ proc comparator {cell row} {
     foreach column $columns {
         lassign $column net xc y0
         set yt $track($net)
+        if {$y0 == -2} {
+            rect via3 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
+            lappend drops [list $xc $yt]
+            continue
+        }
         if {$y0 < 0} {
             rect via1 [expr {$xc - 0.1}] [expr {$yt - 0.1}] [expr {$xc + 0.1}] [expr {$yt + 0.1}]
             set y0 [expr {$yt - 0.45}]
@@ -674,13 +703,16 @@ proc comparator {cell row} {
     foreach net [array names span] {
         lassign $span($net) a b
         set y $track($net)
-        if {$net in {vdd out vth_a vth_b sel clk en q}} {
+        if {$net in $ports} {
             pin $net metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         } else {
             rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         }
     }
-    set reach [expr {max([lindex $span(pre_p) 1], [lindex $span(latch_p) 1]) + 0.25}]
+    set reach 0
+    foreach {first second} $pairs {
+        set reach [expr {max($reach, [lindex $span($first) 1] + 0.25)}]
+    }
     foreach k $shields {
         set y [expr {$top + 1.1 + $k * 0.7}]
         rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
@@ -688,6 +720,31 @@ proc comparator {cell row} {
         foreach layer {via1 via2} {
             rect $layer [expr {$ring / 2.0 - 0.1}] [expr {$y - 0.1}] [expr {$ring / 2.0 + 0.1}] [expr {$y + 0.1}]
         }
+    }
+
+    # The top plate reaches Metal4 through a TopMetal1 tab and a Metal5 island below the cap,
+    # since Via4 must stay 0.81 um from the MIM. The bottom plate drops from a Metal5 tab.
+    if {[llength $caps]} {
+        set base [expr {$height - $ring + 4.5}]
+        set tallest 0
+        foreach cap $caps {
+            lassign $cap name side
+            set tallest [expr {max($tallest, $side)}]
+            set yc [expr {$base + $side / 2.0 + 0.6}]
+            device cap_cmim $name $middle($name) $yc [list w $side l $side m 1 lmax 75 wmax 75]
+            set xt [expr {$middle($name) - $side / 4.0}]
+            set xb [expr {$middle($name) + $side / 4.0}]
+            rect metal6 [expr {$xt - 1}] [expr {$base - 4.2}] [expr {$xt + 1}] [expr {$base + 2}]
+            rect metal5 [expr {$xt - 0.8}] [expr {$base - 4.2}] [expr {$xt + 0.8}] [expr {$base - 1.2}]
+            rect via5 [expr {$xt - 0.31}] [expr {$base - 3.5}] [expr {$xt + 0.31}] [expr {$base - 2.88}]
+            rect metal5 [expr {$xb - 0.5}] [expr {$base - 2.6}] [expr {$xb + 0.5}] [expr {$base + 0.1}]
+        }
+        foreach drop $drops {
+            lassign $drop xd yt
+            rect metal4 [expr {$xd - 0.2}] [expr {$yt - 0.2}] [expr {$xd + 0.2}] [expr {$base - 1.6}]
+            rect via4 [expr {$xd - 0.1}] [expr {$base - 1.9}] [expr {$xd + 0.1}] [expr {$base - 1.7}]
+        }
+        set height [expr {$base + $tallest + 1.2 + 1.0 + $ring}]
     }
     guard_ring 0 0 $width $height
     finish $cell
@@ -707,7 +764,7 @@ test_dac test_dac
 
 # The comparator's row: dividers, loads and tail resistor, threshold gates and clock gate, the
 # preamplifier, the latch core and the SR latch
-comparator comparator {
+channel_row comparator {vdd out vth_a vth_b sel clk en q} {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} {
     {r RO2 1 16.8 0.5 {} {top_out tap_out}}
     {r RO1 1 16.8 0.5 {} {tap_out out}}
     {r RA2 1 16.8 0.5 {} {top_a tap_a}}
@@ -768,5 +825,76 @@ comparator comparator {
     {p MNOR2PA 1 0.13 2 set {vdd nor2_a} l}
     {p MNOR2PB 1 0.13 2 state {nor2_a state_n} l}
     {p MQP 1 0.13 2 state_n {vdd q} l}
+}
+# The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors,
+# RST beside RSR, the PMOS with the input pair ABBA and MPR beside MPT between dummies, then the
+# NMOS. The caps stand above the channel.
+channel_row servo {vdd out trim hold iservo integ gate_in sum amp_in} {} {
+    {r RT1 1 30.5 0.5 {} {vdd rt_1}}
+    {r RT2 1 30.5 0.5 {} {rt_1 rt_2}}
+    {r RT3 1 30.5 0.5 {} {rt_2 rt_3}}
+    {r RT4 1 30.5 0.5 {} {rt_3 rt_4}}
+    {r RT5 1 30.5 0.5 {} {rt_4 rt_5}}
+    {r RT6 1 30.5 0.5 {} {rt_5 vref}}
+    {r RA1 1 27.025 0.5 {} {out ra_1}}
+    {r RB1 1 27.025 0.5 {} {sense rb_1}}
+    {r RC1 1 27.025 0.5 {} {vref rc_1}}
+    {r RD1 1 27.025 0.5 {} {vrefh rd_1}}
+    {r RD2 1 27.025 0.5 {} {rd_1 rd_2}}
+    {r RC2 1 27.025 0.5 {} {rc_1 rc_2}}
+    {r RB2 1 27.025 0.5 {} {rb_1 rb_2}}
+    {r RA2 1 27.025 0.5 {} {ra_1 ra_2}}
+    {r RA3 1 27.025 0.5 {} {ra_2 ra_3}}
+    {r RB3 1 27.025 0.5 {} {rb_2 rb_3}}
+    {r RC3 1 27.025 0.5 {} {rc_2 rc_3}}
+    {r RD3 1 27.025 0.5 {} {rd_2 rd_3}}
+    {r RD4 1 27.025 0.5 {} {rd_3 vss}}
+    {r RC4 1 27.025 0.5 {} {rc_3 vrefh}}
+    {r RB4 1 27.025 0.5 {} {rb_3 vss}}
+    {r RA4 1 27.025 0.5 {} {ra_3 sense}}
+    {r RF1 1 18 0.5 {} {dnode rf_1}}
+    {r RF2 1 18 0.5 {} {rf_1 sinkg}}
+    {r RS 1 10.7 0.5 {} {cimid integ}}
+    {q RZ 1 4 0.5 {} {integ comp}}
+    {q RG 1 28.9 0.5 {} {trimg gate_in}}
+    {q R0 1 7.8 0.5 {} {s0 vss}}
+    {q R1 1 7.8 0.5 {} {s1 vss}}
+    {q RND 1 0.9 0.6 {} {sd vss}}
+    {q RSN 1 0.9 6 {} {sinks vss}}
+    {s RIN 1 20.3 1.5 {} {trim sinkd}}
+    {q RIP 1 0.9 6 {} {trimp trim}}
+    {q RST 1 1.2 5 {} {vdd srct}}
+    {q RSR 1 1.2 0.5 {} {vdd srcr}}
+    {p MP0 1 1 4 pbias {vdd pbias} l}
+    {p MPQ 13 1 4 pbias {vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode} l}
+    {p MP1 2 1 4 pbias {vdd tail vdd} l}
+    {p M1A 1 2 4 amp_in {mirror tail} l}
+    {p M2A 1 2 4 vrefh {tail stage1} r}
+    {p M2B 1 2 4 vrefh {stage1 tail} l}
+    {p M1B 1 2 4 amp_in {tail mirror} r}
+    {p MP2 2 1 4 pbias {vdd integ vdd} l}
+    {p MHP 1 0.13 0.6 hold {vdd hold_n} l}
+    {p MSP 1 0.13 0.3 hold {sense sum} l}
+    {p MDUMMYA 1 0.13 4.8 vdd {vdd vdd} l}
+    {p MPR 1 0.13 4.8 trimg {srcr ra} l}
+    {p MPT 10 0.13 4.8 trimg {srct trimp srct trimp srct trimp srct trimp srct trimp srct} l}
+    {p MDUMMYB 1 0.13 4.8 vdd {vdd vdd} r}
+    {n MNS 6 0.3 4 sinkg {sinks sinkd sinks sinkd sinks sinkd sinks} l}
+    {n MND 1 0.3 2.4 dnode {sd dnode} l}
+    {n MNA 1 0.5 2 ra {vss ra} l}
+    {n MNB 1 0.5 4 ra {dnode vss} r}
+    {n M3 1 2 4 mirror {mirror vss} l}
+    {n M4 1 2 4 mirror {vss stage1} r}
+    {n M5 2 2 4 stage1 {vss integ vss} l}
+    {n MHN 1 0.13 0.3 hold {vss hold_n} l}
+    {n MSN 1 0.13 0.3 hold_n {sense sum} l}
+    {n MN0 1 0.5 0.3 iservo {s0 iservo} l}
+    {n MN1 1 0.5 0.3 iservo {s1 pbias} l}
+} {
+    {CG 52 vdd trimg}
+    {CF 52 sinkg vss}
+    {CR 52 vrefh vss}
+    {CI 58 sum cimid}
+    {CC 26 comp stage1}
 }
 quit -noprompt

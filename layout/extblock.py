@@ -2,7 +2,8 @@
 # Magic writes rppd without it, and the kit's LVS deck then sees no resistor.
 # Magic also leaves pSD (14/0) out of an rppd cell that it has written once before in the same
 # run, as it does for the slice's resistors in the stage cells, so pSD is put back there as the
-# resistor's poly grown by 0.18 um, which is what Magic writes the first time.
+# resistor's poly grown by 0.18 um, which is what Magic writes the first time. rsil is left
+# without pSD, since the kit reads salicided poly under pSD as no resistor.
 # rhigh is rppd with nSD (7/0) as well, which Magic leaves out, so nSD is copied from pSD in every
 # rhigh cell.
 # klayout -b -r layout/extblock.py -rd files="build/layout/a.gds build/layout/b.gds"
@@ -21,7 +22,7 @@ for path in files.split():
         shapes.clear()
         for shape in cell.shapes(polyres).each():
             shapes.insert(shape.polygon)
-        if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty():
+        if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty() and not cell.name.startswith("rsil"):
             body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
             cell.shapes(psd).insert(body.merged().sized(180))
         if cell.name.startswith("rhigh"):
