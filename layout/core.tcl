@@ -607,6 +607,10 @@ proc channel_row {cell ports pairs row {caps {}}} {
             } else {
                 rect via1 [expr {$xd - 0.1}] [expr {$via_y - 0.1}] [expr {$xd + 0.1}] [expr {$via_y + 0.1}]
                 lappend columns [list $net $xd [expr {$via_y - 0.15}]]
+                # a finger under 0.5 um leaves too little Metal1 around the via
+                if {$w < 0.5} {
+                    rect metal1 [expr {$xd - 0.13}] [expr {$via_y - 0.15}] [expr {$xd + 0.13}] [expr {$top - 0.05}]
+                }
             }
             incr i
         }

@@ -1,4 +1,5 @@
-# Adds EXTBlock (111/0) over every rppd body (PolyRes, 128/0) of the GDS files given in $files.
+# Adds EXTBlock (111/0) over every rppd body (PolyRes, 128/0) of the GDS files given in $files, and
+# over an rsil's whole poly grown by 0.18 um (Rsil.e).
 # Magic writes rppd without it, and the kit's LVS deck then sees no resistor.
 # Magic also leaves pSD (14/0) out of an rppd cell that it has written once before in the same
 # run, as it does for the slice's resistors in the stage cells, so pSD is put back there as the
@@ -20,8 +21,12 @@ for path in files.split():
     for cell in layout.each_cell():
         shapes = cell.shapes(extblock)
         shapes.clear()
-        for shape in cell.shapes(polyres).each():
-            shapes.insert(shape.polygon)
+        if cell.name.startswith("rsil"):
+            body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
+            shapes.insert(body.merged().sized(180))
+        else:
+            for shape in cell.shapes(polyres).each():
+                shapes.insert(shape.polygon)
         if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty() and not cell.name.startswith("rsil"):
             body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
             cell.shapes(psd).insert(body.merged().sized(180))
