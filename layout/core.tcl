@@ -609,7 +609,7 @@ proc channel_row {cell ports pairs row {caps {}}} {
                 lappend columns [list $net $xd [expr {$via_y - 0.15}]]
                 # a finger under 0.5 um leaves too little Metal1 around the via
                 if {$w < 0.5} {
-                    rect metal1 [expr {$xd - 0.13}] [expr {$via_y - 0.15}] [expr {$xd + 0.13}] [expr {$top - 0.05}]
+                    rect metal1 [expr {$xd - 0.13}] [expr {$via_y - 0.25}] [expr {$xd + 0.13}] [expr {$top - 0.05}]
                 }
             }
             incr i
