@@ -57,7 +57,7 @@ C {lab_pin.sym} -80 -200 2 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 0 2 0 {name=l14 sig_type=std_logic lab=pbias}
 
 T {sense and reference} 60 -460 0 0 0.3 0.3 {}
-T {Each rhigh is folded into series segments of one width, as drawn} 60 -430 0 0 0.2 0.2 {}
+T {Each long rhigh is drawn as series segments of one width, since a bent resistor reads longer in LVS} 60 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 80 -350 0 0 {name=RT1 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 80 -290 0 0 {name=RT2 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 80 -230 0 0 {name=RT3 w=0.5u l=30.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -107,9 +107,9 @@ C {lab_pin.sym} 240 -20 2 0 {name=l341 sig_type=std_logic lab=rb_1}
 C {lab_pin.sym} 240 40 2 0 {name=l342 sig_type=std_logic lab=rb_2}
 C {lab_pin.sym} 240 100 2 0 {name=l343 sig_type=std_logic lab=rb_3}
 C {lab_pin.sym} 240 160 0 0 {name=l344 sig_type=std_logic lab=vss}
-T {R_T 249k: vref = 0.5417 vdd} 40 200 0 0 0.2 0.2 {}
+T {R_T sets vref = 0.5417 vdd} 40 200 0 0 0.2 0.2 {}
 T {R_C, R_D halve vref as R_A, R_B halve out} 40 220 0 0 0.2 0.2 {}
-T {R_A 147k, R_A || R_B is R_I} 40 240 0 0 0.2 0.2 {}
+T {R_A 320k, R_A || R_B is R_I} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 330 40 0 0 {name=CR model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
 T {4 pF, 0.17 MHz, and its kT/C stays small} 350 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 330 10 0 0 {name=l22 sig_type=std_logic lab=vrefh}

@@ -717,3 +717,28 @@ on vss.
 estimated 1 fF each, mostly from the tracks that cross the channel, so the slowest decision at tt
 went from 476 ps on the schematic to 1089 ps. A compact placement of the latch with local wiring
 would win most of that back.
+
+## Servo layout
+
+The servo is drawn with the comparator's row and channel, now shared as one procedure. The
+resistors come first, with the two dividers interleaved segment by segment (A B C D D C B A, twice)
+so that R_A, R_B, R_C and R_D see the same gradient, then the PMOS with the input pair as
+M1 M2 M2 M1 and MPR beside MPT between two dummies, then the NMOS. The five MIM caps stand in a
+row above the channel and drop to their tracks on Metal4. Every long rhigh is split into series
+segments in the schematic as well, since the kit's LVS reads a bent resistor as longer.
+
+**LVS found no rsil.** The GDS fix-up put pSD over every resistor that had none, and salicided
+poly under pSD is not rsil to Magic's reader. rsil is now left without pSD.
+
+**Rsil.e.** EXTBlock over the rsil's body alone left its poly heads uncovered. It now covers the
+whole poly grown by 0.18 um.
+
+**Metal1 area and Via1 enclosure on the 0.3 um fingers (M1.d, V1.c).** MSN, MSP, MHN, MN0 and MN1
+have too little contact Metal1 for the column's via, so fingers under 0.5 um get a Metal1 pad
+under it.
+
+**Magic's cap_cmim generator stops at 30 um.** It clamps a larger side without an error, so the
+caps are drawn with lmax and wmax raised to the kit's 75 um.
+
+**Two instances named RD2.** The folded R_D's second segment took the name of the replica's
+500 ohm resistor, which is now RND.
