@@ -830,9 +830,9 @@ channel_row comparator {vdd out vth_a vth_b sel clk en q} {latch_p latch_m stage
     {p MNOR2PB 1 0.13 2 state {nor2_a state_n} l}
     {p MQP 1 0.13 2 state_n {vdd q} l}
 }
-# The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors,
-# RST beside RSR, the PMOS with the input pair ABBA and MPR beside MPT between dummies, then the
-# NMOS. The caps stand above the channel.
+# The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors
+# with RST beside RSR, the PMOS with MPR beside MPT between dummies and the input pair ABBA, then
+# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short.
 channel_row servo {vdd out trim hold iservo integ gate_in sum amp_in} {} {
     {r RT1 1 30.5 0.5 {} {vdd rt_1}}
     {r RT2 1 30.5 0.5 {} {rt_1 rt_2}}
@@ -858,8 +858,6 @@ channel_row servo {vdd out trim hold iservo integ gate_in sum amp_in} {} {
     {r RA4 1 27.025 0.5 {} {ra_3 sense}}
     {r RF1 1 18 0.5 {} {dnode rf_1}}
     {r RF2 1 18 0.5 {} {rf_1 sinkg}}
-    {r RS 1 10.7 0.5 {} {cimid integ}}
-    {q RZ 1 4 0.5 {} {integ comp}}
     {q RG 1 28.9 0.5 {} {trimg gate_in}}
     {q R0 1 7.8 0.5 {} {s0 vss}}
     {q R1 1 7.8 0.5 {} {s1 vss}}
@@ -869,27 +867,29 @@ channel_row servo {vdd out trim hold iservo integ gate_in sum amp_in} {} {
     {q RIP 1 0.9 6 {} {trimp trim}}
     {q RST 1 1.2 5 {} {vdd srct}}
     {q RSR 1 1.2 0.5 {} {vdd srcr}}
+    {r RS 1 10.7 0.5 {} {cimid integ}}
+    {q RZ 1 4 0.5 {} {integ comp}}
     {p MP0 1 1 4 pbias {vdd pbias} l}
     {p MPQ 13 1 4 pbias {vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode} l}
-    {p MP1 2 1 4 pbias {vdd tail vdd} l}
-    {p M1A 1 2 4 amp_in {mirror tail} l}
-    {p M2A 1 2 4 vrefh {tail stage1} r}
-    {p M2B 1 2 4 vrefh {stage1 tail} l}
-    {p M1B 1 2 4 amp_in {tail mirror} r}
-    {p MP2 2 1 4 pbias {vdd integ vdd} l}
     {p MHP 1 0.13 0.6 hold {vdd hold_n} l}
     {p MSP 1 0.13 0.3 hold {sense sum} l}
     {p MDUMMYA 1 0.13 4.8 vdd {vdd vdd} l}
     {p MPR 1 0.13 4.8 trimg {srcr ra} l}
     {p MPT 10 0.13 4.8 trimg {srct trimp srct trimp srct trimp srct trimp srct trimp srct} l}
     {p MDUMMYB 1 0.13 4.8 vdd {vdd vdd} r}
+    {p MP1 2 1 4 pbias {vdd tail vdd} l}
+    {p M1A 1 2 4 amp_in {mirror tail} l}
+    {p M2A 1 2 4 vrefh {tail stage1} r}
+    {p M2B 1 2 4 vrefh {stage1 tail} l}
+    {p M1B 1 2 4 amp_in {tail mirror} r}
+    {p MP2 2 1 4 pbias {vdd integ vdd} l}
+    {n M3 1 2 4 mirror {mirror vss} l}
+    {n M4 1 2 4 mirror {vss stage1} r}
+    {n M5 2 2 4 stage1 {vss integ vss} l}
     {n MNS 6 0.3 4 sinkg {sinks sinkd sinks sinkd sinks sinkd sinks} l}
     {n MND 1 0.3 2.4 dnode {sd dnode} l}
     {n MNA 1 0.5 2 ra {vss ra} l}
     {n MNB 1 0.5 4 ra {dnode vss} r}
-    {n M3 1 2 4 mirror {mirror vss} l}
-    {n M4 1 2 4 mirror {vss stage1} r}
-    {n M5 2 2 4 stage1 {vss integ vss} l}
     {n MHN 1 0.13 0.3 hold {vss hold_n} l}
     {n MSN 1 0.13 0.3 hold_n {sense sum} l}
     {n MN0 1 0.5 0.3 iservo {s0 iservo} l}
@@ -897,8 +897,8 @@ channel_row servo {vdd out trim hold iservo integ gate_in sum amp_in} {} {
 } {
     {CG 52 vdd trimg}
     {CF 52 sinkg vss}
+    {CC 26 comp stage1}
     {CR 52 vrefh vss}
     {CI 58 sum cimid}
-    {CC 26 comp stage1}
 }
 quit -noprompt
