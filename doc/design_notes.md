@@ -742,3 +742,12 @@ caps are drawn with lmax and wmax raised to the kit's 75 um.
 
 **Two instances named RD2.** The folded R_D's second segment took the name of the replica's
 500 ohm resistor, which is now RND.
+
+**The amplifier's phase margin is lower on the drawn cell.** With the amplifier's devices first
+spread along the row, stage1, comp and mirror carried 41 to 44 fF of wiring each. With them and
+C_C moved together these fell to 20 to 29 fF. At ss_hot the servo bench then gives 84.3 degrees
+at 0.59 MHz for the loop (84.9 on the schematic), but the amplifier's loop phase on the extracted
+cell climbs by about 150 degrees between 100 Hz and 100 kHz, so amp_pm_deg reads 415.6 (run
+build/servo_hot) where the schematic gives 64.0 (build/servo_hot_sch). Taken modulo 360 the
+margin is 55.6 degrees. The cause of the low-frequency phase is still open, and the row can't be
+trusted on the extracted cell until it is found.
