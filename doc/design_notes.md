@@ -760,3 +760,37 @@ capacitance and the DC point does not see it.
 
 **The tied NMOS tap broke Via1 enclosure (V1.c).** The vss vias at the ends of the p+ tap under an
 NMOS run sat half outside the tap's contact strip. The strip now reaches 0.15 um past each via.
+
+## Servo layout
+
+The servo is drawn as one row under its channel, with the row and channel procedures that the
+comparator and the bias cell use. The resistors come first, with the two dividers interleaved segment by segment (A B C D D C B A, twice)
+so that R_A, R_B, R_C and R_D see the same gradient, then the PMOS with the input pair as
+M1 M2 M2 M1 and MPR beside MPT between two dummies, then the NMOS. The five MIM caps stand in a
+row above the channel and drop to their tracks on Metal4. Every long rhigh is split into series
+segments in the schematic as well, since the kit's LVS reads a bent resistor as longer.
+
+**LVS found no rsil.** The GDS fix-up put pSD over every resistor that had none, and salicided
+poly under pSD is not rsil to Magic's reader. rsil is now left without pSD.
+
+**Rsil.e.** EXTBlock over the rsil's body alone left its poly heads uncovered. It now covers the
+whole poly grown by 0.18 um.
+
+**Metal1 area and Via1 enclosure on the 0.3 um fingers (M1.d, V1.c).** MSN, MSP, MHN, MN0 and MN1
+have too little contact Metal1 for the column's via, so fingers under 0.5 um get a Metal1 pad
+under it.
+
+**Magic's cap_cmim generator stops at 30 um.** It clamps a larger side without an error, so the
+caps are drawn with lmax and wmax raised to the kit's 75 um.
+
+**Two instances named RD2.** The folded R_D's second segment took the name of the replica's
+500 ohm resistor, which is now RND.
+
+**The amplifier's phase margin is lower on the drawn cell.** With the amplifier's devices first
+spread along the row, stage1, comp and mirror carried 41 to 44 fF of wiring each. With them and
+C_C moved together these fell to 20 to 29 fF. At ss_hot the servo bench then gives 84.3 degrees
+at 0.59 MHz for the loop (84.9 on the schematic), but the amplifier's loop phase on the extracted
+cell climbs by about 150 degrees between 100 Hz and 100 kHz, so amp_pm_deg reads 415.6 (run
+build/servo_hot) where the schematic gives 64.0 (build/servo_hot_sch). Taken modulo 360 the
+margin is 55.6 degrees. The cause of the low-frequency phase is still open, and the row can't be
+trusted on the extracted cell until it is found.
