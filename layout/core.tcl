@@ -640,12 +640,12 @@ proc row_devices {row x top depth floor {tied 0}} {
 
 # The channel over a row: tracks by the left-edge rule, lowest first, from the row's columns. A
 # column whose foot is -1 takes a via to Metal1 at its track, and one whose foot is riser only
-# reaches its net's track for a Metal4 riser. pairs are nets that take the lowest tracks two by
-# two, each pair between vss shields and both tracks as long as the pair's union, so the two
-# sides see the same neighbours; the lower net's columns run on past its track to the upper one,
-# which keeps every column of a pair the same length. ports are labelled. Returns the height
-# above the top track and each net's track.
-proc channel {columns top pairs ports} {
+# reaches its net's track for a Metal4 riser. shielded lists single nets and pairs of nets that
+# take the lowest tracks, each between vss shields. A pair's tracks are both as long as its union,
+# so the two sides see the same neighbours, and the lower net's columns run on past its track to
+# the upper one, which keeps every column of a pair the same length. ports are labelled. Returns
+# the height above the top track and each net's track.
+proc channel {columns top shielded ports} {
     global ring
     foreach column $columns {
         lassign $column net xc
@@ -655,18 +655,23 @@ proc channel {columns top pairs ports} {
     }
     set ends {}
     set shields {}
-    foreach {first second} $pairs {
-        lassign $span($first) a b
-        lassign $span($second) c d
-        set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
-        set span($second) $span($first)
-        set partner($first) $second
+    foreach group $shielded {
+        lassign $group first second
+        if {$second ne ""} {
+            lassign $span($first) a b
+            lassign $span($second) c d
+            set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+            set span($second) $span($first)
+            set partner($first) $second
+        }
         lappend shields [llength $ends]
-        set track($first) [expr {$top + 1.1 + ([llength $ends] + 1) * 0.7}]
-        set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
-        lappend ends 1e9 1e9 1e9
+        lappend ends 1e9
+        foreach net $group {
+            set track($net) [expr {$top + 1.1 + [llength $ends] * 0.7}]
+            lappend ends 1e9
+        }
     }
-    if {[llength $pairs]} {
+    if {[llength $shielded]} {
         lappend shields [llength $ends]
         lappend ends 1e9
     }
@@ -704,8 +709,8 @@ proc channel {columns top pairs ports} {
             rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         }
     }
-    if {[llength $pairs]} {
-        set reach [expr {[tcl::mathfunc::max {*}[lmap {first second} $pairs {lindex $span($first) 1}]] + 0.25}]
+    if {[llength $shielded]} {
+        set reach [expr {[tcl::mathfunc::max {*}[lmap group $shielded {lindex $span([lindex $group 0]) 1}]] + 0.25}]
         foreach k $shields {
             set y [expr {$top + 1.1 + $k * 0.7}]
             rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
@@ -727,7 +732,7 @@ proc comparator {cell row} {
     set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
     lassign [row_devices $row [expr {$ring + 1.0}] $top 4.2 [expr {$ring / 2.0}]] columns x
     lappend columns [list vss [expr {$ring / 2.0}] -1]
-    lassign [channel $columns $top {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} \
+    lassign [channel $columns $top {{latch_p latch_m} {stage_p stage_m} {pre_p pre_m} {inp inm}} \
         {vdd out vth_a vth_b sel clk en q}] channel_top
     guard_ring 0 0 [expr {$x + 1.0 + $ring}] [expr {$channel_top + 0.6 + $ring}]
     finish $cell
@@ -821,7 +826,7 @@ proc bias {cell rows caps} {
 # the widest finger, and its MIM caps in a row above the channel. Each cap is name, side, top
 # plate net and bottom plate net; both plates drop to their tracks on Metal4 at a quarter of the
 # side from the middle.
-proc servo {cell ports row caps} {
+proc servo {cell ports shielded row caps} {
     global ring
     load $cell -silent
     set longest 0
@@ -844,7 +849,7 @@ proc servo {cell ports row caps} {
     }
     set width [expr {max($x, $xc - 2.0) + 1.0 + $ring}]
     lappend columns [list vss [expr {$ring / 2.0}] -1]
-    lassign [channel $columns $top {} $ports] channel_top tracks
+    lassign [channel $columns $top $shielded $ports] channel_top tracks
 
     # Caps. The top plate reaches Metal4 through a TopMetal1 tab and a Metal5 island below the
     # cap, since Via4 must stay 0.81 um from the MIM. The bottom plate drops from a Metal5 tab.
@@ -1030,8 +1035,10 @@ bias bias [list [concat $array $amplifiers] [concat $units(L) $loads] $units(R) 
 
 # The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors
 # with RST beside RSR, the PMOS with MPR beside MPT between dummies and the input pair ABBA, then
-# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short.
-servo servo {vdd out trim hold iservo integ gate_in sum amp_in} {
+# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short. vrefh
+# runs between vss shields, since its long track beside sense and dnode fed the loop back into the
+# amplifier's reference input.
+servo servo {vdd out trim hold iservo integ gate_in sum amp_in} {vrefh} {
     {r RT1 1 30.5 0.5 {} {vdd rt_1}}
     {r RT2 1 30.5 0.5 {} {rt_1 rt_2}}
     {r RT3 1 30.5 0.5 {} {rt_2 rt_3}}
