@@ -44,6 +44,11 @@ if fc > 0
   if phase_dc < 90
     let pm_deg = 180 + min(loop_phase_fc, loop_phase_last)
     let fc_mhz = fc_last / 1e6
+    * a phase that has turned past 0 or -360 at the crossing gives no margin
+    if abs(pm_deg) > 180
+      echo "Error: servo loop phase wraps before the crossing"
+      quit 1
+    end
     print pm_deg fc_mhz
   else
     echo "Error: servo loop gain is not negative feedback at low frequency"
@@ -70,6 +75,10 @@ if fca > 0
   let phase_dc = abs(amp_phase[0])
   if phase_dc < 90
     let amp_pm_deg = 180 + min(amp_phase_fc, amp_phase_last)
+    if abs(amp_pm_deg) > 180
+      echo "Error: servo amplifier loop phase wraps before the crossing"
+      quit 1
+    end
     print amp_pm_deg
   else
     echo "Error: servo amplifier loop is not negative feedback at low frequency"

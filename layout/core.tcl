@@ -1035,9 +1035,9 @@ bias bias [list [concat $array $amplifiers] [concat $units(L) $loads] $units(R) 
 
 # The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors
 # with RST beside RSR, the PMOS with MPR beside MPT between dummies and the input pair ABBA, then
-# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short. vrefh
-# runs between vss shields, since its long track beside sense and dnode fed the loop back into the
-# amplifier's reference input.
+# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short. vrefh is
+# the amplifier's reference, so its track runs between vss shields and C_R stands at the end of the
+# cap row, away from the plates of C_C and C_I.
 servo servo {vdd out trim hold iservo integ gate_in sum amp_in} {vrefh} {
     {r RT1 1 30.5 0.5 {} {vdd rt_1}}
     {r RT2 1 30.5 0.5 {} {rt_1 rt_2}}
@@ -1100,10 +1100,10 @@ servo servo {vdd out trim hold iservo integ gate_in sum amp_in} {vrefh} {
     {n MN0 1 0.5 0.3 iservo {s0 iservo} l}
     {n MN1 1 0.5 0.3 iservo {s1 pbias} l}
 } {
+    {CR 52 vrefh vss}
     {CG 52 vdd trimg}
     {CF 52 sinkg vss}
     {CC 26 comp stage1}
-    {CR 52 vrefh vss}
     {CI 58 sum cimid}
 }
 
