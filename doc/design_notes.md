@@ -788,9 +788,35 @@ caps are drawn with lmax and wmax raised to the kit's 75 um.
 
 **The amplifier's phase margin is lower on the drawn cell.** With the amplifier's devices first
 spread along the row, stage1, comp and mirror carried 41 to 44 fF of wiring each. With them and
-C_C moved together these fell to 20 to 29 fF. At ss_hot the servo bench then gives 84.3 degrees
-at 0.59 MHz for the loop (84.9 on the schematic), but the amplifier's loop phase on the extracted
-cell climbs by about 150 degrees between 100 Hz and 100 kHz, so amp_pm_deg reads 415.6 (run
-build/servo_hot) where the schematic gives 64.0 (build/servo_hot_sch). Taken modulo 360 the
-margin is 55.6 degrees. The cause of the low-frequency phase is still open, and the row can't be
-trusted on the extracted cell until it is found.
+C_C moved together these fell to 20 to 29 fF.
+
+**The amplifier's loop phase wrapped on the extracted cell.** At ss_hot the phase of
+-v(sum)/v(amp_in) climbed by about 150 degrees between 100 Hz and 100 kHz, and the bench read
+amp_pm_deg = 415.6 where the schematic gives 64.0. The magnitude matched the schematic, and with
+every signal-to-signal coupling capacitance removed from the extracted servo the phase matched as
+well. The cause is coupling into vrefh, the amplifier's reference input, which C_R holds only
+through 4 pF. Its Metal3 track ran for 139 um between the tracks of sense (14.7 fF) and dnode
+(12.9 fF), and C_R stood between C_C and C_I in the cap row (comp, stage1 and sum, 1 to 2 fF
+each). Both sense and dnode follow the injection, so the reference moved with the amplifier's own
+input and closed a positive loop around it while the bench's loop was broken. vrefh now runs
+between vss shields and C_R stands at the end of the cap row, which leaves 1.2 fF to stage1 and
+0.2 fF to dnode. The bench's margin formula assumed the phase never rises above zero, so it now
+gives no figure when the margin falls outside plus or minus 180 degrees.
+
+This is not yet enough. Run build/servo_corners gives, with the servo and the rest of the core
+extracted:
+
+| Corner | pm_deg | fc_mhz | amp_pm_deg | trim_ua |
+|---|---|---|---|---|
+| tt | 86.66 | 0.918 | none, phase 233.7 at the crossing | -102.6 |
+| ss_hot | 85.09 | 0.588 | 55.72 | 622.5 |
+| ff_cold | 81.02 | 1.086 | none, phase 236.4 at the crossing | -883.5 |
+| ss_cold | 93.78 | 0.745 | none, phase 231.9 at the crossing | 375.5 |
+| ss_hot_bcs | 87.35 | 0.639 | 59.51 | 1115 |
+
+The schematic gives 81.2 to 93.9 degrees, 0.59 to 1.09 MHz and 62.6 to 67.1 degrees (make corners
+run 3d13943e48c6). The outer loop matches, but the amplifier's phase still wraps at three corners,
+and where it does not the margin is 4 to 8 degrees short of the schematic's. At ss_hot the phase
+at 10 kHz is -7 degrees against -22 on the schematic, so some coupling into the amplifier's inputs
+is left. The next candidates are stage1 beside the vrefh gate columns of M2A and M2B, and amp_in's
+track between sinks and sinkd.
