@@ -820,3 +820,6 @@ and where it does not the margin is 4 to 8 degrees short of the schematic's. At 
 at 10 kHz is -7 degrees against -22 on the schematic, so some coupling into the amplifier's inputs
 is left. The next candidates are stage1 beside the vrefh gate columns of M2A and M2B, and amp_in's
 track between sinks and sinkd.
+
+The input-referred noise at ss_hot with the servo extracted is 2.528 uA (run build/noise_hot),
+against 2.538 uA with the servo's schematic.
