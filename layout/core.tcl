@@ -1,4 +1,4 @@
-# Drawn core of coqpip: the signal path's cells, input_term, test_dac, comparator and bias, one GDS each.
+# Drawn core of coqpip: the signal path's cells, input_term, test_dac, comparator, bias and servo, one GDS each.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
 
 # Sizes
@@ -518,13 +518,14 @@ proc test_dac {cell} {
     finish $cell
 }
 
-# A row of devices under a routing channel, as the comparator and the bias cell use it. Every
+# A row of devices under a routing channel, as the comparator, the bias cell and the servo use it. Every
 # terminal that is not a supply source rises on its own Metal2 column to a Metal3 track of its
 # net, and tracks share heights where their spans allow. PMOS sources on vdd run down on Metal1 to
 # the n+ tap under their well, NMOS sources on vss to the ring (floor) or, with tied set, to the
 # p+ tap under their run, which then gets vss columns as a well gets vdd ones. Each row entry is
-# kind, name, fingers, length, finger width, gate net, the nets of the diffusion columns from left
-# to right, and where the gate column goes (l, r or both). The row starts at x with its diffusion
+# kind (n, p, or r, q, s for rhigh, rppd, rsil), name, fingers, length, finger width, gate net, the
+# nets of the diffusion columns from left to right (a resistor's top and bottom), and where the gate
+# column goes (l, r or both). The row starts at x with its diffusion
 # tops at top and its taps depth below; the columns and the row's right end are returned.
 proc row_devices {row x top depth floor {tied 0}} {
     set via_y [expr {$top - 0.22}]
@@ -546,14 +547,15 @@ proc row_devices {row x top depth floor {tied 0}} {
             set x [expr {$x + 0.75}]
         }
 
-        # rhigh (r) or rppd (q) upright, top pad on via_y, bottom pad joined to a column beside it
-        # and on its left where side is l, with room kept clear around it
-        if {$kind in {r q}} {
+        # Resistor upright, top pad on via_y, bottom pad joined to a column beside it and on its
+        # left where side is l, with room kept clear around it
+        if {$kind in {r q s}} {
+            set pad [expr {$kind eq "s" ? 0.2 : 0.24}]
             set jog [expr {($side eq "l" ? -1 : 1) * ($w / 2.0 + 0.35)}]
             set xr [expr {$x + ($side eq "l" ? 1.83 : 0.03) + $w / 2.0}]
-            set yc [expr {$via_y - $l / 2.0 - 0.24}]
-            device [expr {$kind eq "r" ? "rhigh" : "rppd"}] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
-            set bottom [expr {$yc - $l / 2.0 - 0.24}]
+            set yc [expr {$via_y - $l / 2.0 - $pad}]
+            device [dict get {r rhigh q rppd s rsil} $kind] $name $xr $yc [list w $w l $l m 1 guard 0 bar 0]
+            set bottom [expr {$yc - $l / 2.0 - $pad}]
             rect metal2 [expr {$xr + min($jog, 0) - 0.14}] [expr {$bottom - 0.185}] \
                 [expr {$xr + max($jog, 0) + 0.14}] [expr {$bottom + 0.185}]
             lappend columns [list [lindex $nets 0] $xr $via_y] [list [lindex $nets 1] [expr {$xr + $jog}] $bottom]
@@ -595,6 +597,10 @@ proc row_devices {row x top depth floor {tied 0}} {
             } else {
                 rect via1 [expr {$xd - 0.1}] [expr {$via_y - 0.1}] [expr {$xd + 0.1}] [expr {$via_y + 0.1}]
                 lappend columns [list $net $xd [expr {$via_y - 0.15}]]
+                # a finger under 0.5 um leaves too little Metal1 around the via
+                if {$w < 0.5} {
+                    rect metal1 [expr {$xd - 0.13}] [expr {$via_y - 0.25}] [expr {$xd + 0.13}] [expr {$top - 0.05}]
+                }
             }
             incr i
         }
@@ -634,12 +640,12 @@ proc row_devices {row x top depth floor {tied 0}} {
 
 # The channel over a row: tracks by the left-edge rule, lowest first, from the row's columns. A
 # column whose foot is -1 takes a via to Metal1 at its track, and one whose foot is riser only
-# reaches its net's track for a Metal4 riser. pairs are nets that take the lowest tracks two by
-# two, each pair between vss shields and both tracks as long as the pair's union, so the two
-# sides see the same neighbours; the lower net's columns run on past its track to the upper one,
-# which keeps every column of a pair the same length. ports are labelled. Returns the height
-# above the top track and each net's track.
-proc channel {columns top pairs ports} {
+# reaches its net's track for a Metal4 riser. shielded lists single nets and pairs of nets that
+# take the lowest tracks, each between vss shields. A pair's tracks are both as long as its union,
+# so the two sides see the same neighbours, and the lower net's columns run on past its track to
+# the upper one, which keeps every column of a pair the same length. ports are labelled. Returns
+# the height above the top track and each net's track.
+proc channel {columns top shielded ports} {
     global ring
     foreach column $columns {
         lassign $column net xc
@@ -649,18 +655,23 @@ proc channel {columns top pairs ports} {
     }
     set ends {}
     set shields {}
-    foreach {first second} $pairs {
-        lassign $span($first) a b
-        lassign $span($second) c d
-        set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
-        set span($second) $span($first)
-        set partner($first) $second
+    foreach group $shielded {
+        lassign $group first second
+        if {$second ne ""} {
+            lassign $span($first) a b
+            lassign $span($second) c d
+            set span($first) [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
+            set span($second) $span($first)
+            set partner($first) $second
+        }
         lappend shields [llength $ends]
-        set track($first) [expr {$top + 1.1 + ([llength $ends] + 1) * 0.7}]
-        set track($second) [expr {$top + 1.1 + ([llength $ends] + 2) * 0.7}]
-        lappend ends 1e9 1e9 1e9
+        lappend ends 1e9
+        foreach net $group {
+            set track($net) [expr {$top + 1.1 + [llength $ends] * 0.7}]
+            lappend ends 1e9
+        }
     }
-    if {[llength $pairs]} {
+    if {[llength $shielded]} {
         lappend shields [llength $ends]
         lappend ends 1e9
     }
@@ -698,8 +709,8 @@ proc channel {columns top pairs ports} {
             rect metal3 [expr {$a - 0.25}] [expr {$y - 0.15}] [expr {$b + 0.25}] [expr {$y + 0.15}]
         }
     }
-    if {[llength $pairs]} {
-        set reach [expr {[tcl::mathfunc::max {*}[lmap {first second} $pairs {lindex $span($first) 1}]] + 0.25}]
+    if {[llength $shielded]} {
+        set reach [expr {[tcl::mathfunc::max {*}[lmap group $shielded {lindex $span([lindex $group 0]) 1}]] + 0.25}]
         foreach k $shields {
             set y [expr {$top + 1.1 + $k * 0.7}]
             rect metal3 0.05 [expr {$y - 0.15}] $reach [expr {$y + 0.15}]
@@ -721,7 +732,7 @@ proc comparator {cell row} {
     set top 21.5          ;# diffusion tops and resistor top pads line up below the channel
     lassign [row_devices $row [expr {$ring + 1.0}] $top 4.2 [expr {$ring / 2.0}]] columns x
     lappend columns [list vss [expr {$ring / 2.0}] -1]
-    lassign [channel $columns $top {latch_p latch_m stage_p stage_m pre_p pre_m inp inm} \
+    lassign [channel $columns $top {{latch_p latch_m} {stage_p stage_m} {pre_p pre_m} {inp inm}} \
         {vdd out vth_a vth_b sel clk en q}] channel_top
     guard_ring 0 0 [expr {$x + 1.0 + $ring}] [expr {$channel_top + 0.6 + $ring}]
     finish $cell
@@ -808,6 +819,59 @@ proc bias {cell rows caps} {
             [expr {$riser($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
     }
     guard_ring 0 0 [expr {$cap_right + $gap + $ring}] [expr {max($height, $cap_top + $gap) + $ring}]
+    finish $cell
+}
+
+# Servo: one row under its channel, its diffusion tops low enough for the longest resistor and
+# the widest finger, and its MIM caps in a row above the channel. Each cap is name, side, top
+# plate net and bottom plate net; both plates drop to their tracks on Metal4 at a quarter of the
+# side from the middle.
+proc servo {cell ports shielded row caps} {
+    global ring
+    load $cell -silent
+    set longest 0
+    set widest 3
+    foreach entry $row {
+        lassign $entry kind name nf l w
+        if {$kind in {r q s}} { set longest [expr {max($longest, $l)}] } else { set widest [expr {max($widest, $w)}] }
+    }
+    set top [expr {max($longest + 2.5, $widest + 6)}]
+    lassign [row_devices $row [expr {$ring + 1.0}] $top [expr {$widest + 1.2}] [expr {$ring / 2.0}]] columns x
+
+    # Plate columns
+    set xc [expr {$ring + 1.0}]
+    foreach cap $caps {
+        lassign $cap name side top_net bottom_net
+        set middle($name) [expr {$xc + $side / 2.0 + 0.6}]
+        lappend columns [list $top_net [expr {$middle($name) - $side / 4.0}] riser] \
+            [list $bottom_net [expr {$middle($name) + $side / 4.0}] riser]
+        set xc [expr {$xc + $side + 3.2}]
+    }
+    set width [expr {max($x, $xc - 2.0) + 1.0 + $ring}]
+    lappend columns [list vss [expr {$ring / 2.0}] -1]
+    lassign [channel $columns $top $shielded $ports] channel_top tracks
+
+    # Caps. The top plate reaches Metal4 through a TopMetal1 tab and a Metal5 island below the
+    # cap, since Via4 must stay 0.81 um from the MIM. The bottom plate drops from a Metal5 tab.
+    set base [expr {$channel_top + 5.1}]
+    set tallest 0
+    foreach cap $caps {
+        lassign $cap name side top_net bottom_net
+        set tallest [expr {max($tallest, $side)}]
+        device cap_cmim $name $middle($name) [expr {$base + $side / 2.0 + 0.6}] [list w $side l $side m 1 lmax 75 wmax 75]
+        set xt [expr {$middle($name) - $side / 4.0}]
+        set xb [expr {$middle($name) + $side / 4.0}]
+        rect metal6 [expr {$xt - 1}] [expr {$base - 4.2}] [expr {$xt + 1}] [expr {$base + 2}]
+        rect metal5 [expr {$xt - 0.8}] [expr {$base - 4.2}] [expr {$xt + 0.8}] [expr {$base - 1.2}]
+        rect via5 [expr {$xt - 0.31}] [expr {$base - 3.5}] [expr {$xt + 0.31}] [expr {$base - 2.88}]
+        rect metal5 [expr {$xb - 0.5}] [expr {$base - 2.6}] [expr {$xb + 0.5}] [expr {$base + 0.1}]
+        foreach xd [list $xt $xb] net [list $top_net $bottom_net] {
+            set yt [dict get $tracks $net]
+            rect metal4 [expr {$xd - 0.2}] [expr {$yt - 0.2}] [expr {$xd + 0.2}] [expr {$base - 1.6}]
+            rect via4 [expr {$xd - 0.1}] [expr {$base - 1.9}] [expr {$xd + 0.1}] [expr {$base - 1.7}]
+        }
+    }
+    guard_ring 0 0 $width [expr {$base + $tallest + 1.2 + 1.0 + $ring}]
     finish $cell
 }
 
@@ -968,5 +1032,79 @@ set replica_p {
 }
 bias bias [list [concat $array $amplifiers] [concat $units(L) $loads] $units(R) \
     [concat $mirror(A) $loads_p] [concat $mirror(B) $replica_p]] {{CC bout vdd} {CS vsink vss}}
+
+# The servo's row: the reference and sense dividers interleaved ABCD DCBA, the other resistors
+# with RST beside RSR, the PMOS with MPR beside MPT between dummies and the input pair ABBA, then
+# the NMOS. The amplifier's devices and C_C meet in the middle to keep its nodes short. vrefh is
+# the amplifier's reference, so its track runs between vss shields and C_R stands at the end of the
+# cap row, away from the plates of C_C and C_I.
+servo servo {vdd out trim hold iservo integ gate_in sum amp_in} {vrefh} {
+    {r RT1 1 30.5 0.5 {} {vdd rt_1}}
+    {r RT2 1 30.5 0.5 {} {rt_1 rt_2}}
+    {r RT3 1 30.5 0.5 {} {rt_2 rt_3}}
+    {r RT4 1 30.5 0.5 {} {rt_3 rt_4}}
+    {r RT5 1 30.5 0.5 {} {rt_4 rt_5}}
+    {r RT6 1 30.5 0.5 {} {rt_5 vref}}
+    {r RA1 1 27.025 0.5 {} {out ra_1}}
+    {r RB1 1 27.025 0.5 {} {sense rb_1}}
+    {r RC1 1 27.025 0.5 {} {vref rc_1}}
+    {r RD1 1 27.025 0.5 {} {vrefh rd_1}}
+    {r RD2 1 27.025 0.5 {} {rd_1 rd_2}}
+    {r RC2 1 27.025 0.5 {} {rc_1 rc_2}}
+    {r RB2 1 27.025 0.5 {} {rb_1 rb_2}}
+    {r RA2 1 27.025 0.5 {} {ra_1 ra_2}}
+    {r RA3 1 27.025 0.5 {} {ra_2 ra_3}}
+    {r RB3 1 27.025 0.5 {} {rb_2 rb_3}}
+    {r RC3 1 27.025 0.5 {} {rc_2 rc_3}}
+    {r RD3 1 27.025 0.5 {} {rd_2 rd_3}}
+    {r RD4 1 27.025 0.5 {} {rd_3 vss}}
+    {r RC4 1 27.025 0.5 {} {rc_3 vrefh}}
+    {r RB4 1 27.025 0.5 {} {rb_3 vss}}
+    {r RA4 1 27.025 0.5 {} {ra_3 sense}}
+    {r RF1 1 18 0.5 {} {dnode rf_1}}
+    {r RF2 1 18 0.5 {} {rf_1 sinkg}}
+    {q RG 1 28.9 0.5 {} {trimg gate_in}}
+    {q R0 1 7.8 0.5 {} {s0 vss}}
+    {q R1 1 7.8 0.5 {} {s1 vss}}
+    {q RND 1 0.9 0.6 {} {sd vss}}
+    {q RSN 1 0.9 6 {} {sinks vss}}
+    {s RIN 1 20.3 1.5 {} {trim sinkd}}
+    {q RIP 1 0.9 6 {} {trimp trim}}
+    {q RST 1 1.2 5 {} {vdd srct}}
+    {q RSR 1 1.2 0.5 {} {vdd srcr}}
+    {r RS 1 10.7 0.5 {} {cimid integ}}
+    {q RZ 1 4 0.5 {} {integ comp}}
+    {p MP0 1 1 4 pbias {vdd pbias} l}
+    {p MPQ 13 1 4 pbias {vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode vdd dnode} l}
+    {p MHP 1 0.13 0.6 hold {vdd hold_n} l}
+    {p MSP 1 0.13 0.3 hold {sense sum} l}
+    {p MDUMMYA 1 0.13 4.8 vdd {vdd vdd} l}
+    {p MPR 1 0.13 4.8 trimg {srcr ra} l}
+    {p MPT 10 0.13 4.8 trimg {srct trimp srct trimp srct trimp srct trimp srct trimp srct} l}
+    {p MDUMMYB 1 0.13 4.8 vdd {vdd vdd} r}
+    {p MP1 2 1 4 pbias {vdd tail vdd} l}
+    {p M1A 1 2 4 amp_in {mirror tail} l}
+    {p M2A 1 2 4 vrefh {tail stage1} r}
+    {p M2B 1 2 4 vrefh {stage1 tail} l}
+    {p M1B 1 2 4 amp_in {tail mirror} r}
+    {p MP2 2 1 4 pbias {vdd integ vdd} l}
+    {n M3 1 2 4 mirror {mirror vss} l}
+    {n M4 1 2 4 mirror {vss stage1} r}
+    {n M5 2 2 4 stage1 {vss integ vss} l}
+    {n MNS 6 0.3 4 sinkg {sinks sinkd sinks sinkd sinks sinkd sinks} l}
+    {n MND 1 0.3 2.4 dnode {sd dnode} l}
+    {n MNA 1 0.5 2 ra {vss ra} l}
+    {n MNB 1 0.5 4 ra {dnode vss} r}
+    {n MHN 1 0.13 0.3 hold {vss hold_n} l}
+    {n MSN 1 0.13 0.3 hold_n {sense sum} l}
+    {n MN0 1 0.5 0.3 iservo {s0 iservo} l}
+    {n MN1 1 0.5 0.3 iservo {s1 pbias} l}
+} {
+    {CR 52 vrefh vss}
+    {CG 52 vdd trimg}
+    {CF 52 sinkg vss}
+    {CC 26 comp stage1}
+    {CI 58 sum cimid}
+}
 
 quit -noprompt

@@ -770,3 +770,76 @@ run 732b2065e1ce). The testmode bench, which runs two passes of the sequence, wo
 configuration (DRC, LVS and the bias_current row), while the front end's benches still simulate
 its schematic. A reduced netlist with parallel fingers merged, given as the cell's own extraction,
 is the way to bring it into the front end.
+
+## Servo layout
+
+The servo is drawn as one row under its channel, with the row and channel procedures that the
+comparator and the bias cell use. The resistors come first, with the two dividers interleaved segment by segment (A B C D D C B A, twice)
+so that R_A, R_B, R_C and R_D see the same gradient, then the PMOS with the input pair as
+M1 M2 M2 M1 and MPR beside MPT between two dummies, then the NMOS. The five MIM caps stand in a
+row above the channel and drop to their tracks on Metal4. Every long rhigh is split into series
+segments in the schematic as well, since the kit's LVS reads a bent resistor as longer.
+
+**LVS found no rsil.** The GDS fix-up put pSD over every resistor that had none, and salicided
+poly under pSD is not rsil to Magic's reader. rsil is now left without pSD.
+
+**Rsil.e.** EXTBlock over the rsil's body alone left its poly heads uncovered. It now covers the
+whole poly grown by 0.18 um.
+
+**Metal1 area and Via1 enclosure on the 0.3 um fingers (M1.d, V1.c).** MSN, MSP, MHN, MN0 and MN1
+have too little contact Metal1 for the column's via, so fingers under 0.5 um get a Metal1 pad
+under it.
+
+**Magic's cap_cmim generator stops at 30 um.** It clamps a larger side without an error, so the
+caps are drawn with lmax and wmax raised to the kit's 75 um.
+
+**Two instances named RD2.** The folded R_D's second segment took the name of the replica's
+500 ohm resistor, which is now RND.
+
+**The amplifier's phase margin is lower on the drawn cell.** With the amplifier's devices first
+spread along the row, stage1, comp and mirror carried 41 to 44 fF of wiring each. With them and
+C_C moved together these fell to 20 to 29 fF.
+
+**The amplifier's loop phase wrapped on the extracted cell.** At ss_hot the phase of
+-v(sum)/v(amp_in) climbed by about 150 degrees between 100 Hz and 100 kHz, and the bench read
+amp_pm_deg = 415.6 where the schematic gives 64.0. The magnitude matched the schematic, and with
+every signal-to-signal coupling capacitance removed from the extracted servo the phase matched as
+well. The cause is coupling into vrefh, the amplifier's reference input, which C_R holds only
+through 4 pF. Its Metal3 track ran for 139 um between the tracks of sense (14.7 fF) and dnode
+(12.9 fF), and C_R stood between C_C and C_I in the cap row (comp, stage1 and sum, 1 to 2 fF
+each). Both sense and dnode follow the injection, so the reference moved with the amplifier's own
+input and closed a positive loop around it while the bench's loop was broken. vrefh now runs
+between vss shields and C_R stands at the end of the cap row, which leaves 1.2 fF to stage1 and
+0.2 fF to dnode. The bench's margin formula assumed the phase never rises above zero, so it now
+gives no figure when the margin falls outside plus or minus 180 degrees.
+
+This is not yet enough. Run build/servo_corners gives, with the servo and the rest of the core
+extracted:
+
+| Corner | pm_deg | fc_mhz | amp_pm_deg | trim_ua |
+|---|---|---|---|---|
+| tt | 86.66 | 0.918 | none, phase 233.7 at the crossing | -102.6 |
+| ss_hot | 85.09 | 0.588 | 55.72 | 622.5 |
+| ff_cold | 81.02 | 1.086 | none, phase 236.4 at the crossing | -883.5 |
+| ss_cold | 93.78 | 0.745 | none, phase 231.9 at the crossing | 375.5 |
+| ss_hot_bcs | 87.35 | 0.639 | 59.51 | 1115 |
+
+The schematic gives 81.2 to 93.9 degrees, 0.59 to 1.09 MHz and 62.6 to 67.1 degrees (make corners
+run 3d13943e48c6). The outer loop matches, but the amplifier's phase still wraps at three corners,
+and where it does not the margin is 4 to 8 degrees short of the schematic's. At ss_hot the phase
+at 10 kHz is -7 degrees against -22 on the schematic, so some coupling into the amplifier's inputs
+is left. The next candidates are stage1 beside the vrefh gate columns of M2A and M2B, and amp_in's
+track between sinks and sinkd.
+
+The input-referred noise at ss_hot with the servo extracted is 2.528 uA (run build/noise_hot),
+against 2.538 uA with the servo's schematic.
+
+**The drawn servo is not in the front end's benches yet.** With the coupling into vrefh removed, the
+servo amplifier's loop on the extracted cell still wraps past 180 degrees at tt, ff_cold and
+ss_cold, and its margin is 55.7 and 59.5 degrees at ss_hot and ss_hot_bcs, against 62.6 to 67.1
+degrees on the schematic (run build/servo_corners of the servo-port branch, every drawn cell
+extracted). At ss_hot the loop's phase at 10 kHz is -7 degrees against -22 on the schematic, so
+some coupling into the amplifier's inputs is left; stage1's columns beside the vrefh gates of M2
+and amp_in's track between sinks and sinkd come next. Until then the servo is judged drawn on its
+own (DRC, LVS and the servo_trim_source row) and the front end simulates its schematic. The servo
+bench now prints an error and no figure when a margin falls outside 180 degrees either way.
