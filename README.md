@@ -50,10 +50,12 @@ from, the model against the transistors, supply rejection, the eye at 10 Gb/s an
 use by a tester. The model (doc/model.md) is the front end's small-signal network solved as one
 admittance matrix, fitted at each corner to AC runs of the extracted cells.
 
-The signal path's cells (input_term, first_stage, gain_stage, stage2 to stage4 and driver), the
-test DAC and the comparator are drawn by layout/core.tcl, a Magic script, and every bench simulates them from their
-extracted netlists; the other cells are simulated from their schematics. signoff/core.toml judges
-each drawn cell alone (DRC, LVS and one row a cell). The plot is made by scripts/plot_layout.py from the GDS that
+Every cell is drawn by layout/core.tcl, a Magic script, and signoff/core.toml judges each drawn
+cell alone (DRC, LVS and one row a cell). The front end's benches simulate the signal path's cells
+(input_term, first_stage, stage2 to stage4 and driver), the test DAC and the comparator from their
+extracted netlists, and the bias and the servo from their schematics: the extracted bias is too
+large for the benches' time, and the extracted servo's amplifier loop has not yet been brought
+back to its schematic's margin (signoff/pending, bias_extracted and servo_extracted). The plot is made by scripts/plot_layout.py from the GDS that
 `make layout` builds: the signal path on top in signal order from the termination to the driver, the
 other blocks below, and a 50 um scale bar. The cells' sizes and areas are in doc/layout.md, from the
 same script.
