@@ -542,12 +542,12 @@ netlists and records, and the section was revised for all ten.
      - Without any trim noise the rest is already 2.64 uA at ss_hot, so 2.5 uA can't come from the trim alone.
      - serious
      - Trim degenerated with the headroom left, in the servo's drawn revision.
-     - noise row at ss_hot and ss_hot_bcs with contributions: 2.54 and 4.29 uA in make corners run b87c2ea280a2 (2.64 and 4.44 uA before), with 75 ohm under a 48 um MPT; MPT 0.63 and RST 0.41 uA at ss_hot.
+     - noise row at ss_hot and ss_hot_bcs with contributions: 2.54 and 4.29 uA in make corners run ae7614fc8180 (2.64 and 4.44 uA before), with 75 ohm under a 48 um MPT; MPT 0.63 and RST 0.41 uA at ss_hot.
    * - R55
      - The 0 V loop probes can't be drawn, and the five loop rows inject through them.
      - serious
      - Each loop break a pin pair of its cell, when the bias and servo are drawn.
-     - Pin pairs built as ports of the bias and servo cells; servo_pm, servo_fc, servo_amp_pm, replica_pm and bias_pm through coqpip_open in make corners run b87c2ea280a2. The bias is drawn; its drawn loops ran by hand (replica_pm 76.4, bias_pm 116.3 degrees at tt), the servo is not drawn yet.
+     - Pin pairs built as ports of the bias and servo cells; servo_pm, servo_fc, servo_amp_pm, replica_pm and bias_pm through coqpip_open in make corners run ae7614fc8180. The bias is drawn; its drawn loops ran by hand (replica_pm 76.4, bias_pm 116.3 degrees at tt), the servo is not drawn yet.
    * - R56
      - With the lock held pd must rise to V*_ref at ss_hot_bcs, about 1.45 mA of sourcing against 1.3 mA near triode.
      - serious
@@ -567,7 +567,7 @@ netlists and records, and the section was revised for all ten.
      - Loop breaks as pins of coqpip leave the delivered macro with its loops open, so an instance can't start.
      - serious
      - Pairs as ports of the cells and of coqpip_open, with coqpip wiring them.
-     - coqpip joins the pairs; the startup row runs on coqpip from a dead supply (make corners run b87c2ea280a2, 1265 uA or more).
+     - coqpip joins the pairs; the startup row runs on coqpip from a dead supply (make corners run ae7614fc8180, 1265 uA or more).
    * - R60
      - ss_hot_bcs loses 2.97 dB to absolute rppd, so 1 dB more nominal gain gives no margin over 60 dBohm.
      - serious
