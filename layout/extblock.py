@@ -19,17 +19,15 @@ for path in files.split():
     psd = layout.layer(14, 0)
     nsd = layout.layer(7, 0)
     for cell in layout.each_cell():
+        grown = (pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))).merged().sized(180)
         shapes = cell.shapes(extblock)
         shapes.clear()
         if cell.name.startswith("rsil"):
-            body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
-            shapes.insert(body.merged().sized(180))
-        else:
-            for shape in cell.shapes(polyres).each():
-                shapes.insert(shape.polygon)
-        if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty() and not cell.name.startswith("rsil"):
-            body = pya.Region(cell.shapes(polyres)) + pya.Region(cell.shapes(poly))
-            cell.shapes(psd).insert(body.merged().sized(180))
+            shapes.insert(grown)
+            continue
+        shapes.insert(cell.shapes(polyres))
+        if not cell.shapes(polyres).is_empty() and cell.shapes(psd).is_empty():
+            cell.shapes(psd).insert(grown)
         if cell.name.startswith("rhigh"):
             cell.shapes(nsd).clear()
             cell.shapes(nsd).insert(cell.shapes(psd))
