@@ -2,7 +2,7 @@
 
 coqpip is a single-ended photodiode front end for 8 to 10 Gb/s optical chip-to-chip links, built
 from IHP SG13G2 sg13_lv MOS on one 1.2 V supply (1.08 to 1.32 V, 0 to 100 C). The photodiode
-current is terminated in about 57 ohm (47 to 65 ohm over the corners), amplified by four common-source stages with pi-type inductor
+current is terminated in rppd resistors over a diode (held to 40 to 65 ohm at every corner by the term row of signoff/core.toml), amplified by four common-source stages with pi-type inductor
 peaking (PIP) and driven off chip by a wider stage back-terminated in 50 ohm. Every gain device
 runs at one current density J that the bias cell sets with a beta multiplier, and a long-channel
 sink at each stage drain, whose gate line vsink a replica loop holds, takes the part of the load
